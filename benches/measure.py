@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Bus checks and settle times from a bench's waveform files."""
+
+import os
+import sys
+from pathlib import Path
+
+FAIL_NS = 99.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform file {path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"waveform file {path} has no data")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time":
+        raise MeasureError(f"waveform file {path} does not start with a time column")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def bus_bits(columns, bus):
+    """Return the columns of bus0, bus1, ... in bit order."""
+    bits = []
+    while f"v({bus}{len(bits)})" in columns or f"{bus}{len(bits)}" in columns:
+        key = f"v({bus}{len(bits)})"
+        bits.append(columns[key] if key in columns else columns[f"{bus}{len(bits)}"])
+    if not bits:
+        raise MeasureError(f"bus {bus} is not in the waveform file")
+    return bits
+
+
+def value_at(times, signal, when):
+    """Linear interpolation of a signal at one time."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:g} lies outside the waveform ({times[0]:g} to {times[-1]:g})")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = signal[index - 1], signal[index]
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return signal[-1]
+
+
+def bus_value(columns, bus, when, threshold):
+    times = columns["time"]
+    return sum(1 << bit for bit, signal in enumerate(bus_bits(columns, bus))
+               if value_at(times, signal, when) > threshold)
+
+
+def last_crossing(times, signal, start, stop, threshold):
+    """Time of the last threshold crossing inside (start, stop], or None."""
+    last = None
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 > stop:
+            continue
+        v0, v1 = signal[index - 1], signal[index]
+        if (v0 - threshold) * (v1 - threshold) < 0 or (v1 == threshold and v0 != threshold):
+            crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+            if start < crossing <= stop:
+                last = crossing
+    return last
+
+
+def settle_time(columns, bus, start, stop, threshold):
+    """Last crossing of any bit of the bus after start, less start; 0 if none moved."""
+    times = columns["time"]
+    crossings = [last_crossing(times, signal, start, stop, threshold) for signal in bus_bits(columns, bus)]
+    crossings = [c for c in crossings if c is not None]
+    return max(crossings) - start if crossings else 0.0
+
+
+def run_checks(folder):
+    """Read checks.txt in folder and return the figures it asks for."""
+    folder = Path(folder)
+    check_file = folder / "checks.txt"
+    if not check_file.is_file():
+        raise MeasureError(f"{check_file} is missing")
+    vdd = None
+    waveforms = {}
+    errors = 0
+    delays = []
+    for number, line in enumerate(check_file.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            kind = fields[0]
+            if kind == "vdd":
+                vdd = float(fields[1])
+                continue
+            if vdd is None:
+                raise MeasureError("the supply line must come first")
+            threshold = vdd / 2
+            name = fields[1]
+            if name not in waveforms:
+                waveforms[name] = read_waveforms(folder / name)
+            columns = waveforms[name]
+            if kind == "sample" and len(fields) == 5:
+                bus, when, expected = fields[2], float(fields[3]), int(fields[4])
+                got = bus_value(columns, bus, when, threshold)
+                wrong = bin(got ^ expected).count("1")
+                print(f"sample {bus} at {when * 1e9:.2f} ns: {got}, expected {expected}")
+                errors += wrong
+            elif kind == "settle" and len(fields) == 6:
+                bus, start, stop, expected = fields[2], float(fields[3]), float(fields[4]), int(fields[5])
+                got = bus_value(columns, bus, stop, threshold)
+                delay = settle_time(columns, bus, start, stop, threshold)
+                print(f"settle {bus} from {start * 1e9:.2f} ns: {got}, expected {expected}, {delay * 1e9:.3f} ns")
+                delays.append(delay * 1e9 if got == expected else FAIL_NS)
+                errors += bin(got ^ expected).count("1")
+            else:
+                raise MeasureError(f"cannot read the line {line!r}")
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"{check_file}:{number}: {error}") from None
+    if vdd is None:
+        raise MeasureError(f"{check_file} has no checks")
+    figures = {"errors": errors}
+    if delays:
+        figures["delay_ns"] = max(delays)
+    return figures
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", argv[1] if len(argv) > 1 else ".")
+    try:
+        figures = run_checks(folder)
+    except MeasureError as error:
+        print(f"measure: {error}")
+        print("errors = 999")
+        print(f"delay_ns = {FAIL_NS}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

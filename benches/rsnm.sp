@@ -1,0 +1,39 @@
+* Read static noise margin of the bitcell
+.csparam vsup={vdd}
+.param rq=1 rqb=1e12
+
+* supply and open wordline
+VDD vdd 0 {vdd}
+VSS vss 0 0
+RWL vdd wl 1k
+
+* cell with its input held low through the row driver (INB at VDD)
+* Both bitlines are tied to VDD, since a resistor would drop the read current and ease the disturb.
+XIN vss inb vdd vss input_driver
+XDUT vdd vdd wl inb p vdd vss bitcell
+XPD p pn vdd vss product_driver
+
+* force one storage node at a time through a switched resistor
+VFQ fq 0 0
+RFQ fq xdut.q {rq}
+VFQB fqb 0 0
+RFQB fqb xdut.qb {rqb}
+
+.control
+set wr_singlescale
+set wr_vecnames
+let top = vsup
+save xdut.q xdut.qb
+
+* sweep Q and read QB
+dc vfq 0 $&top 2m
+wrdata snm_force_q.txt v(xdut.q) v(xdut.qb)
+
+* release Q, sweep QB and read Q
+alterparam rq=1e12
+alterparam rqb=1
+reset
+dc vfqb 0 $&top 2m
+wrdata snm_force_qb.txt v(xdut.q) v(xdut.qb)
+.endc
+.end

@@ -1,0 +1,32 @@
+* 6T cell with NOR product
+.subckt bitcell BL BLB WL INB P VDD VSS
+
+* storage inverters
+* pull-down 0.6 um, twice the access device for a read SNM near 190 mV at fs 125 C
+* pull-up 0.3 um, equal to the access device, which carries about twice the current per um (device table)
+XMPL Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNL Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPR QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNR QB Q VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* access devices
+* 0.3 um sets the cell ratio of 2, and sigma(Vt) of 20 mV leaves an SNM sigma near 9 mV
+XMAL BL WL Q VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMAR BLB WL QB VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* product NOR of INB and QB
+* 1.0 um PMOS stack, 0.4 um NMOS: one adder input and the P route (about 14 fF) in 0.33 ns from IN at ss
+* The INB device sits next to P because INB is the input that switches during a MAC.
+XMPNQ NP QB VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
+XMPNI P INB NP VDD sg13_lv_pmos w=1.00u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
+XMNNQ P QB VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNNI P INB VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* wire shares
+* one cell pitch of bitline (about 1.5 um) and of row wire (about 3 um), and the P route to the tree
+CBL BL VSS 0.3f
+CBLB BLB VSS 0.3f
+CWL WL VSS 0.6f
+CINB INB VSS 0.6f
+CP P VSS 3f
+.ends bitcell
