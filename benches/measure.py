@@ -98,6 +98,7 @@ def run_checks(folder):
     waveforms = {}
     errors = 0
     delays = []
+    worst = {}
     for number, line in enumerate(check_file.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -109,6 +110,11 @@ def run_checks(folder):
                 continue
             if vdd is None:
                 raise MeasureError("the supply line must come first")
+            if kind == "max" and len(fields) == 3:
+                figure, value = fields[1], float(fields[2])
+                print(f"{figure}: {value:g}")
+                worst[figure] = max(worst.get(figure, value), value)
+                continue
             threshold = vdd / 2
             name = fields[1]
             if name not in waveforms:
@@ -133,7 +139,9 @@ def run_checks(folder):
             raise MeasureError(f"{check_file}:{number}: {error}") from None
     if vdd is None:
         raise MeasureError(f"{check_file} has no checks")
-    figures = {"errors": errors}
+    figures = dict(worst)
+    if waveforms:
+        figures["errors"] = errors
     if delays:
         figures["delay_ns"] = max(delays)
     return figures

@@ -5,18 +5,23 @@
 .include $ROOT/top/bitcell_array.sp
 .csparam vsup={vdd}
 
-VDD vdd 0 {vdd}
-VSS vss 0 0
+VDD vdda 0 {vdd}
+VSS vssa 0 0
 
-* clock, rising at 2.5 ns and every 5 ns after
+* clock the port, rising at 2.5 ns and every 5 ns after
 VCLK clks 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 RCLK clks clk 1k
 
-* Inputs change at mid-low phase for cycles 0 to 2 and exactly at the falling
-* clock edge from cycle 3 on, to show that the registers hold the old row.
-VA0 a0s 0 pwl(0 {vdd} 6.25n {vdd} 6.3n 0 11.25n 0 11.3n {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd} 30n {vdd} 30.05n 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0 45n 0 45.05n {vdd} 50n {vdd} 50.05n 0)
+* Cycles 0 to 2 read rows 1, 0 and 1. Cycles 3 to 6 write 1100b, 0110b, 1001b and
+* 0011b into rows 1, 6, 11 and 12, and cycles 7 to 10 read those rows back. The
+* inputs change at mid-low phase up to cycle 2 and exactly at the falling clock edge
+* from cycle 3 on, to show that the registers keep the old row.
+VA0 a0s 0 pwl(0 {vdd} 6.25n {vdd} 6.3n 0 11.25n 0 11.3n {vdd} 20n {vdd} 20.05n 0 25n 0
++ 25.05n {vdd} 30n {vdd} 30.05n 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0 45n 0 45.05n {vdd}
++ 50n {vdd} 50.05n 0)
 VA1 a1s 0 pwl(0 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 50n {vdd} 50.05n 0)
-VA2 a2s 0 pwl(0 0 20n 0 20.05n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0 40n 0 40.05n {vdd} 45n {vdd} 45.05n 0 50n 0 50.05n {vdd})
+VA2 a2s 0 pwl(0 0 20n 0 20.05n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd} 35n {vdd}
++ 35.05n 0 40n 0 40.05n {vdd} 45n {vdd} 45.05n 0 50n 0 50.05n {vdd})
 VA3 a3s 0 pwl(0 0 25n 0 25.05n {vdd} 35n {vdd} 35.05n 0 45n 0 45.05n {vdd})
 VWE wes 0 pwl(0 0 15n 0 15.05n {vdd} 35n {vdd} 35.05n 0)
 VD0 d0s 0 pwl(0 0 25n 0 25.05n {vdd} 35n {vdd} 35.05n 0)
@@ -33,34 +38,41 @@ RD1 d1s d1 1k
 RD2 d2s d2 1k
 RD3 d3s d3 1k
 
-XPORT clk a0 a1 a2 a3 we d0 d1 d2 d3 q0 q1 q2 q3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 vdd vss sram_port
-XARRAY bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 inb0 inb1 inb2 inb3 inb4 inb5 inb6 inb7 inb8 inb9 inb10 inb11 inb12 inb13 inb14 inb15 p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 p2_0 p2_1 p2_2 p2_3 p3_0 p3_1 p3_2 p3_3 p4_0 p4_1 p4_2 p4_3 p5_0 p5_1 p5_2 p5_3 p6_0 p6_1 p6_2 p6_3 p7_0 p7_1 p7_2 p7_3 p8_0 p8_1 p8_2 p8_3 p9_0 p9_1 p9_2 p9_3 p10_0 p10_1 p10_2 p10_3 p11_0 p11_1 p11_2 p11_3 p12_0 p12_1 p12_2 p12_3 p13_0 p13_1 p13_2 p13_3 p14_0 p14_1 p14_2 p14_3 p15_0 p15_1 p15_2 p15_3 vdd vss bitcell_array
+XPORT clk a0 a1 a2 a3 we d0 d1 d2 d3 q0 q1 q2 q3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
++ wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 vdda vssa sram_port
+XARRAY vdda vssa bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
++ wl11 wl12 wl13 wl14 wl15 inb0 inb1 inb2 inb3 inb4 inb5 inb6 inb7 inb8 inb9 inb10 inb11
++ inb12 inb13 inb14 inb15 p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 p2_0 p2_1 p2_2 p2_3 p3_0
++ p3_1 p3_2 p3_3 p4_0 p4_1 p4_2 p4_3 p5_0 p5_1 p5_2 p5_3 p6_0 p6_1 p6_2 p6_3 p7_0 p7_1
++ p7_2 p7_3 p8_0 p8_1 p8_2 p8_3 p9_0 p9_1 p9_2 p9_3 p10_0 p10_1 p10_2 p10_3 p11_0 p11_1
++ p11_2 p11_3 p12_0 p12_1 p12_2 p12_3 p13_0 p13_1 p13_2 p13_3 p14_0 p14_1 p14_2 p14_3
++ p15_0 p15_1 p15_2 p15_3 bitcell_array
 
-* row inputs held low, so every product stays at 0
-XIN0 vss inb0 vdd vss input_driver
-XIN1 vss inb1 vdd vss input_driver
-XIN2 vss inb2 vdd vss input_driver
-XIN3 vss inb3 vdd vss input_driver
-XIN4 vss inb4 vdd vss input_driver
-XIN5 vss inb5 vdd vss input_driver
-XIN6 vss inb6 vdd vss input_driver
-XIN7 vss inb7 vdd vss input_driver
-XIN8 vss inb8 vdd vss input_driver
-XIN9 vss inb9 vdd vss input_driver
-XIN10 vss inb10 vdd vss input_driver
-XIN11 vss inb11 vdd vss input_driver
-XIN12 vss inb12 vdd vss input_driver
-XIN13 vss inb13 vdd vss input_driver
-XIN14 vss inb14 vdd vss input_driver
-XIN15 vss inb15 vdd vss input_driver
+* hold the row inputs low, so every product stays at 0
+XIN0 vssa inb0 vdda vssa input_driver
+XIN1 vssa inb1 vdda vssa input_driver
+XIN2 vssa inb2 vdda vssa input_driver
+XIN3 vssa inb3 vdda vssa input_driver
+XIN4 vssa inb4 vdda vssa input_driver
+XIN5 vssa inb5 vdda vssa input_driver
+XIN6 vssa inb6 vdda vssa input_driver
+XIN7 vssa inb7 vdda vssa input_driver
+XIN8 vssa inb8 vdda vssa input_driver
+XIN9 vssa inb9 vdda vssa input_driver
+XIN10 vssa inb10 vdda vssa input_driver
+XIN11 vssa inb11 vdda vssa input_driver
+XIN12 vssa inb12 vdda vssa input_driver
+XIN13 vssa inb13 vdda vssa input_driver
+XIN14 vssa inb14 vdda vssa input_driver
+XIN15 vssa inb15 vdda vssa input_driver
 
-* outputs into one gate each
-XLOAD0 q0 qn0 vdd vss input_driver
-XLOAD1 q1 qn1 vdd vss input_driver
-XLOAD2 q2 qn2 vdd vss input_driver
-XLOAD3 q3 qn3 vdd vss input_driver
+* load each output with one gate
+XLOAD0 q0 qn0 vdda vssa input_driver
+XLOAD1 q1 qn1 vdda vssa input_driver
+XLOAD2 q2 qn2 vdda vssa input_driver
+XLOAD3 q3 qn3 vdda vssa input_driver
 
-* row 0 holds 1010b and rows 1 to 15 hold 0101b
+* preload 1010b into row 0 and 0101b into rows 1 to 15
 .ic v(xarray.xr0b0.q)=0 v(xarray.xr0b0.qb)={vdd} v(xarray.xr0b1.q)={vdd} v(xarray.xr0b1.qb)=0 v(xarray.xr0b2.q)=0 v(xarray.xr0b2.qb)={vdd} v(xarray.xr0b3.q)={vdd} v(xarray.xr0b3.qb)=0
 .ic v(xarray.xr1b0.q)={vdd} v(xarray.xr1b0.qb)=0 v(xarray.xr1b1.q)=0 v(xarray.xr1b1.qb)={vdd} v(xarray.xr1b2.q)={vdd} v(xarray.xr1b2.qb)=0 v(xarray.xr1b3.q)=0 v(xarray.xr1b3.qb)={vdd}
 .ic v(xarray.xr2b0.q)={vdd} v(xarray.xr2b0.qb)=0 v(xarray.xr2b1.q)=0 v(xarray.xr2b1.qb)={vdd} v(xarray.xr2b2.q)={vdd} v(xarray.xr2b2.qb)=0 v(xarray.xr2b3.q)=0 v(xarray.xr2b3.qb)={vdd}
@@ -78,7 +90,7 @@ XLOAD3 q3 qn3 vdd vss input_driver
 .ic v(xarray.xr14b0.q)={vdd} v(xarray.xr14b0.qb)=0 v(xarray.xr14b1.q)=0 v(xarray.xr14b1.qb)={vdd} v(xarray.xr14b2.q)={vdd} v(xarray.xr14b2.qb)=0 v(xarray.xr14b3.q)=0 v(xarray.xr14b3.qb)={vdd}
 .ic v(xarray.xr15b0.q)={vdd} v(xarray.xr15b0.qb)=0 v(xarray.xr15b1.q)=0 v(xarray.xr15b1.qb)={vdd} v(xarray.xr15b2.q)={vdd} v(xarray.xr15b2.qb)=0 v(xarray.xr15b3.q)=0 v(xarray.xr15b3.qb)={vdd}
 
-.tran 50p 55.5n
+.tran 100p 55.5n
 
 .control
 save clk q0 q1 q2 q3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -88,6 +100,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 run
+rusage time
 
 let half = vsup/2
 let high = 0.8*vsup
@@ -151,7 +164,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* no unselected wordline may rise above 0.3 V in cycles 3 to 10
+* fail any unselected wordline above 0.3 V in cycles 3 to 10
 compose rows values 1 6 11 12 1 6 11 12
 let glitch = 0
 let k = 0

@@ -27,6 +27,7 @@ save xdut.q xdut.qb
 
 * sweep Q and read QB
 dc vfq 0 $&top 2m
+rusage time
 wrdata snm_force_q.txt v(xdut.q) v(xdut.qb)
 
 * release Q, sweep QB and read Q
@@ -34,6 +35,7 @@ alterparam rq=1e12
 alterparam rqb=1
 reset
 dc vfqb 0 $&top 2m
+rusage time
 wrdata snm_force_qb.txt v(xdut.q) v(xdut.qb)
 .endc
 .end

@@ -80,7 +80,7 @@ def lobes(q_forced, qb_forced):
     if np.any(np.diff(across_a) <= 0) or np.any(np.diff(across_b) <= 0):
         raise CurveError("a transfer curve is not monotonic")
 
-    # diagonal distance between the curves
+    # measure the diagonal gap between the curves
     low = max(across_a[0], across_b[0])
     high = min(across_a[-1], across_b[-1])
     grid = np.linspace(low, high, GRID_POINTS)
@@ -106,7 +106,7 @@ def lobes(q_forced, qb_forced):
     positive_at = inner_grid[np.argmax(inner_gap)]
     negative_at = inner_grid[np.argmin(inner_gap)]
 
-    # side of a square is its diagonal over root two
+    # convert diagonals to square sides
     sides = {positive_at: positive / math.sqrt(2.0), negative_at: negative / math.sqrt(2.0)}
     q_low_side = sides[min(sides)]
     q_high_side = sides[max(sides)]

@@ -4,7 +4,7 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* row select, wordline enable and write enable
+* drive row select, wordline enable, write enable and data
 VPA pas 0 {vdd}
 VPB pbs 0 {vdd}
 VWLEN wlens 0 pulse(0 {vdd} 1.2n 50p 50p 2.3n 5n)
@@ -22,10 +22,10 @@ XWL pa pb wlen wl vdd vss wordline_driver
 XPRE bl blb pchb vdd precharge
 XWD d wen bl blb vdd vss write_driver
 
-* inputs idle, so every NOR output stays low
+* hold the row inputs low, so every NOR output stays low
 XIN vss inb vdd vss input_driver
 
-* cell under test and its three row neighbours on their own bitlines
+* place the cell under test and its three row neighbours on their own bitlines
 XDUT bl blb wl inb p0 vdd vss bitcell
 XN1 bl1 blb1 wl inb pn1 vdd vss bitcell
 XN2 bl2 blb2 wl inb pn2 vdd vss bitcell
@@ -34,7 +34,7 @@ XPRE1 bl1 blb1 pchb vdd precharge
 XPRE2 bl2 blb2 pchb vdd precharge
 XPRE3 bl3 blb3 pchb vdd precharge
 
-* fifteen unselected cells on the same bitlines
+* load the bitlines with fifteen unselected cells
 XL1 bl blb vss inb pl1 vdd vss bitcell
 XL2 bl blb vss inb pl2 vdd vss bitcell
 XL3 bl blb vss inb pl3 vdd vss bitcell
@@ -65,6 +65,7 @@ XL15 bl blb vss inb pl15 vdd vss bitcell
 
 .control
 run
+rusage time
 let half = vsup/2
 let high = 0.9*vsup
 let low = 0.1*vsup
@@ -80,7 +81,7 @@ meas tran flip0 trig v(wl) val=$&half rise=2 targ split val=0 fall=1 td=5n
 meas tran q1 find v(xdut.q) at=3.4n
 meas tran q0 find v(xdut.q) at=8.4n
 
-* a write that does not hold fails
+* fail a write that does not hold
 if q1 < high
   let flip1 = 99e-9
 end

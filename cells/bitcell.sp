@@ -2,7 +2,7 @@
 .subckt bitcell BL BLB WL INB P VDD VSS
 
 * storage inverters
-* pull-down 0.6 um, twice the access device for a read SNM near 190 mV at fs 125 C
+* pull-down 0.6 um, twice the access device for a mean read SNM of 185 mV at fs, 125 C
 * pull-up 0.3 um, equal to the access device, which carries about twice the current per um (device table)
 XMPL Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNL Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -1,13 +1,15 @@
 * SRAM port timing control
 .subckt control CLK WE PCHB WLEN WEN SAE VDD VSS
 
-* clock buffer
+* buffer the clock, 2x second stage for the three gates it feeds
 XMNK1 CK1 CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPK1 CK1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNK2 CK2 CK1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPK2 CK2 CK1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* address settling delay, long-channel inverters
+* wait for the address
+* Long-channel stages hold WLEN back by about 0.2 ns at tt and 0.4 ns at ss, so the
+* registered address has passed the predecoders before any wordline can rise.
 XMNA1 DA1 CK2 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPA1 DA1 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA2 DA2 DA1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -17,15 +19,24 @@ XMPA3 DA3 DA2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u p
 XMNA4 DA DA3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPA4 DA DA3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* precharge off, OR of the clock and its delayed copy
+* hold precharge off
+* Two more stages keep PCHB high for about 0.25 ns after the wordline falls at ss,
+* so a bitline is never pulled up through an open row.
+XMNH1 DH1 DA VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPH1 DH1 DA VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNH2 DH DH1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPH2 DH DH1 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* release precharge, OR of the clock and its hold-off copy, 2x inverter for 4 precharge cells
 XMNPA PN CK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNPB PN DA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPB PN DH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPPA PP CK2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.48p ps=4.68u pd=4.48u
-XMPPB PN DA PP VDD sg13_lv_pmos w=2u l=0.13u as=0.48p ad=0.68p ps=4.48u pd=4.68u
+XMPPB PN DH PP VDD sg13_lv_pmos w=2u l=0.13u as=0.48p ad=0.68p ps=4.48u pd=4.68u
 XMNPO PCHB PN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPPO PCHB PN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wordline enable, AND of the clock and its delayed copy
+* enable the wordlines, AND of the clock and its delayed copy
+* 2/4 um output for 16 NAND3 inputs and the WLEN route (about 40 fF), near FO4 at ss (device table)
 XMNWA WN DA SW VSS sg13_lv_nmos w=2u l=0.13u as=0.48p ad=0.68p ps=4.48u pd=4.68u
 XMNWB SW CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.48p ps=4.68u pd=4.48u
 XMPWA WN DA VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -33,7 +44,7 @@ XMPWB WN CK2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3
 XMNWO WLEN WN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPWO WLEN WN VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* write enable, AND of WLEN and the registered WE
+* enable the write drivers, AND of WLEN and the registered WE, 2x inverter for 8 stack gates
 XMNEA EN WLEN SE VSS sg13_lv_nmos w=1u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMNEB SE WE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
 XMPEA EN WLEN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -41,11 +52,13 @@ XMPEB EN WE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMNEO WEN EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPEO WEN EN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* read select
+* select reads, device-table inverter
 XMNRS WEB WE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPRS WEB WE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bitline split delay, long-channel inverters
+* wait for the bitline split
+* About 0.33 ns from the wordline to SAE at ss, which leaves far more than the 100 mV split
+* that the sense amplifier needs with 16 cells on a bitline.
 XMNS1 DS1 WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPS1 DS1 WLEN VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNS2 DS2 DS1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -55,7 +68,8 @@ XMPS3 DS3 DS2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u p
 XMNS4 DS DS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPS4 DS DS3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sense enable, AND of WLEN, its delayed copy and a read
+* fire the sense amplifiers, AND of WLEN, its delayed copy and a read
+* 1.5/3 um output for four tails and eight reset gates (about 30 fF)
 XMNSA SN DS SS1 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.36p ad=0.51p ps=3.48u pd=3.68u
 XMNSB SS1 WLEN SS2 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.36p ad=0.36p ps=3.48u pd=3.48u
 XMNSC SS2 WEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.36p ps=3.68u pd=3.48u

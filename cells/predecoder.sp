@@ -1,13 +1,13 @@
 * Two-to-four predecoder
 .subckt predecoder A0 A1 Y0 Y1 Y2 Y3 VDD VSS
 
-* address complements, device-table inverter
+* invert the address bits, device-table inverters
 XMNA0 A0N A0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPA0 A0N A0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNA1 A1N A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPA1 A1N A1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NAND2 per output, stacked NMOS at 2x the inverter so it matches its pull-down
+* decode in one NAND2 per output, stacked NMOS at 2x to match the inverter pull-down
 XMN0A N0 A0N S0 VSS sg13_lv_nmos w=1u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMN0B S0 A1N VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
 XMP0A N0 A0N VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,7 +28,7 @@ XMN3B S3 A1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48
 XMP3A N3 A0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP3B N3 A1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output inverters, 2x the device-table inverter for four NAND3 inputs and the row wire
+* drive the predecoded lines, 2x device-table inverter for four NAND3 inputs and the line (about 12 fF)
 XMNY0 Y0 N0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPY0 Y0 N0 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNY1 Y1 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,7 +38,7 @@ XMPY2 Y2 N2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMNY3 Y3 N3 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPY3 Y3 N3 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* local wire
+* add local wire
 CN0 N0 VSS 0.3f
 CN1 N1 VSS 0.3f
 CN2 N2 VSS 0.3f

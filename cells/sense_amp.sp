@@ -1,14 +1,14 @@
 * Latch-type sense amplifier with output latch
 .subckt sense_amp BL BLB SAE Q VDD VSS
 
-* tail switch, 2 um so the pair resolves in about two gate delays at ss
+* switch the tail, as wide as one input device
 XMNT T SAE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.48p ps=4.68u pd=4.48u
 
-* input pair on the bitlines, 2 um x 0.2 um for about 9 mV pair offset sigma
+* sense the bitlines, 2 um x 0.2 um for about 9 mV pair offset sigma against a split of over 100 mV
 XMNIL XL BL T VSS sg13_lv_nmos w=2u l=0.2u as=0.48p ad=0.48p ps=4.48u pd=4.48u
 XMNIR XR BLB T VSS sg13_lv_nmos w=2u l=0.2u as=0.48p ad=0.48p ps=4.48u pd=4.48u
 
-* cross-coupled pair, 1 um NMOS and PMOS, longer than minimum for matching
+* regenerate in the cross-coupled pair, 1 um x 0.2 um for matching
 XMNCL OL OR XL VSS sg13_lv_nmos w=1u l=0.2u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMNCR OR OL XR VSS sg13_lv_nmos w=1u l=0.2u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMPCL OL OR VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,7 +20,7 @@ XMPRR OR SAE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMPXL XL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPXR XR SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* NAND set-reset latch, OL low sets and OR low resets
+* hold the result in a NAND set-reset latch, OL low sets and OR low resets
 XMNSA QI OL SS VSS sg13_lv_nmos w=1u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMNSB SS QN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
 XMPSA QI OL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -30,11 +30,11 @@ XMNRB SR QI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48
 XMPRA QN OR VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPRB QN QI VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output inverter from QN, device-table inverter
+* drive Q from QN, device-table inverter
 XMNQ Q QN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPQ Q QN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* local wire
+* add local wire
 COL OL VSS 0.3f
 COR OR VSS 0.3f
 .ends sense_amp

@@ -1,20 +1,20 @@
 * Wordline NAND3 and driver
 .subckt wordline_driver PA PB WLEN WL VDD VSS
 
-* NAND3, WLEN on top because it arrives last, 1 um stack for a 3x series path
+* gate the row with WLEN, on top of the stack because it arrives last, 1 um for a 3x series path
 XMNE WB WLEN S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMNB S1 PB S2 VSS sg13_lv_nmos w=1u l=0.13u as=0.24p ad=0.24p ps=2.48u pd=2.48u
 XMNA S2 PA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
 
-* NAND3 pull-ups, half width to keep the WLEN and predecoder loads low
+* pull up the NAND3 output, half width to keep the WLEN and predecoder loads low
 XMPE WB WLEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPB WB PB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPA WB PA VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wordline inverter, 2x pull-up for a fast rising edge into eight access gates
+* drive the wordline, 2x pull-up for a fast rising edge into eight access gates and the row wire
 XMNW WL WB VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMPW WL WB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* local wire
+* add local wire
 CWB WB VSS 0.3f
 .ends wordline_driver

@@ -21,12 +21,12 @@ xin14 IN14 INB14 VDD VSS input_driver
 xin15 IN15 INB15 VDD VSS input_driver
 
 * store the weights and form the products
-xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
+xarray VDD VSS BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 INB0 INB1 INB2 INB3 INB4 INB5 INB6 INB7 INB8 INB9 INB10 INB11 INB12 INB13 INB14 INB15
 + P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 P2_0 P2_1 P2_2 P2_3 P3_0 P3_1 P3_2 P3_3 P4_0 P4_1 P4_2 P4_3
 + P5_0 P5_1 P5_2 P5_3 P6_0 P6_1 P6_2 P6_3 P7_0 P7_1 P7_2 P7_3 P8_0 P8_1 P8_2 P8_3 P9_0 P9_1 P9_2 P9_3
 + P10_0 P10_1 P10_2 P10_3 P11_0 P11_1 P11_2 P11_3 P12_0 P12_1 P12_2 P12_3 P13_0 P13_1 P13_2 P13_3
-+ P14_0 P14_1 P14_2 P14_3 P15_0 P15_1 P15_2 P15_3 VDD VSS bitcell_array
++ P14_0 P14_1 P14_2 P14_3 P15_0 P15_1 P15_2 P15_3 bitcell_array
 
 * sum the products
 xtree P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 P2_0 P2_1 P2_2 P2_3 P3_0 P3_1 P3_2 P3_3 P4_0 P4_1 P4_2

@@ -1,11 +1,11 @@
 * Row decoder
 .subckt decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
-* predecoders
+* predecode A1:A0 and A3:A2
 xlow A0 A1 L0 L1 L2 L3 VDD VSS predecoder
 xhigh A2 A3 H0 H1 H2 H3 VDD VSS predecoder
 
-* wordline drivers
+* drive row r from low line r mod 4 and high line r div 4
 xwl0 L0 H0 WLEN WL0 VDD VSS wordline_driver
 xwl1 L1 H0 WLEN WL1 VDD VSS wordline_driver
 xwl2 L2 H0 WLEN WL2 VDD VSS wordline_driver
@@ -23,7 +23,7 @@ xwl13 L1 H3 WLEN WL13 VDD VSS wordline_driver
 xwl14 L2 H3 WLEN WL14 VDD VSS wordline_driver
 xwl15 L3 H3 WLEN WL15 VDD VSS wordline_driver
 
-* predecoded lines and WLEN along the 16 rows
+* load the predecoded lines and WLEN along the 16 rows
 CL0 L0 VSS 6f
 CL1 L1 VSS 6f
 CL2 L2 VSS 6f

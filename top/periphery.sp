@@ -21,7 +21,7 @@ xpre3 BL3 BLB3 PCHB VDD precharge
 xwd3 D3 WEN BL3 BLB3 VDD VSS write_driver
 xsa3 BL3 BLB3 SAE Q3 VDD VSS sense_amp
 
-* control lines across the four columns
+* load the control lines across the four columns
 CPCHB PCHB VSS 4f
 CWEN WEN VSS 4f
 CSAE SAE VSS 4f

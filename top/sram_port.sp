@@ -2,7 +2,7 @@
 
 .subckt sram_port CLK A0 A1 A2 A3 WE D0 D1 D2 D3 Q0 Q1 Q2 Q3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 VDD VSS
 
-* input registers
+* register the inputs on the rising clock edge
 xra0 A0 CLK RA0 VDD VSS dff
 xra1 A1 CLK RA1 VDD VSS dff
 xra2 A2 CLK RA2 VDD VSS dff
@@ -19,7 +19,7 @@ xdec RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 
 xper BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RD0 RD1 RD2 RD3 Q0 Q1 Q2 Q3 PCHB WEN SAE VDD VSS periphery
 
-* clock route to the registers and control, data route to the write drivers
+* load the clock, address and data routes
 CCLK CLK VSS 8f
 CRD0 RD0 VSS 4f
 CRD1 RD1 VSS 4f

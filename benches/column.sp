@@ -1,0 +1,106 @@
+Whole column: weights, read back and MAC
+.csparam vsup={vdd}
+.include $ROOT/benches/column_fixture.sp
+
+* Run 1 holds weight 15 in every row by .ic and checks the all-zero and all-ones
+* (240) MAC. Run 2 preloads a fixed random pattern with rows 1, 6, 11 and 12
+* inverted, writes their true values, reads them back and checks a MAC in which
+* those four rows are active. Their high and low address halves differ, so a
+* swap of the predecoders sends the writes elsewhere and moves the sum.
+
+.param sram_on=0 in_edge=1n
+.param in_level0=1 in_level1=1 in_level2=1 in_level3=1 in_level4=1 in_level5=1 in_level6=1 in_level7=1 in_level8=1 in_level9=1 in_level10=1 in_level11=1 in_level12=1 in_level13=1 in_level14=1 in_level15=1
+
+* clock eight cycles of 5 ns in run 2 only
+v_clk s_clk 0 pwl(0n 0 1n 0 1.05n {vdd*sram_on*1} 3.5n {vdd*sram_on*1} 3.55n 0 6n 0 6.05n {vdd*sram_on*1} 8.5n {vdd*sram_on*1} 8.55n 0 11n 0 11.05n {vdd*sram_on*1} 13.5n {vdd*sram_on*1} 13.55n 0 16n 0 16.05n {vdd*sram_on*1} 18.5n {vdd*sram_on*1} 18.55n 0 21n 0 21.05n {vdd*sram_on*1} 23.5n {vdd*sram_on*1} 23.55n 0 26n 0 26.05n {vdd*sram_on*1} 28.5n {vdd*sram_on*1} 28.55n 0 31n 0 31.05n {vdd*sram_on*1} 33.5n {vdd*sram_on*1} 33.55n 0 36n 0 36.05n {vdd*sram_on*1} 38.5n {vdd*sram_on*1} 38.55n 0)
+
+* write rows 1, 6, 11 and 12, then read them back
+v_a0 s_a0 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n {vdd*sram_on*1} 25n {vdd*sram_on*1} 25.05n 0 30n 0 30.05n {vdd*sram_on*1} 35n {vdd*sram_on*1} 35.05n 0)
+v_a1 s_a1 0 pwl(0n 0 5n 0 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n {vdd*sram_on*1} 30n {vdd*sram_on*1} 30.05n {vdd*sram_on*1} 35n {vdd*sram_on*1} 35.05n 0)
+v_a2 s_a2 0 pwl(0n 0 5n 0 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n 0 15n 0 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n {vdd*sram_on*1} 30n {vdd*sram_on*1} 30.05n 0 35n 0 35.05n {vdd*sram_on*1})
+v_a3 s_a3 0 pwl(0n 0 5n 0 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n {vdd*sram_on*1} 35n {vdd*sram_on*1} 35.05n {vdd*sram_on*1})
+v_we s_we 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
+v_d0 s_d0 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
+v_d1 s_d1 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
+v_d2 s_d2 0 pwl(0n 0 5n 0 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n 0 15n 0 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
+v_d3 s_d3 0 pwl(0n 0 5n 0 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
+
+* raise the active rows at in_edge
+v_in0 s_in0 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level0})
+v_in1 s_in1 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level1})
+v_in2 s_in2 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level2})
+v_in3 s_in3 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level3})
+v_in4 s_in4 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level4})
+v_in5 s_in5 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level5})
+v_in6 s_in6 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level6})
+v_in7 s_in7 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level7})
+v_in8 s_in8 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level8})
+v_in9 s_in9 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level9})
+v_in10 s_in10 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level10})
+v_in11 s_in11 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level11})
+v_in12 s_in12 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level12})
+v_in13 s_in13 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level13})
+v_in14 s_in14 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level14})
+v_in15 s_in15 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level15})
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo "vdd $&vsup" > checks.txt
+
+* run 1: all-zero, then all-ones with weight 15
+save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
+tran 10p 8n
+rusage time
+wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
+echo "sample full.txt mac 0.9e-9 0" >> checks.txt
+echo "sample full.txt mac 7.9e-9 240" >> checks.txt
+
+* run 2: the fixed random pattern
+alterparam weight0=9
+alterparam weight1=12
+alterparam weight2=14
+alterparam weight3=7
+alterparam weight4=0
+alterparam weight5=12
+alterparam weight6=10
+alterparam weight7=10
+alterparam weight8=15
+alterparam weight9=6
+alterparam weight10=1
+alterparam weight11=4
+alterparam weight12=11
+alterparam weight13=13
+alterparam weight14=8
+alterparam weight15=2
+alterparam in_level0=1
+alterparam in_level1=1
+alterparam in_level2=0
+alterparam in_level3=1
+alterparam in_level4=0
+alterparam in_level5=0
+alterparam in_level6=1
+alterparam in_level7=0
+alterparam in_level8=1
+alterparam in_level9=0
+alterparam in_level10=0
+alterparam in_level11=1
+alterparam in_level12=1
+alterparam in_level13=0
+alterparam in_level14=1
+alterparam in_level15=0
+alterparam sram_on=1
+alterparam in_edge=41n
+reset
+save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
+tran 10p 48n
+rusage time
+wrdata pattern.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
+echo "sample pattern.txt mac 0.9e-9 0" >> checks.txt
+echo "sample pattern.txt q 2.57e-08 3" >> checks.txt
+echo "sample pattern.txt q 3.07e-08 5" >> checks.txt
+echo "sample pattern.txt q 3.57e-08 11" >> checks.txt
+echo "sample pattern.txt q 4.07e-08 4" >> checks.txt
+echo "sample pattern.txt mac 47.9e-9 62" >> checks.txt
+.endc
+.end
