@@ -1,0 +1,71 @@
+# CIM column
+
+A digital compute-in-memory column for IHP SG13G2 with 1.2 V core MOS. It
+stores sixteen 4-bit weights in 6T + 4T NOR bitcells and multiplies them by
+sixteen 1-bit activations in one combinational pass. A tree of 71 identical
+28T mirror full adders returns the exact 8-bit sum of products, 0 to 240, on
+MAC0 to MAC7. An SRAM port with registered inputs, a 4-to-16 decoder,
+precharge, write drivers and latch-type sense amplifiers writes and reads the
+weights. The column runs from 1.08 to 1.32 V at junction temperatures from
+-40 to 125 C. It is hand-written SPICE, sized from the device tables in
+`doc/device_table.txt`.
+
+```
+ IN0..IN15          A0..A3  WE  D0..D3  CLK
+    |                   |    |     |      |
+ input_driver x16    dff x9, predecoder x2, wordline_driver x16, control
+    | INB0..15            | WL0..15      | PCHB  WEN  SAE
+    v                     v              v
+ +---------------------------------+   +--------------------------+
+ | bitcell array, 16 rows x 4 bits |==>| precharge, write_driver, |--> Q0..Q3
+ | 6T + 4T NOR, BL/BLB per bit     |   | sense_amp, x4 columns    |
+ +---------------------------------+   +--------------------------+
+    | P[r][b], 64 products (bits 1 and 3 through product_driver)
+    v
+ adder tree: 8 x adder4 -> 4 x adder5 -> 2 x adder6 -> 1 x adder7
+    | MAC0..MAC7
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply, 1.08 to 1.32 V |
+| IN0..IN15 | input | activation bit of row r |
+| MAC0..MAC7 | output | sum over r of IN_r times W_r, 0 to 240 |
+| CLK | input | SRAM clock. A, WE and D are registered on the rising edge. High is the access, low precharges |
+| A0..A3 | input | row address |
+| WE | input | 1 writes D into row A, 0 reads row A |
+| D0..D3 | input | weight bits to write |
+| Q0..Q3 | output | weight bits read, held until the next read |
+
+Weight bit b of row r is the cell in row r, bit column b, and Q = 1 stores a
+1. The MAC path has no clock. MAC is valid one MAC delay after the last IN edge
+or after the write that changed a weight, whichever is later. A write changes
+MAC during the clock's high phase, so the host must not write while a MAC is
+being captured.
+
+## Using the project
+
+You need the sign-off tool `signoff`, which this project uses and does not
+contain, together with ngspice, Python 3 with NumPy and pytest, and the IHP
+SG13G2 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the whole column (column bench), the mac bench and the energy bench at tt and prints their results |
+| `make test` | runs the project's tests, then `signoff run` on each configuration in `signoff/` |
+| `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
+| `make tables` | rewrites `doc/device_table.txt` |
+| `make pair` | searches the longest sensitised vector pair of the tree again |
+
+The benches are plain ngspice decks in `benches/`, the leaf cells are in
+`cells/` and the assemblies in `top/`. `doc/design_notes.rst` keeps the sizing
+decisions and every design failure met, and `doc/design_review.rst` the review
+of the plan.
