@@ -24,11 +24,11 @@ def run_seconds(log):
         raise ReportError(f"{log} holds an unreadable CPU time") from None
 
 
-def bench_seconds(build):
-    """Map each bench to (runs, total seconds, longest run) under build/*/spec."""
-    logs = sorted(Path(build).glob("*/spec/*/*/run.log"))
+def bench_seconds(folder):
+    """Map each bench to (runs, total seconds, longest run) under folder/spec."""
+    logs = sorted(Path(folder).glob("spec/*/*/run.log"))
     if not logs:
-        raise ReportError(f"no run logs under {build}")
+        raise ReportError(f"no run logs under {folder}")
     table = {}
     for log in logs:
         bench = log.parent.parent.name
@@ -39,9 +39,9 @@ def bench_seconds(build):
 
 
 def main(argv):
-    build = argv[1] if len(argv) > 1 else "build/signoff"
+    folder = argv[1] if len(argv) > 1 else "build/signoff/cim_column"
     try:
-        table = bench_seconds(build)
+        table = bench_seconds(folder)
     except ReportError as error:
         print(f"cpu_report: {error}")
         return 1

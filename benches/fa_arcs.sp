@@ -38,6 +38,7 @@ XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 run
+rusage time
 let half = vsup/2
 
 * preset failing values

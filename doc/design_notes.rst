@@ -9,9 +9,10 @@ Full adder arcs and the MAC budget
 ----------------------------------
 
 The full adder's arcs were measured with ``make arcs`` (bench ``arcs``,
-``benches/fa_arcs.sp``). Each arc is driven by a full adder and loaded by the
-next one, with the estimated wire of a ripple link (0.5 fF) or a level link
-(2 fF). Times are in ns, 50 % to 50 %, and the edge named is the output's.
+``benches/fa_arcs.sp``) on the kept sizing. Each arc is driven by a full adder
+and loaded by the next one, with the estimated wire of a ripple link (0.5 fF)
+or a level link (2 fF). Times are in ns, 50 % to 50 %, and the edge named is
+the output's.
 
 .. list-table::
    :header-rows: 1
@@ -21,97 +22,137 @@ next one, with the estimated wire of a ripple link (0.5 fF) or a level link
      - Sum A to SN through CON, fall / rise
      - Sum A to SN through the stacks, fall / rise
    * - ss, 1.08 V, -40 C
-     - 0.221 / 0.184
-     - 0.632 / 0.673
-     - 0.597 / 0.447
+     - 0.205 / 0.178
+     - 0.587 / 0.647
+     - 0.564 / 0.422
    * - ss, 1.08 V, 125 C
-     - 0.223 / 0.181
-     - 0.603 / 0.637
-     - 0.572 / 0.417
+     - 0.203 / 0.176
+     - 0.564 / 0.602
+     - 0.529 / 0.401
    * - fs, 1.08 V, 125 C
-     - 0.172 / 0.158
-     - 0.481 / 0.503
-     - 0.421 / 0.354
+     - 0.156 / 0.155
+     - 0.453 / 0.472
+     - 0.383 / 0.346
    * - tt, 1.2 V, 27 C
-     - 0.142 / 0.116
-     - 0.376 / 0.404
-     - 0.356 / 0.261
+     - 0.129 / 0.114
+     - 0.353 / 0.381
+     - 0.328 / 0.253
 
 The plan's MAC line rebuilt from these arcs at ss and -40 C is: input driver
-and NOR 0.33 (rising P through the two-high PMOS stack, bitcell bench run),
-four sum arcs 4 x 0.67, six carry arcs 6 x 0.22 and one inverter 0.07, or
-4.4 ns if the arcs simply added. They do not add on the real route, because a
-level's sum arc and the carry ripple of the level above overlap in time. The
-mac bench on the schematic gives 3.14 ns at ss and -40 C and 3.09 ns at ss and
-125 C for the longest sensitised pair (0 to 240 takes 3.06 ns), so the longest
-route exceeds the 3 ns row by about 5 %.
+and NOR 0.33 (rising P through the two-high PMOS stack), four sum arcs
+4 x 0.65, six carry arcs 6 x 0.21 and one inverter 0.07, or 4.3 ns if the arcs
+simply added. They do not add on the real route, because a sum arc and the
+carry ripple of the level above overlap in time, and the worst sum arc (A
+through CON) and the worst carry arc are seldom on one route. The mac bench
+with the longest sensitised pair gives 2.84 ns at ss and -40 C and 2.72 ns at
+ss and 125 C, against 3 ns. The 2 ns stretch is not reached.
 
 The sum arc is the one that does not scale. It contains the carry core, whose
 output CON also carries the next bit's CI, and its input A is a level link
 driven by the previous level's sum core. Widening the carry core speeds the
 carry but loads every A, B and CI input, so the level links slow down by about
-as much.
+as much. What helped was less gate load: PMOS at 1.6x NMOS instead of 2x, and
+minimum output inverters, which hang on SN and CON of every cell.
 
-MAC delay attempts at ss, 1.08 V, -40 C
----------------------------------------
+MAC delay sizings at ss, 1.08 V, -40 C
+--------------------------------------
 
-All runs are the mac bench on the schematic, with the same array, drivers and
-longest pair. Device areas in attempts 2 to 4 were written for unshared
-diffusions, so attempt 2 is the baseline for them.
+Every line is one run of the mac bench on the schematic, with the same array,
+drivers and longest pair. Device areas in lines 2 to 12 were written for
+unshared diffusions, which adds about 0.02 ns against line 1 and line 13.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
+   * - Sizing
      - Carry core N / P (um)
      - Sum core N / P (um)
      - Inverters N / P (um)
      - MAC delay (ns)
-   * - 1 (kept)
+     - Energy at tt (pJ)
+   * - 1, first cut
      - 1.0 / 2.0
      - 0.6 / 1.2
      - 0.3 / 0.6
      - 3.145
-   * - 2, unshared areas
+     - 4.19
+   * - 2
      - 1.0 / 2.0
      - 0.6 / 1.2
      - 0.3 / 0.6
      - 3.167
+     -
    * - 3, carry core at 2x
      - 1.2 / 2.4
      - 0.6 / 1.2
      - 0.3 / 0.6
      - 3.187
-   * - 4, smaller PMOS
+     - 4.50
+   * - 4
      - 1.0 / 1.6
      - 0.6 / 1.0
      - 0.3 / 0.6
      - 3.143
-   * - 5, smaller sum core
+     -
+   * - 5
      - 1.0 / 2.0
      - 0.5 / 1.0
      - 0.3 / 0.6
      - 3.207
-   * - 6, larger inverters
+     -
+   * - 6
      - 1.2 / 2.4
      - 0.6 / 1.2
      - 0.4 / 0.8
      - 3.219
-   * - 7, smaller adder
+     -
+   * - 7
      - 0.8 / 1.6
      - 0.5 / 1.0
      - 0.3 / 0.6
      - 3.279
+     -
+   * - 8
+     - 1.0 / 2.0
+     - 0.6 / 1.2
+     - 0.15 / 0.3
+     - 3.006
+     -
+   * - 9
+     - 1.0 / 1.6
+     - 0.6 / 1.0
+     - 0.15 / 0.3
+     - 2.925
+     - 3.70
+   * - 10
+     - 1.2 / 2.4
+     - 0.6 / 1.2
+     - 0.15 / 0.3
+     - 3.105
+     -
+   * - 11
+     - 1.0 / 2.0
+     - 0.6 / 1.2
+     - 0.15 / 0.15
+     - 2.958
+     - 4.04
+   * - 12
+     - 1.0 / 1.4
+     - 0.6 / 0.9
+     - 0.15 / 0.3
+     - 2.939
+     - 3.51
+   * - 13, kept
+     - 1.0 / 1.6
+     - 0.6 / 1.0
+     - 0.15 / 0.15
+     - 2.843
+     - 3.64
 
-No sizing within the plan's limit (carry core at most 2x the sum core) brings
-the route under 3 ns, so the row stays pending with 3.14 ns. Candidates that
-change the plan and need its review: taking level links from the S and CO
-inverters, which isolates SN from the next level's input load; a faster NOR
-pull-up; and shorter level wires than the estimates in the tree.
-
-The energy of the kept sizing is 4.19 pJ for an all-ones MAC after an all-zeros
-one at tt (energy bench), and 3.59 pJ for the reverse, against 6 pJ. Attempt 3
-gave 4.50 pJ.
+A further line with a 0.9 / 1.4 um carry core and 0.15 / 0.2 um inverters gave
+3.131 ns, so the carry core was left at 1.0 um. Energy is for an all-ones MAC
+after an all-zeros one (energy bench). The reverse transition of the kept
+sizing takes 3.08 pJ.
 
 Standby leakage
 ---------------

@@ -12,7 +12,7 @@ import cpu_report  # noqa: E402
 
 
 def write_log(build, bench, run, text):
-    folder = build / "cim_column" / "spec" / bench / run
+    folder = build / "spec" / bench / run
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
 

@@ -28,7 +28,30 @@ weights. The column runs from 1.08 to 1.32 V at junction temperatures from
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/cim_column.toml`
+on 2026-12-21, on the schematic (hand-written SPICE with estimated wire loads
+and junction areas, no layout yet), over the corners of the specification:
+tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C)
+and fs (1.08 V, 125 C). The worst value over all corners, temperatures and
+mismatch samples is given.
+
+| Row of the specification | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Function: all-zero, all-ones, written and read-back rows, random MAC (wrong bits) | 0 | 0 | every corner | met, schematic |
+| MAC delay, input edge to last output bit settled | 3 ns | 2.84 ns | ss, -40 C | met, schematic |
+| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 2.84 ns | ss, -40 C | missed (stretch), schematic |
+| Energy, all-ones MAC after all-zeros, tt | 6 pJ | 3.64 pJ | tt | met, schematic |
+| Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 148 mV | fs, 125 C (mean), sf, -40 C (sigma) | met, schematic |
+| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.158 ns | ss | met, schematic |
+| Read access, clock edge to latched data (10 samples) | 3 ns | 1.53 ns | ss | met, schematic |
+| Standby leakage, ff, 1.32 V, 125 C | 5 uA | 7.07 uA | ff | missed, schematic, listed in `signoff/pending` |
+| Timing model against the transistors | 15 % | | | not built |
+| Sequencer bench, reset test and flow | | | | not built |
+
+The reverse MAC transition (240 to 0) takes 3.08 pJ at tt (energy bench). The
+timing model, the sequencer, the layout and the datasheet are not built yet,
+and every such part stands in `signoff/pending`. The layout has not been drawn,
+so no figure here is from an extracted netlist.
 
 ## Ports
 
