@@ -19,9 +19,11 @@ XMcn4 nc2 A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48
 
 * build the sum core, SN = not(ABC + CON(A + B + CI))
 * 0.6/1.0 um: larger stacks load A, B and CI more than they speed SN (mac bench, 0.5 to 0.75 um tried)
-XMsp1 ps1 A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
-XMsp2 ps1 B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
-XMsp3 ps1 CI VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
+* L 0.15 um on the A, B, CI pull-ups: in standby half the adders hold all three off with CON on,
+* and 0.15 um leaks 8 nA/um at ff and 125 C instead of 15 (tree 3.4 to 2.8 uA, MAC 2.84 to 2.90 ns)
+XMsp1 ps1 A VDD VDD sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.24p ps=2.68u pd=2.48u
+XMsp2 ps1 B VDD VDD sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.24p ps=2.68u pd=2.48u
+XMsp3 ps1 CI VDD VDD sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.24p ps=2.68u pd=2.48u
 * put CON next to the output, because it arrives after A, B and CI
 XMsp4 SN CON ps1 VDD sg13_lv_pmos w=1u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
 XMsp5 ps2 A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u

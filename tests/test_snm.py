@@ -40,20 +40,15 @@ def test_symmetric_ramps_known_answer():
 
 # Steep steps at 0.3 V (Q side) and 0.5 V (QB side) leave lobes of about
 # 0.3 V and 0.5 V. The steps are 20 mV wide, which gives 293.9 and 493.9 mV.
-def test_smaller_lobe_when_q_low_is_weak():
-    q_low, q_high = case_lobes("snm_q_low_small")
-    assert q_low == pytest.approx(0.2939, abs=0.002)
-    assert q_high == pytest.approx(0.4939, abs=0.002)
-    code, value = run("snm_q_low_small")
-    assert code == 0
-    assert value == pytest.approx(293.9, abs=2.0)
-
-
-def test_smaller_lobe_when_q_high_is_weak():
-    q_low, q_high = case_lobes("snm_q_high_small")
-    assert q_low == pytest.approx(0.4939, abs=0.002)
-    assert q_high == pytest.approx(0.2939, abs=0.002)
-    code, value = run("snm_q_high_small")
+@pytest.mark.parametrize("case, q_low_lobe, q_high_lobe", [
+    ("snm_q_low_small", 0.2939, 0.4939),
+    ("snm_q_high_small", 0.4939, 0.2939),
+])
+def test_smaller_lobe_in_either_order(case, q_low_lobe, q_high_lobe):
+    q_low, q_high = case_lobes(case)
+    assert q_low == pytest.approx(q_low_lobe, abs=0.002)
+    assert q_high == pytest.approx(q_high_lobe, abs=0.002)
+    code, value = run(case)
     assert code == 0
     assert value == pytest.approx(293.9, abs=2.0)
 

@@ -126,39 +126,18 @@ def test_missing_netlist(tmp_path):
         tree.load_tree(folder)
 
 
-def test_unknown_subcircuit(tmp_path):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("adder_tree.sp", "level2_1_co level2_1_con VDD VSS adder5", "level2_1_co level2_1_con VDD VSS adder9",
+     "unknown subcircuit adder9"),
+    ("adder_tree.sp", "xlevel2_1 level1_2_sn0", "xlevel2_1 level1_2_sn9", "level1_2_sn9.*no driver"),
+    ("adder_tree.sp", "clevel3_1_co level3_1_co VSS", "clevel3_1_co level3_1_cx VSS", "no driver"),
+    ("adder4.sp", "S2 SN2 co2 con2", "S2 SN2 co1 con2", "driven by"),
+    ("adder_tree.sp", "xdriver4_3 P4_3 pn4_3", "xdriver4_3 P4_3 P4_2", "driven by"),
+])
+def test_broken_netlist_is_refused(tmp_path, name, old, new, message):
     folder = copy_tree(tmp_path)
-    edit(folder, "adder_tree.sp", "level2_1_co level2_1_con VDD VSS adder5",
-         "level2_1_co level2_1_con VDD VSS adder9")
-    with pytest.raises(tree.TreeNetlistError, match="unknown subcircuit adder9"):
-        tree.load_tree(folder)
-
-
-def test_undriven_net(tmp_path):
-    folder = copy_tree(tmp_path)
-    edit(folder, "adder_tree.sp", "xlevel2_1 level1_2_sn0", "xlevel2_1 level1_2_sn9")
-    with pytest.raises(tree.TreeNetlistError, match="level1_2_sn9.*no driver"):
-        tree.load_tree(folder)
-
-
-def test_undriven_load(tmp_path):
-    folder = copy_tree(tmp_path)
-    edit(folder, "adder_tree.sp", "clevel3_1_co level3_1_co VSS", "clevel3_1_co level3_1_cx VSS")
-    with pytest.raises(tree.TreeNetlistError, match="no driver"):
-        tree.load_tree(folder)
-
-
-def test_multiply_driven_net(tmp_path):
-    folder = copy_tree(tmp_path)
-    edit(folder, "adder4.sp", "S2 SN2 co2 con2", "S2 SN2 co1 con2")
-    with pytest.raises(tree.TreeNetlistError, match="driven by"):
-        tree.load_tree(folder)
-
-
-def test_output_on_input_net(tmp_path):
-    folder = copy_tree(tmp_path)
-    edit(folder, "adder_tree.sp", "xdriver4_3 P4_3 pn4_3", "xdriver4_3 P4_3 P4_2")
-    with pytest.raises(tree.TreeNetlistError, match="driven by"):
+    edit(folder, name, old, new)
+    with pytest.raises(tree.TreeNetlistError, match=message):
         tree.load_tree(folder)
 
 
