@@ -38,7 +38,8 @@ the output's.
      - 0.353 / 0.381
      - 0.328 / 0.253
 
-The plan's MAC line rebuilt from these arcs at ss and -40 C is: input driver
+The MAC line of the architecture's budget (Architecture of the CIM column,
+Budgets), rebuilt from these arcs at ss and -40 C is: input driver
 and NOR 0.33 (rising P through the two-high PMOS stack), four sum arcs
 4 x 0.65, six carry arcs 6 x 0.21 and one inverter 0.07, or 4.3 ns if the arcs
 simply added. They do not add on the real route, because a sum arc and the
@@ -161,7 +162,7 @@ The standby bench gives 7.9 uA at ff, 1.32 V and 125 C, against 5 uA, without
 the sequencer. A breakdown at the same corner (separate supplies, IN low,
 clock low) gives the tree 4.2 uA (71 adders at 37 to 75 nA each and the product
 drivers), the SRAM port 1.9 uA, and the array about 1.4 uA (16 to 27 nA a
-cell). The plan's budget was 1.7, 0.8 and 0.5 uA. At ff and 125 C a minimum
+cell). The architecture's budget was 1.7, 0.8 and 0.5 uA. At ff and 125 C a minimum
 length PMOS leaks 15 nA/um and an NMOS 7 nA/um, and the adder's PMOS is twice
 its NMOS. A PMOS of 0.15 um length leaks 8.4 nA/um but drives 22 % less at ff,
 while a longer NMOS leaks more (halo implants). The row stays pending. The

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the column was reviewed before design work by reading and hand
-calculation. Each row below is one fault that the review showed with a failing
+The architecture of the column was reviewed before design work by reading and
+hand calculation. Each row below is one fault that the review showed with a failing
 case, then the fix taken and the test or run that covers it. The later cases
-(rows 15 to 17) came from a second reading of the plan and the specification.
+(rows 15 to 17) came from a second reading of the architecture and the
+specification.
 Status says what has been run, at which corners, and what has not.
 
 .. list-table::

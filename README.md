@@ -91,4 +91,4 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 The benches are plain ngspice decks in `benches/`, the leaf cells are in
 `cells/` and the assemblies in `top/`. `doc/design_notes.rst` keeps the sizing
 decisions and every design failure met, and `doc/design_review.rst` the review
-of the plan.
+of the architecture.
