@@ -15,13 +15,13 @@ XMPK2 CK2 CK1 VDD VDD sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * registered address has passed the predecoders before any wordline can rise.
 * The pull-downs are pairs of 0.13 um devices in series rather than one 0.26 um device,
 * because a long NMOS leaks about four times more than a short one and a stack far less.
-XMNA1A DA1 CK2 NA1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.072p ad=0.102p ps=1.08u pd=1.28u
-XMNA1B NA1 CK2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.072p ps=1.28u pd=1.08u
+XMNA1A DA1 CK2 NA1 VSS sg13_lv_nmos w=0.7u l=0.13u as=0.168p ad=0.238p ps=1.88u pd=2.08u
+XMNA1B NA1 CK2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.168p ps=2.08u pd=1.88u
 XMPA1 DA1 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA2 DA2 DA1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPA2 DA2 DA1 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNA3A DA3 DA2 NA3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.072p ad=0.102p ps=1.08u pd=1.28u
-XMNA3B NA3 DA2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.072p ps=1.28u pd=1.08u
+XMNA3A DA3 DA2 NA3 VSS sg13_lv_nmos w=0.7u l=0.13u as=0.168p ad=0.238p ps=1.88u pd=2.08u
+XMNA3B NA3 DA2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.168p ps=2.08u pd=1.88u
 XMPA3 DA3 DA2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA4 DA DA3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPA4 DA DA3 VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -29,8 +29,8 @@ XMPA4 DA DA3 VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * hold precharge off
 * Two more stages keep PCHB high for about 0.25 ns after the wordline falls at ss,
 * so a bitline is never pulled up through an open row.
-XMNH1A DH1 DA NH1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.072p ad=0.102p ps=1.08u pd=1.28u
-XMNH1B NH1 DA VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.072p ps=1.28u pd=1.08u
+XMNH1A DH1 DA NH1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.17p ps=1.48u pd=1.68u
+XMNH1B NH1 DA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.12p ps=1.68u pd=1.48u
 XMPH1 DH1 DA VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNH2 DH DH1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPH2 DH DH1 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -69,13 +69,13 @@ XMPRS WEB WE VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * wait for the bitline split
 * About 0.33 ns from the wordline to SAE at ss, which leaves far more than the 100 mV split
 * that the sense amplifier needs with 16 cells on a bitline. Stacked pull-downs as above.
-XMNS1A DS1 WLEN NS1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.072p ad=0.102p ps=1.08u pd=1.28u
-XMNS1B NS1 WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.072p ps=1.28u pd=1.08u
+XMNS1A DS1 WLEN NS1 VSS sg13_lv_nmos w=0.8u l=0.13u as=0.192p ad=0.272p ps=2.08u pd=2.28u
+XMNS1B NS1 WLEN VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.192p ps=2.28u pd=2.08u
 XMPS1 DS1 WLEN VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNS2 DS2 DS1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPS2 DS2 DS1 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNS3A DS3 DS2 NS3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.072p ad=0.102p ps=1.08u pd=1.28u
-XMNS3B NS3 DS2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.072p ps=1.28u pd=1.08u
+XMNS3A DS3 DS2 NS3 VSS sg13_lv_nmos w=0.8u l=0.13u as=0.192p ad=0.272p ps=2.08u pd=2.28u
+XMNS3B NS3 DS2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.192p ps=2.28u pd=2.08u
 XMPS3 DS3 DS2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNS4 DS DS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPS4 DS DS3 VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

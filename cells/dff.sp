@@ -24,8 +24,9 @@ XMNTMK MK CLKI M1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMPTMK MK CLKB M1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * pass the master to the slave while CLK is high
+* PMOS 0.2 um long: off while the slave holds a 1 against D low, 4 nA/um instead of 15 at ff
 XMNTS M2 CLKI S1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPTS M2 CLKB S1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPTS M2 CLKB S1 VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * drive Q, device-table inverter for a fan-out of about four
 * PMOS 0.2 um long: off while Q is 0, 4 nA/um instead of 15 at ff

@@ -2,9 +2,10 @@
 .subckt full_adder A B CI S SN CO CON VDD VSS
 
 * build the carry core, CON = not(AB + CI(A + B))
-* 1.0/1.6 um: the carry ripples six times on the longest route, so it gets the width
-* PMOS at 1.6x NMOS, not 2x: every A, B and CI input is a level link or a carry, and
-* the lighter gate load gave a shorter MAC route than balanced edges (design notes)
+* 1.0/1.6 um: a two-high NMOS stack sinks about 115 uA at ss, half of 230 uA/um (device table)
+* PMOS at 1.6x NMOS rather than the 2x that balances 0.55x current per um (device table):
+* every A, B and CI input is a level link or a carry, and the lighter gate load gave
+* a shorter MAC route than balanced edges (design notes)
 XMcp1 pc1 A VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.38p ps=3.88u pd=3.68u
 XMcp2 pc1 B VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.38p ps=3.88u pd=3.68u
 * put CI next to the output, because the carry arrives last

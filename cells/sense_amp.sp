@@ -21,16 +21,16 @@ XMPXL XL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XMPXR XR SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold the result in a NAND set-reset latch, OL low sets and OR low resets
-* Half-width devices with 0.2 um PMOS: the latch only drives its own gates and the Q
-* inverter, and it idles with two PMOS and one NMOS stack off, 4 nA/um instead of 15 at ff.
-XMNSA QI OL SS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.17p ps=1.48u pd=1.68u
-XMNSB SS QN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.12p ps=1.68u pd=1.48u
-XMPSA QI OL VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPSB QI QN VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNRA QN OR SR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.17p ps=1.48u pd=1.68u
-XMNRB SR QI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.12p ps=1.68u pd=1.48u
-XMPRA QN OR VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPRB QN QI VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.75 um NMOS and 0.2 um long PMOS: the latch idles with two PMOS and one NMOS stack off,
+* and the long PMOS leak 4 nA/um instead of 15 at ff.
+XMNSA QI OL SS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.18p ad=0.255p ps=1.98u pd=2.18u
+XMNSB SS QN VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.18p ps=2.18u pd=1.98u
+XMPSA QI OL VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPSB QI QN VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNRA QN OR SR VSS sg13_lv_nmos w=0.75u l=0.13u as=0.18p ad=0.255p ps=1.98u pd=2.18u
+XMNRB SR QI VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.18p ps=2.18u pd=1.98u
+XMPRA QN OR VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPRB QN QI VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * drive Q from QN, device-table inverter
 * PMOS 0.2 um long: off while Q holds 0, 4 nA/um instead of 15 at ff
