@@ -10,7 +10,7 @@ XMNCI CLKI CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XMPCI CLKI CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pass D into the master while CLK is low, device-table sizes
-* M2 pull-down 0.3 um: off in standby, and it only charges the slave through its gate
+* M2 pull-down 0.3 um: off in standby, and M2 only drives S1 and two keeper gates
 XMNTM D CLKB M1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPTM D CLKI M1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNM M2 M1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

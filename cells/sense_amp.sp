@@ -1,8 +1,11 @@
 * Latch-type sense amplifier with output latch
 .subckt sense_amp BL BLB SAE Q VDD VSS
 
-* switch the tail, as wide as one input device
-XMNT T SAE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.48p ps=4.68u pd=4.48u
+* switch the tail, two 3 um devices in series
+* The tail idles with T near VDD through the input pair, and one 2 um device then leaks
+* 15 nA at ff. The stacked pair leaks a few nA and drives about like the single 2 um device.
+XMNTA T SAE TS VSS sg13_lv_nmos w=3u l=0.13u as=0.72p ad=0.72p ps=6.48u pd=6.48u
+XMNTB TS SAE VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=0.72p ps=6.68u pd=6.48u
 
 * sense the bitlines, 2 um x 0.2 um for about 9 mV pair offset sigma against a split of over 100 mV
 XMNIL XL BL T VSS sg13_lv_nmos w=2u l=0.2u as=0.48p ad=0.48p ps=4.48u pd=4.48u
@@ -32,10 +35,10 @@ XMNRB SR QI VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.18p ps=2.18u pd=
 XMPRA QN OR VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPRB QN QI VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* drive Q from QN, device-table inverter
-* PMOS 0.2 um long: off while Q holds 0, 4 nA/um instead of 15 at ff
+* drive Q from QN
+* PMOS 1.5 um x 0.2 um: off while Q holds 0, 4 nA/um instead of 15 at ff, and widened for its length
 XMNQ Q QN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPQ Q QN VDD VDD sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQ Q QN VDD VDD sg13_lv_pmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * add local wire
 COL OL VSS 0.3f
