@@ -2,11 +2,13 @@
 .subckt bitcell BL BLB WL INB P VDD VSS
 
 * storage inverters
-* pull-down 0.6 um, twice the access device for a mean read SNM of 185 mV at fs, 125 C
+* pull-down 0.6 um, twice the access device for a mean read SNM above 170 mV at fs, 125 C
 * pull-up 0.3 um, equal to the access device, which carries about twice the current per um (device table)
-XMPL Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pull-up L 0.2 um: one of the two is always off, and 0.2 um leaks 4 nA/um at ff and 125 C
+* instead of 15, while the weaker pull-up only eases the write
+XMPL Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNL Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPR QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPR QB Q VDD VDD sg13_lv_pmos w=0.30u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNR QB Q VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * access devices

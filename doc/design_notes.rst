@@ -202,3 +202,40 @@ Slow edges in a tree-only deck
    edges added about 0.8 ns at ss and changed which vector pair was longest.
    The mac bench drives each row through 1 kOhm and two inverters, and the
    input driver and NOR give the products their real edges.
+
+Precharge returned too soon
+   In the first control block the wordline fell only 84 ps before precharge
+   came back on at ss, so a slow wordline could still be open onto a bitline
+   being pulled up. Two long-channel stages in the precharge hold-off give
+   254 ps at ss and 209 ps at ff.
+
+Difference of inner nodes not found
+   ``meas ... v(xdut.q,xdut.qb)`` on inner nodes gives "no such vector" in
+   control mode, so the write bench's flip time never printed. The bench
+   measures a ``let`` vector of the difference instead.
+
+Swapped wordline inputs invisible to an AND3 model
+   A decoder check that treats the wordline driver as AND3 cannot see PA and
+   PB swapped in one driver, because AND3 is symmetric. The decoder check also
+   requires PA to come from the A1:A0 predecoder and PB from the A3:A2 one.
+
+Stacked delay pull-downs made the read slow
+   For standby leakage, each 0.3 um by 0.26 um pull-down of the control delay
+   chains was replaced by two 0.13 um devices in series. The chains slowed by
+   about 60 %, because the long device was the stronger one, and access at ss
+   rose to 2.12 ns. Widening the stacks (0.7, 0.5 and 1.2 um) restored the
+   delays at a few tenths of a nA each.
+
+Weak predecoder NAND2 held the old row
+   With 0.5 um by 0.2 um pull-ups the old row's wordline fell about 170 ps
+   later at ss. Pull-ups of 1 um by 0.2 um keep WLEN behind the address by
+   about 50 ps, as before.
+
+Clock buffer too small
+   A 0.3 um first-stage NMOS in the clock buffer delayed CK2 by 47 ps at ss.
+   It went back to 0.5 um.
+
+Sense amplifier tail leaked
+   In standby the tail's drain sits near VDD through the input pair, so one
+   2 um tail device leaked 15 nA per column. Two 3 um devices in series leak
+   about 6 nA and sense as fast.
