@@ -91,4 +91,61 @@ precharged and the weights are kept.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The figures come from the sign-off run of 2026-12-21
+(``signoff run signoff/cim_column.toml``, 817 simulations, schematic), except
+where another bench is named. Minimum and maximum are over the corners tt,
+ss, ff, sf and fs, both ends of the temperature range where the row asks for
+them, and the mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Minimum
+     - Typical (tt)
+     - Maximum
+   * - MAC delay, input edge to last output bit settled
+     - worst of 0 to 240, 240 to 0 and the longest sensitised pair
+     - 1.15 ns (ff)
+     - 1.79 ns
+     - 2.90 ns (ss, -40 C)
+   * - MAC energy, all-ones after all-zeros
+     - 5 ns from the input edge, 1.2 V, 27 C
+     -
+     - 3.66 pJ
+     -
+   * - MAC energy, all-zeros after all-ones
+     - energy bench, same run
+     -
+     - 3.10 pJ
+     -
+   * - Read access, CLK rising to Q latched
+     - 10 mismatch samples
+     - 1.08 ns (ff)
+     - 1.37 ns
+     - 1.95 ns (ss)
+   * - Write, wordline edge to cell flip
+     - 1.08 V, 50 mismatch samples, both directions
+     - 0.16 ns (ff)
+     - 0.23 ns
+     - 0.28 ns (ss)
+   * - Read static noise margin, mean
+     - 1.08 V, 50 mismatch samples, -40 and 125 C
+     - 173 mV (ff, 125 C)
+     - 198 mV (125 C)
+     - 264 mV (ss, -40 C)
+   * - Read static noise margin, sigma
+     - as above
+     - 8.9 mV
+     - 9.2 mV
+     - 9.3 mV
+   * - Standby leakage
+     - ff, 1.32 V, 125 C, clock low, IN low, worst of three weight patterns
+     -
+     -
+     - 4.93 uA
+
+The sequencer that feeds the column bit-serially is not built yet, so its
+leakage is not in the standby figure.
+

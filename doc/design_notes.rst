@@ -158,16 +158,46 @@ sizing takes 3.08 pJ.
 Standby leakage
 ---------------
 
-The standby bench gives 7.9 uA at ff, 1.32 V and 125 C, against 5 uA, without
-the sequencer. A breakdown at the same corner (separate supplies, IN low,
-clock low) gives the tree 4.2 uA (71 adders at 37 to 75 nA each and the product
-drivers), the SRAM port 1.9 uA, and the array about 1.4 uA (16 to 27 nA a
-cell). The architecture's budget was 1.7, 0.8 and 0.5 uA. At ff and 125 C a minimum
-length PMOS leaks 15 nA/um and an NMOS 7 nA/um, and the adder's PMOS is twice
-its NMOS. A PMOS of 0.15 um length leaks 8.4 nA/um but drives 22 % less at ff,
-while a longer NMOS leaks more (halo implants). The row stays pending. The
-next step is longer PMOS where the MAC route does not pass (periphery, bitcell
-pull-ups, inverters off the ripple) and smaller periphery devices.
+The standby bench (ff, 1.32 V, 125 C, clock low, every input low, worst of
+all-0, all-15 and random weights) gave 7.9 uA for the first cut, against
+5 uA. At this corner a minimum-length PMOS leaks 15 nA/um and an NMOS 7 nA/um.
+A longer PMOS leaks much less (8.4 nA/um at 0.15 um, 4.2 nA/um at 0.2 um),
+while a longer NMOS leaks more because of the halo implants. Every step below
+was run on the schematic at ff. The breakdowns come from a deck with separate
+supplies for the tree, the SRAM port and the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Column (uA)
+     - What changed
+   * - 1, first cut
+     - 7.92
+     - tree 4.2, SRAM port 1.9, array about 1.4
+   * - 2, adder resized for the MAC delay
+     - 7.07
+     - minimum output inverters and PMOS at 1.6x NMOS, tree 3.4
+   * - 3, sum core pull-ups at 0.15 um
+     - (tree 2.78)
+     - the A, B and CI pull-ups of the sum core, off with CON on in half the
+       adders, MAC delay 2.84 to 2.90 ns at ss
+   * - 4, SRAM port
+     - 5.16
+     - PMOS that idle off lengthened to 0.2 um, narrower wordline and write
+       devices, stacked pull-downs, port 1.96 to 0.59 uA in its worst state
+   * - 5, bitcell pull-ups at 0.2 um
+     - 4.93
+     - one pull-up of each cell is always off, read SNM mean at fs and 125 C
+       185 to 172 mV
+
+Two further steps were tried and not kept. Sum core pull-ups at 0.18 um and
+0.2 um brought the tree to 2.48 and 2.38 uA but the MAC delay to 2.98 and
+3.03 ns. The NOR's INB pull-up at 0.15 um saves about 0.3 uA at all-15 weights
+and costs 0.04 ns of MAC delay, which is on the critical route. The worst
+pattern is all-15, where every NOR's INB pull-up is off with its QB pull-up on.
+The sequencer's leakage is not yet in the bench, and the architecture's budget
+gives it 1.5 uA, so the column as it stands leaves no room for it.
 
 Design failures
 ---------------

@@ -29,29 +29,35 @@ weights. The column runs from 1.08 to 1.32 V at junction temperatures from
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/cim_column.toml`
-on 2026-12-21, on the schematic (hand-written SPICE with estimated wire loads
-and junction areas, no layout yet), over the corners of the specification:
-tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C)
-and fs (1.08 V, 125 C). The worst value over all corners, temperatures and
-mismatch samples is given.
+on 2026-12-21, on the schematic: hand-written SPICE with estimated wire loads and junction areas, no
+layout yet. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
+125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C), and each figure is the worst
+over corners, temperatures and mismatch samples.
 
 | Row of the specification | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Function: all-zero, all-ones, written and read-back rows, random MAC (wrong bits) | 0 | 0 | every corner | met, schematic |
-| MAC delay, input edge to last output bit settled | 3 ns | 2.84 ns | ss, -40 C | met, schematic |
-| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 2.84 ns | ss, -40 C | missed (stretch), schematic |
-| Energy, all-ones MAC after all-zeros, tt | 6 pJ | 3.64 pJ | tt | met, schematic |
-| Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 148 mV | fs, 125 C (mean), sf, -40 C (sigma) | met, schematic |
-| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.158 ns | ss | met, schematic |
-| Read access, clock edge to latched data (10 samples) | 3 ns | 1.53 ns | ss | met, schematic |
-| Standby leakage, ff, 1.32 V, 125 C | 5 uA | 7.07 uA | ff | missed, schematic, listed in `signoff/pending` |
+| MAC delay, input edge to last output bit settled | 3 ns | 2.90 ns | ss, -40 C | met, schematic |
+| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 2.90 ns | ss, -40 C | missed (stretch), schematic |
+| Energy, all-ones MAC after all-zeros | 6 pJ | 3.66 pJ | tt | met, schematic |
+| Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 135 mV | ff, 125 C (mean 173 mV), sf, -40 C (sigma 9.3 mV) | met, schematic |
+| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.28 ns | ss | met, schematic |
+| Read access, clock edge to latched data (10 samples) | 3 ns | 1.95 ns | ss | met, schematic |
+| Standby leakage, ff, 1.32 V, 125 C | 5 uA | 4.93 uA | ff, all weights 15 | met, schematic, without the sequencer |
 | Timing model against the transistors | 15 % | | | not built |
 | Sequencer bench, reset test and flow | | | | not built |
 
-The reverse MAC transition (240 to 0) takes 3.08 pJ at tt (energy bench). The
-timing model, the sequencer, the layout and the datasheet are not built yet,
-and every such part stands in `signoff/pending`. The layout has not been drawn,
-so no figure here is from an extracted netlist.
+The timing model, the sequencer, the layout and the datasheet's extracted
+figures are not built yet, and every such part stands in `signoff/pending`.
+No figure here is from an extracted netlist. The standby figure does not
+include the sequencer, which is not built yet, and leaves it only 0.07 uA.
+
+## Run time
+
+One run of the column bench takes 240 CPU seconds at ss and 225 to 495 at the
+other corners. The whole sign-off run holds 817 simulations and 3,900 CPU
+seconds, about 11 minutes on 8 cores. CI prints the CPU time of every bench
+from the ngspice logs (`benches/cpu_report.py`).
 
 ## Ports
 
