@@ -35,7 +35,8 @@ Status says what has been run, at which corners, and what has not.
        or unchanged Q. The write bench starts the cell opposite by ``.ic`` and
        writes both values.
      - read and write benches.
-     - See the read and write rows of the results table.
+     - Met at every corner. The read bench fails a read whose latch already
+       holds the answer (``tests/test_read_bench.py``).
    * - 3
      - A, WE and D moving at the falling clock edge write the next cycle's D
        into the old row, or pulse another wordline onto a discharged
@@ -45,7 +46,8 @@ Status says what has been run, at which corners, and what has not.
        the registered WE. Precharge turns off before WLEN and WEN rise.
      - read bench case that moves A, WE and D at the falling edge and checks
        every other wordline stays under 0.3 V.
-     - See the read row of the results table.
+     - Met at every corner. The highest unselected wordline stays under
+       16 mV.
    * - 4
      - A sequencer that registers all 64 activation bits leaks 3 to 6 uA at
        ff and 125 C, and one weight pattern hides the worst case.
@@ -53,7 +55,8 @@ Status says what has been run, at which corners, and what has not.
      - The sequencer does not register x. The standby bench takes the worst of
        all-0, all-15 and random weights.
      - standby bench at ff, 1.32 V, 125 C.
-     - Open. The column alone leaks 7.9 uA before the sequencer joins.
+     - Met without the sequencer, 4.93 uA. The sequencer's netlist is not
+       in the bench yet.
    * - 5
      - A sum arc of half its real length puts the longest route at 4.25 ns
        at 1x sizing.
@@ -62,13 +65,13 @@ Status says what has been run, at which corners, and what has not.
        at most 2x the sum core.
      - full adder arcs at ss (-40 C, 125 C) and fs; mac bench with the longest
        sensitised pair.
-     - Open. 3.14 ns at ss and -40 C after seven sizings (design notes).
+     - Met, 2.90 ns at ss and -40 C, after thirteen sizings (design notes).
    * - 6
      - A 3x carry core costs 7.6 to 8.1 pJ against 6 pJ.
      - Serious
      - Carry core capped at 2x, speed from polarity and short wires.
      - energy bench, rerun with the mac bench after each adder resize.
-     - Met at tt, 4.19 pJ.
+     - Met at tt, 3.66 pJ.
    * - 7
      - The kit's slow corner is hot while the locked ss corner is cold.
      - Minor
@@ -81,7 +84,8 @@ Status says what has been run, at which corners, and what has not.
      - Weights preloaded by ``.ic``, one column deck with two runs, step of
        10 ps or more.
      - column deck timed at ss; CPU time of every bench printed in CI.
-     - Column deck at ss timed (README); CI prints each bench's CPU time.
+     - Column deck takes 495 CPU seconds at ss (README). CI prints each
+       bench's CPU time.
    * - 9
      - Rise and fall arcs differ by 15 to 60 %, and edge rate moves them by
        20 to 40 %.
@@ -94,7 +98,7 @@ Status says what has been run, at which corners, and what has not.
      - Minor
      - Budget line corrected.
      - read bench at ss and sf.
-     - See the read row of the results table.
+     - Met, read access 1.95 ns at ss.
    * - 11
      - The sequencer cannot see a write during a run.
      - Minor
@@ -106,7 +110,7 @@ Status says what has been run, at which corners, and what has not.
      - Minor
      - Writes timed in both directions.
      - write bench.
-     - See the write row of the results table.
+     - Met, 0.28 ns at ss, both directions.
    * - 13
      - A 400 MHz cycle leaves little for the column once launch and capture
        are counted.
@@ -120,7 +124,7 @@ Status says what has been run, at which corners, and what has not.
      - Minor
      - 75 mV target, device areas set for sigma.
      - rsnm bench, 50 samples at five corners and both temperatures.
-     - Met. Worst mean less four worst sigma is 148 mV.
+     - Met. Worst mean less four worst sigma is 135 mV.
    * - 15
      - Predecoders swapped at the wordline drivers pass benches that write
        only rows whose address halves are equal.

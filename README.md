@@ -54,8 +54,8 @@ include the sequencer, which is not built yet, and leaves it only 0.07 uA.
 
 ## Run time
 
-One run of the column bench takes 240 CPU seconds at ss and 225 to 495 at the
-other corners. The whole sign-off run holds 817 simulations and 3,900 CPU
+One run of the column bench takes 155 to 165 CPU seconds at tt, ff, sf and fs
+and 495 at ss, within a budget of 10 CPU minutes a corner. The whole sign-off run holds 817 simulations and 3,900 CPU
 seconds, about 11 minutes on 8 cores. CI prints the CPU time of every bench
 from the ngspice logs (`benches/cpu_report.py`).
 
