@@ -8,22 +8,22 @@ Whole column: weights, read back and MAC
 * those four rows are active. Their high and low address halves differ, so a
 * swap of the predecoders sends the writes elsewhere and moves the sum.
 
-.param sram_on=0 in_edge=1n
+.param sram_on=0 in_edge=2n
 .param in_level0=1 in_level1=1 in_level2=1 in_level3=1 in_level4=1 in_level5=1 in_level6=1 in_level7=1 in_level8=1 in_level9=1 in_level10=1 in_level11=1 in_level12=1 in_level13=1 in_level14=1 in_level15=1
 
 * clock eight cycles of 5 ns in run 2 only
-v_clk s_clk 0 pwl(0n 0 1n 0 1.05n {vdd*sram_on*1} 3.5n {vdd*sram_on*1} 3.55n 0 6n 0 6.05n {vdd*sram_on*1} 8.5n {vdd*sram_on*1} 8.55n 0 11n 0 11.05n {vdd*sram_on*1} 13.5n {vdd*sram_on*1} 13.55n 0 16n 0 16.05n {vdd*sram_on*1} 18.5n {vdd*sram_on*1} 18.55n 0 21n 0 21.05n {vdd*sram_on*1} 23.5n {vdd*sram_on*1} 23.55n 0 26n 0 26.05n {vdd*sram_on*1} 28.5n {vdd*sram_on*1} 28.55n 0 31n 0 31.05n {vdd*sram_on*1} 33.5n {vdd*sram_on*1} 33.55n 0 36n 0 36.05n {vdd*sram_on*1} 38.5n {vdd*sram_on*1} 38.55n 0)
+v_clk s_clk 0 pwl(0n 0 2n 0 2.05n {vdd*sram_on*1} 4.5n {vdd*sram_on*1} 4.55n 0 7n 0 7.05n {vdd*sram_on*1} 9.5n {vdd*sram_on*1} 9.55n 0 12n 0 12.05n {vdd*sram_on*1} 14.5n {vdd*sram_on*1} 14.55n 0 17n 0 17.05n {vdd*sram_on*1} 19.5n {vdd*sram_on*1} 19.55n 0 22n 0 22.05n {vdd*sram_on*1} 24.5n {vdd*sram_on*1} 24.55n 0 27n 0 27.05n {vdd*sram_on*1} 29.5n {vdd*sram_on*1} 29.55n 0 32n 0 32.05n {vdd*sram_on*1} 34.5n {vdd*sram_on*1} 34.55n 0 37n 0 37.05n {vdd*sram_on*1} 39.5n {vdd*sram_on*1} 39.55n 0)
 
 * write rows 1, 6, 11 and 12, then read them back
-v_a0 s_a0 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n {vdd*sram_on*1} 25n {vdd*sram_on*1} 25.05n 0 30n 0 30.05n {vdd*sram_on*1} 35n {vdd*sram_on*1} 35.05n 0)
-v_a1 s_a1 0 pwl(0n 0 5n 0 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n {vdd*sram_on*1} 30n {vdd*sram_on*1} 30.05n {vdd*sram_on*1} 35n {vdd*sram_on*1} 35.05n 0)
-v_a2 s_a2 0 pwl(0n 0 5n 0 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n 0 15n 0 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n {vdd*sram_on*1} 30n {vdd*sram_on*1} 30.05n 0 35n 0 35.05n {vdd*sram_on*1})
-v_a3 s_a3 0 pwl(0n 0 5n 0 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n {vdd*sram_on*1} 35n {vdd*sram_on*1} 35.05n {vdd*sram_on*1})
-v_we s_we 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
-v_d0 s_d0 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
-v_d1 s_d1 0 pwl(0n {vdd*sram_on*1} 5n {vdd*sram_on*1} 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
-v_d2 s_d2 0 pwl(0n 0 5n 0 5.05n {vdd*sram_on*1} 10n {vdd*sram_on*1} 10.05n 0 15n 0 15.05n {vdd*sram_on*1} 20n {vdd*sram_on*1} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
-v_d3 s_d3 0 pwl(0n 0 5n 0 5.05n 0 10n 0 10.05n {vdd*sram_on*1} 15n {vdd*sram_on*1} 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0)
+v_a0 s_a0 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n {vdd*sram_on*1} 26n {vdd*sram_on*1} 26.05n 0 31n 0 31.05n {vdd*sram_on*1} 36n {vdd*sram_on*1} 36.05n 0)
+v_a1 s_a1 0 pwl(0n 0 6n 0 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n {vdd*sram_on*1} 31n {vdd*sram_on*1} 31.05n {vdd*sram_on*1} 36n {vdd*sram_on*1} 36.05n 0)
+v_a2 s_a2 0 pwl(0n 0 6n 0 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n 0 16n 0 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n {vdd*sram_on*1} 31n {vdd*sram_on*1} 31.05n 0 36n 0 36.05n {vdd*sram_on*1})
+v_a3 s_a3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n {vdd*sram_on*1} 36n {vdd*sram_on*1} 36.05n {vdd*sram_on*1})
+v_we s_we 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d0 s_d0 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d1 s_d1 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d2 s_d2 0 pwl(0n 0 6n 0 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n 0 16n 0 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d3 s_d3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
 
 * raise the active rows at in_edge
 v_in0 s_in0 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level0})
@@ -50,11 +50,11 @@ echo "vdd $&vsup" > checks.txt
 
 * run 1: all-zero, then all-ones with weight 15
 save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-tran 10p 8n
+tran 10p 9n
 rusage time
 wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-echo "sample full.txt mac 0.9e-9 0" >> checks.txt
-echo "sample full.txt mac 7.9e-9 240" >> checks.txt
+echo "sample full.txt mac 1.9e-9 0" >> checks.txt
+echo "sample full.txt mac 8.9e-9 240" >> checks.txt
 
 * run 2: the fixed random pattern
 alterparam weight0=9
@@ -90,17 +90,17 @@ alterparam in_level13=0
 alterparam in_level14=1
 alterparam in_level15=0
 alterparam sram_on=1
-alterparam in_edge=41n
+alterparam in_edge=42n
 reset
 save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
-tran 10p 48n
+tran 10p 49n
 rusage time
 wrdata pattern.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
-echo "sample pattern.txt mac 0.9e-9 0" >> checks.txt
-echo "sample pattern.txt q 2.57e-08 3" >> checks.txt
-echo "sample pattern.txt q 3.07e-08 5" >> checks.txt
-echo "sample pattern.txt q 3.57e-08 11" >> checks.txt
-echo "sample pattern.txt q 4.07e-08 4" >> checks.txt
-echo "sample pattern.txt mac 47.9e-9 62" >> checks.txt
+echo "sample pattern.txt mac 1.9e-9 0" >> checks.txt
+echo "sample pattern.txt q 2.67e-08 3" >> checks.txt
+echo "sample pattern.txt q 3.17e-08 5" >> checks.txt
+echo "sample pattern.txt q 3.67e-08 11" >> checks.txt
+echo "sample pattern.txt q 4.17e-08 4" >> checks.txt
+echo "sample pattern.txt mac 48.9e-9 62" >> checks.txt
 .endc
 .end

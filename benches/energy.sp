@@ -2,10 +2,10 @@ MAC energy of the column's compute path
 .csparam vsup={vdd}
 .include $ROOT/benches/compute_fixture.sp
 
-* Weight 15 in every row. The inputs move 0 -> 1 at 1 ns (all-zeros to
-* all-ones MAC) and back at 7 ns. Only the column's own supply is counted.
+* Weight 15 in every row. The inputs move 0 -> 1 at 2 ns (all-zeros to
+* all-ones MAC) and back at 8 ns. Only the column's own supply is counted.
 
-.tran 10p 13n
+.tran 10p 14n
 .save v(in0) i(vdd)
 
 .control
@@ -14,8 +14,8 @@ rusage time
 let half = vsup/2
 
 * find the input edges at the column's pins
-meas tran rise_edge when v(in0)=$&half rise=1
-meas tran fall_edge when v(in0)=$&half fall=1
+meas tran rise_edge when v(in0)=$&half rise=1 td=1.5n
+meas tran fall_edge when v(in0)=$&half fall=1 td=1.5n
 let rise_end = rise_edge + 5e-9
 let fall_end = fall_edge + 5e-9
 

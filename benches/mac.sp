@@ -2,11 +2,12 @@ MAC delay of the column's compute path
 .csparam vsup={vdd}
 .include $ROOT/benches/compute_fixture.sp
 
-* Run 1 holds weight 15 in every row and moves every input 0 -> 1 -> 0.
+* Run 1 holds weight 15 in every row and moves every input 0 -> 1 -> 0 at 2 ns
+* and 8 ns.
 * Run 2 holds the longest sensitised pair of tests/cases/mac_longest_pair.txt
 * (unit-delay search of the tree), whose MAC goes from 64 to 111.
 
-.tran 10p 13n
+.tran 10p 14n
 .save v(in0) v(in1) v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
 
 .control
@@ -18,11 +19,12 @@ echo "vdd $&vsup" > checks.txt
 * run 1: 0 -> 240 -> 0 with weight 15 everywhere
 run
 rusage time
-meas tran rise_edge when v(in0)=$&half rise=1
-meas tran fall_edge when v(in0)=$&half fall=1
+meas tran rise_edge when v(in0)=$&half rise=1 td=1.5n
+meas tran fall_edge when v(in0)=$&half fall=1 td=1.5n
 wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-echo "settle full.txt mac $&rise_edge 6.9e-9 240" >> checks.txt
-echo "settle full.txt mac $&fall_edge 13e-9 0" >> checks.txt
+echo "sample full.txt mac 1.9e-9 0" >> checks.txt
+echo "settle full.txt mac $&rise_edge 7.9e-9 240" >> checks.txt
+echo "settle full.txt mac $&fall_edge 14e-9 0" >> checks.txt
 
 * run 2: the longest sensitised pair
 alterparam weight0=14
@@ -93,9 +95,9 @@ reset
 run
 rusage time
 * row 1 moves 0 -> 1 in this pair, so its pin marks the input edge
-meas tran pair_edge when v(in1)=$&half rise=1
+meas tran pair_edge when v(in1)=$&half rise=1 td=1.5n
 wrdata pair.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-echo "sample pair.txt mac 0.9e-9 64" >> checks.txt
-echo "settle pair.txt mac $&pair_edge 6.9e-9 111" >> checks.txt
+echo "sample pair.txt mac 1.9e-9 64" >> checks.txt
+echo "settle pair.txt mac $&pair_edge 7.9e-9 111" >> checks.txt
 .endc
 .end

@@ -269,3 +269,16 @@ Sense amplifier tail leaked
    In standby the tail's drain sits near VDD through the input pair, so one
    2 um tail device leaked 15 nA per column. Two 3 um devices in series leak
    about 6 nA and sense as fast.
+
+Operating point slower than the transient
+   The first CI run used the stock ngspice build, about three times slower
+   than the build used while designing, and the column bench at ss did not
+   finish within 25 minutes (the mac bench at ss took 25 CPU minutes). Most of
+   the time went into the operating point with the weights held by ``.ic``,
+   where ngspice first tries plain Newton iterations on the whole column,
+   reorders the matrix many times and then falls back to gmin stepping. The
+   option ``noopiter`` goes straight to gmin stepping and gives the same
+   operating point, and the mac bench at ss now takes 3 CPU minutes in the
+   stock build. Skipping the operating point with ``uic`` was tried and not
+   kept: the stack nodes it leaves at 0 V made the MAC delay 0.12 ns longer
+   than from the settled state, and the whole column then gave wrong sums.
