@@ -91,7 +91,7 @@ precharged and the weights are kept.
 Characteristics
 ---------------
 
-The figures come from the sign-off run of 2026-12-21
+The figures come from the sign-off run in CI on a fresh clone on 2026-12-21
 (``signoff run signoff/cim_column.toml``, 817 simulations, schematic), except
 where another bench is named. Minimum and maximum are over the corners tt,
 ss, ff, sf and fs, both ends of the temperature range where the row asks for

@@ -84,8 +84,8 @@ Status says what has been run, at which corners, and what has not.
      - Weights preloaded by ``.ic``, one column deck with two runs, step of
        10 ps or more.
      - column deck timed at ss; CPU time of every bench printed in CI.
-     - Column deck takes 495 CPU seconds at ss (README). CI prints each
-       bench's CPU time.
+     - Column deck takes 524 CPU seconds at ss in CI (README). CI prints
+       each bench's CPU time.
    * - 9
      - Rise and fall arcs differ by 15 to 60 %, and edge rate moves them by
        20 to 40 %.

@@ -28,8 +28,8 @@ weights. The column runs from 1.08 to 1.32 V at junction temperatures from
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cim_column.toml`
-on 2026-12-21, on the schematic: hand-written SPICE with estimated wire loads and junction areas, no
+Every figure below comes from the `signoff run signoff/cim_column.toml` of the
+CI run (`.ci/run`) on a fresh clone on 2026-12-21, on the schematic: hand-written SPICE with estimated wire loads and junction areas, no
 layout yet. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C), and each figure is the worst
 over corners, temperatures and mismatch samples.
@@ -54,10 +54,11 @@ include the sequencer, which is not built yet, and leaves it only 0.07 uA.
 
 ## Run time
 
-One run of the column bench takes 155 to 165 CPU seconds at tt, ff, sf and fs
-and 495 at ss, within a budget of 10 CPU minutes a corner. The whole sign-off run holds 817 simulations and 3,900 CPU
-seconds, about 11 minutes on 8 cores. CI prints the CPU time of every bench
-from the ngspice logs (`benches/cpu_report.py`).
+CI runs the stock ngspice build. There, one run of the column bench takes up to
+524 CPU seconds (ss), within a budget of 10 CPU minutes a corner, and the
+longest mac run 182 CPU seconds. The whole sign-off run holds 817 simulations
+and 9,300 CPU seconds, and `.ci/run` took 26 minutes on 8 cores. CI prints the
+CPU time of every bench from the ngspice logs (`benches/cpu_report.py`).
 
 ## Ports
 
