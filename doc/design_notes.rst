@@ -45,8 +45,10 @@ and NOR 0.33 (rising P through the two-high PMOS stack), four sum arcs
 simply added. They do not add on the real route, because a sum arc and the
 carry ripple of the level above overlap in time, and the worst sum arc (A
 through CON) and the worst carry arc are seldom on one route. The mac bench
-with the longest sensitised pair gives 2.84 ns at ss and -40 C and 2.72 ns at
-ss and 125 C, against 3 ns. The 2 ns stretch is not reached.
+with the longest sensitised pair gave 2.84 ns at ss and -40 C and 2.72 ns at
+ss and 125 C for the sizing kept below, and 2.90 ns and 2.77 ns once the sum
+core's pull-ups were lengthened for standby leakage, against 3 ns. The arcs
+above were measured before that change. The 2 ns stretch is not reached.
 
 The sum arc is the one that does not scale. It contains the carry core, whose
 output CON also carries the next bit's CI, and its input A is a level link
@@ -153,7 +155,8 @@ unshared diffusions, which adds about 0.02 ns against line 1 and line 13.
 A further line with a 0.9 / 1.4 um carry core and 0.15 / 0.2 um inverters gave
 3.131 ns, so the carry core was left at 1.0 um. Energy is for an all-ones MAC
 after an all-zeros one (energy bench). The reverse transition of the kept
-sizing takes 3.08 pJ.
+sizing takes 3.08 pJ. The standby leakage work below later lengthened three
+pull-ups of the sum core, which moved the kept sizing to 2.90 ns and 3.66 pJ.
 
 Standby leakage
 ---------------
