@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff tables arcs pair corners clean
+.PHONY: all test pytest signoff tables arcs pair clean
 
 all:
 	signoff sim signoff/cim_column.toml column --corner tt

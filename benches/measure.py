@@ -39,9 +39,12 @@ def read_waveforms(path):
 def bus_bits(columns, bus):
     """Return the columns of bus0, bus1, ... in bit order."""
     bits = []
-    while f"v({bus}{len(bits)})" in columns or f"{bus}{len(bits)}" in columns:
-        key = f"v({bus}{len(bits)})"
-        bits.append(columns[key] if key in columns else columns[f"{bus}{len(bits)}"])
+    while True:
+        name = f"{bus}{len(bits)}"
+        signal = columns.get(f"v({name})", columns.get(name))
+        if signal is None:
+            break
+        bits.append(signal)
     if not bits:
         raise MeasureError(f"bus {bus} is not in the waveform file")
     return bits
@@ -57,6 +60,10 @@ def value_at(times, signal, when):
             v0, v1 = signal[index - 1], signal[index]
             return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
     return signal[-1]
+
+
+def wrong_bits(got, expected):
+    return bin(got ^ expected).count("1")
 
 
 def bus_value(columns, bus, when, threshold):
@@ -123,16 +130,15 @@ def run_checks(folder):
             if kind == "sample" and len(fields) == 5:
                 bus, when, expected = fields[2], float(fields[3]), int(fields[4])
                 got = bus_value(columns, bus, when, threshold)
-                wrong = bin(got ^ expected).count("1")
                 print(f"sample {bus} at {when * 1e9:.2f} ns: {got}, expected {expected}")
-                errors += wrong
+                errors += wrong_bits(got, expected)
             elif kind == "settle" and len(fields) == 6:
                 bus, start, stop, expected = fields[2], float(fields[3]), float(fields[4]), int(fields[5])
                 got = bus_value(columns, bus, stop, threshold)
                 delay = settle_time(columns, bus, start, stop, threshold)
                 print(f"settle {bus} from {start * 1e9:.2f} ns: {got}, expected {expected}, {delay * 1e9:.3f} ns")
                 delays.append(delay * 1e9 if got == expected else FAIL_NS)
-                errors += bin(got ^ expected).count("1")
+                errors += wrong_bits(got, expected)
             else:
                 raise MeasureError(f"cannot read the line {line!r}")
         except (IndexError, ValueError) as error:
