@@ -202,6 +202,64 @@ pattern is all-15, where every NOR's INB pull-up is off with its QB pull-up on.
 The sequencer's leakage is not yet in the bench, and the architecture's budget
 gives it 1.5 uA, so the column as it stands leaves no room for it.
 
+Standby attempt 1, bitcell devices off in standby
+-------------------------------------------------
+
+The standby row covers the column and the sequencer together, so the column
+must give back leakage before the sequencer joins the bench. Attempt 1 cuts
+the bitcell devices that are off in standby and are not on the MAC path. In
+the worst pattern (every weight 15, IN low, so INB high) one cell leaks
+23.3 nA at ff, 1.32 V and 125 C (single-cell operating point, schematic): the
+NOR's INB pull-up about 15 nA, the off pull-down 4.4 nA, the off pull-up
+1.3 nA and the access device on the low side 2.1 nA. A 1 um NMOS leaks
+7.2 nA/um at 0.13 um length and more when longer (halo implants), and
+14.9 nA/um at the minimum width of 0.15 um (narrow-width effect), so the
+least leaky NMOS is about 0.2 um wide at minimum length. The NOR's INB
+pull-up is on the MAC path and was left alone here.
+
+The pull-downs went from 0.6 to 0.4 um and the access devices from 0.3 to
+0.2 um, keeping the cell ratio of 2. Every figure below is from
+``signoff sim signoff/cim_column.toml`` on the schematic, at the corners named
+(rsnm at all five corners and both temperatures with 50 samples, write at sf,
+ss and fs with 50 samples, read at ss and sf with 10 samples, standby at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Attempt 1
+     - Limit
+   * - Column standby leakage, ff, all weights 15
+     - 4.93 uA
+     - 4.82 uA
+     - 5 uA for the column and the sequencer
+   * - Read SNM worst mean (ff, 125 C)
+     - 173 mV
+     - 170 mV
+     -
+   * - Read SNM worst sigma (sf, -40 C)
+     - 9.3 mV
+     - 11.8 mV
+     -
+   * - Read SNM margin, worst mean less four worst sigma
+     - 135 mV
+     - 123 mV
+     - 60 mV
+   * - Write, worst sample (ss)
+     - 0.28 ns
+     - 0.28 ns
+     - 1 ns
+   * - Read access, worst sample (ss)
+     - 1.95 ns
+     - 1.95 ns
+     - 3 ns
+
+The attempt gives back 0.11 uA. The bitline split at the fixed sense enable
+is about a third smaller, and every sample still read correctly at ss and
+sf. The large share left in the array is the NOR's INB pull-up, which is
+on the MAC path.
+
 Design failures
 ---------------
 

@@ -82,10 +82,18 @@ being captured.
 ## Using the project
 
 You need the sign-off tool `signoff`, which this project uses and does not
-contain, together with ngspice, Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is listed in
-`signoff/pending`.
+contain, together with ngspice, GNU make, Python 3 and the IHP SG13G2 PDK
+under `PDK_ROOT`. The Python packages that the scripts, tests and layout
+script import are pinned in `requirements.txt`. On a fresh machine, run these
+two commands from the project's root, as CI does:
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
