@@ -202,6 +202,62 @@ pattern is all-15, where every NOR's INB pull-up is off with its QB pull-up on.
 The sequencer's leakage is not yet in the bench, and the architecture's budget
 gives it 1.5 uA, so the column as it stands leaves no room for it.
 
+SRAM port benches and their run time
+------------------------------------
+
+The read bench took about half of the CPU time of a sign-off run, because each
+of its 50 sampled runs simulated 55 ns of reads, falling-edge writes and
+read-backs. It now stops at 9.9 ns, just after the timed read of row 0, and
+saves only CLK and Q. The writes of rows 1, 6, 11 and 12 with their inputs
+moving at the falling clock edge, the read-backs, the check of every cell and
+the wordline glitch check moved to the port bench (``benches/port.sp``, row
+sram_port_function), which runs once a corner without mismatch. The port bench
+reads row 0 and then row 1 before the writes, so the latches still flip from
+1010b to 0101b there, while the read bench times the flip from 0101b to 1010b.
+
+The table gives the CPU seconds of one run from ``signoff sim`` on the
+schematic with the stock ngspice, two read samples at each corner (the mean of
+the two runs) and one port run. Both read benches ran two runs at a time and
+the port bench three. The worst access figures of the two read benches agree
+within 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old read bench, s
+     - New read bench, s
+     - Port bench, s
+     - Access (new read bench, worst sample), ns
+   * - tt
+     - 89.1
+     - 23.6
+     - 79.6
+     - 1.360
+   * - ss
+     - 94.1
+     - 22.1
+     - 78.1
+     - 1.932
+   * - ff
+     - 85.3
+     - 18.8
+     - 74.6
+     - 1.092
+   * - sf
+     - 92.6
+     - 22.6
+     - 76.7
+     - 1.644
+   * - fs
+     - 82.6
+     - 20.7
+     - 74.8
+     - 1.773
+
+At about 22 s a run, the 50 read runs and the 5 port runs need about 1,500 CPU
+seconds together, against 4,942 s for the old read bench in the last CI run.
+
 Design failures
 ---------------
 

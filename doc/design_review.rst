@@ -44,10 +44,12 @@ Status says what has been run, at which corners, and what has not.
      - Serious
      - A, WE and D are registered on the rising edge. WEN comes from WLEN and
        the registered WE. Precharge turns off before WLEN and WEN rise.
-     - read bench case that moves A, WE and D at the falling edge and checks
-       every other wordline stays under 0.3 V.
-     - Met at every corner. The highest unselected wordline stays under
-       16 mV.
+     - port bench, which moves A, WE and D at the falling edge, checks that
+       every other wordline stays under 0.3 V and reads every written row
+       back (row sram_port_function).
+     - Met at every corner on the schematic. The highest unselected wordline
+       reaches 14.4 mV at ff (``signoff sim signoff/cim_column.toml port``
+       at the five corners; not yet in a CI run).
    * - 4
      - A sequencer that registers all 64 activation bits leaks 3 to 6 uA at
        ff and 125 C, and one weight pattern hides the worst case.
