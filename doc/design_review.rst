@@ -3,9 +3,11 @@ Design review
 
 The architecture of the column was reviewed before design work by reading and
 hand calculation. Each row below is one fault that the review showed with a failing
-case, then the fix taken and the test or run that covers it. The later cases
-(rows 15 to 17) came from a second reading of the architecture and the
-specification.
+case, then the fix taken and the test or run that covers it. Rows 15 to 19
+came from a second review after the first complete sign-off run, with the
+schematic's measured figures and the kit's Liberty and standard-cell netlists
+as data. Rows 20 to 22 came from a reading of the architecture and the
+specification while the column was first assembled.
 Status says what has been run, at which corners, and what has not.
 
 .. list-table::
@@ -128,6 +130,74 @@ Status says what has been run, at which corners, and what has not.
      - rsnm bench, 50 samples at five corners and both temperatures.
      - Met. Worst mean less four worst sigma is 135 mV.
    * - 15
+     - The sequencer's launch (clock tree, counter, select buffer,
+       multiplexer and idle gate) takes 1.47 ns with the 5 % derate against
+       a 1.0 ns budget at a 5 ns period, the 12-bit accumulate with its setup
+       misses its 1.0 ns too, and a binary counter pulses every col_in
+       between bits 2 and 1.
+     - Serious
+     - A 6.5 ns period from the kit's slow Liberty (launch 1.5, column 3.0,
+       capture 2.0 ns), a Gray-coded bit counter, and col_in not registered.
+     - flow rows at slow and fast with the 5 % derate; sequencer bench case
+       that checks col_in changes once per bit.
+     - Not built.
+   * - 16
+     - The standby row is the IP's, the column and the sequencer together.
+       The column leaks 4.93 uA and a sequencer of 16 kit flip-flops with its
+       gates adds 1.5 to 4.7 uA, and a bench with the SRAM port's inputs held
+       low only misses the inputs-high state.
+     - Serious
+     - The standby bench takes the whole IP with the sequencer's routed
+       netlist on the kit's standard-cell transistor netlists and the port's
+       inputs held both low and high. Three recorded attempts (fewest
+       flip-flops and gates, column devices off in standby and off the MAC
+       path, a footer on the tree) come before the row may be called out of
+       reach.
+     - standby bench at ff, 1.32 V, 125 C.
+     - Attempt 1 (bitcell pull-downs and access devices) brought the column
+       alone from 4.93 to 4.82 uA on the schematic (design notes). The
+       sequencer and the inputs-high state are not in the bench yet.
+   * - 17
+     - A gdstk reference carries no instance name, so the extraction names
+       the cells in file order and unlabelled Q and QB get names from their
+       coordinates. The benches' preloads then miss, the runs start from the
+       operating point, and run 1 of the column bench (every weight 15)
+       cannot see a permuted mapping.
+     - Serious
+     - Property 61 of each reference holds the schematic name (xr0b0 to
+       xr15b3), the drawn cell labels Q and QB, and run 1 of the column bench
+       preloads a different weight in every row and checks the MAC of eight
+       active rows and of all rows. A run whose log shows an ``.ic`` on a
+       missing node is refused by the sign-off command, so the row fails.
+     - column, mac, read and port benches on the extracted array.
+     - Column bench at tt met on the schematic with the new run 1. The
+       extracted array is not yet in the sign-off.
+   * - 18
+     - A signed agreement lets a model at 2.17 ns pass against 2.90 ns on
+       the transistors, an error window of T less the capture setup ignores
+       the sequencer's launch, and a hard-coded pair compares the wrong
+       figure once another pair becomes the worst.
+     - Serious
+     - agreement_pct is the absolute difference over the transistor figure,
+       the window subtracts launch and capture from the flow's slow figures,
+       and the model bench finds the worst pair by its own search.
+     - model tests at 0.8 and 1.2 times the transistor figure in both
+       orders; model bench at every corner.
+     - Not built.
+   * - 19
+     - The first run held 9,300 CPU seconds, and the model row and its fault
+       at about 3 minutes a run, with the extracted array, the analog
+       configurations and the flow, pass the 11,000 s that keeps CI inside
+       120 minutes on 2 cores.
+     - Serious
+     - The read bench stops after the timed read, and its writes and checks
+       run once a corner in the port bench. The model bench's transistor
+       half is one pair with eight saved outputs.
+     - CPU report that CI prints.
+     - The short read bench and the port bench take about 1,500 CPU seconds
+       together on the schematic, against 4,942 s for the old read bench.
+       Not yet in a CI run.
+   * - 20
      - Predecoders swapped at the wordline drivers pass benches that write
        only rows whose address halves are equal.
      - Serious
@@ -136,7 +206,7 @@ Status says what has been run, at which corners, and what has not.
        all 16 addresses.
      - column bench; ``tests/test_decoder.py``.
      - Column bench met at tt. Test passes.
-   * - 16
+   * - 21
      - A net that glitches and returns to its old value has no arrival in a
        one-arrival timing model (weights 8, 7, 1, MAC 8 before and after).
      - Serious
@@ -145,7 +215,7 @@ Status says what has been run, at which corners, and what has not.
      - ``tests/test_tree_timing.py`` (the 8 to 8 pair settles at 2.12 ns in
        unit delays).
      - Test passes. The transistor run of this pair waits for the model.
-   * - 17
+   * - 22
      - WE asserted with start launches activation bit 3 while a wordline
        rises, and the first partial sum (weight 8) is captured wrong at ss.
      - Serious
