@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff tables arcs pair clean
+.PHONY: all test pytest signoff tables arcs pair crossings mac-mismatch clean
 
 all:
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -29,6 +29,24 @@ arcs:
 	signoff sim signoff/cim_column.toml arcs --corner ss --at temp=-40,125
 	signoff sim signoff/cim_column.toml arcs --corner fs
 	signoff sim signoff/cim_column.toml arcs --corner tt
+
+# Each block's shortest bench, with its sample count, at the crossings of the
+# supply and temperature ranges. Outside CI, results go in the design notes.
+CROSSING_BENCHES := rsnm:10 write:10 read:2 arcs: mac:
+
+crossings:
+	@status=0; for entry in $(CROSSING_BENCHES); do \
+		bench=$${entry%:*}; samples=$${entry#*:}; \
+		run="signoff sim signoff/cim_column.toml $$bench -j $(JOBS) $${samples:+--samples $$samples}"; \
+		$$run --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/$$bench/ss_1v32 || status=1; \
+		$$run --corner ff --at vdd=1.08 --at temp=125 --out build/crossings/$$bench/ff_1v08 || status=1; \
+		$$run --corner ss --at vdd=1.08 --at temp=125 --out build/crossings/$$bench/ss_125c || status=1; \
+		$$run --corner sf,fs --at vdd=1.08 --at temp=-40,125 --out build/crossings/$$bench/sf_fs || status=1; \
+		$$run --corner tt --at vdd=1.2 --at temp=-40,125 --out build/crossings/$$bench/tt || status=1; \
+	done; exit $$status
+
+mac-mismatch:
+	signoff sim signoff/sweeps/mac_mismatch.toml mac -j $(JOBS) --corner ss --at temp=-40 --samples 10 --out build/mac_mismatch
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
