@@ -260,6 +260,266 @@ is about a third smaller, and every sample still read correctly at ss and
 sf. The large share left in the array is the NOR's INB pull-up, which is
 on the MAC path.
 
+Crossings of supply and temperature
+-----------------------------------
+
+Each of the five corners pairs its process with one supply and one
+temperature, while the specification's ranges allow any pairing. ``make
+crossings`` runs the shortest bench of each block once at these points:
+
+- ss at 1.32 V and -40 C, and ss at 1.08 V and 125 C, because the kit's own
+  slow point is hot
+- ff at 1.08 V and 125 C, where leakage works against the bitline split and
+  the cell's hold
+- sf and fs at 1.08 V, at -40 C and at 125 C
+- tt at 1.2 V, at -40 C and at 125 C
+
+Every point is one ``signoff sim signoff/cim_column.toml BENCH --corner X
+--at vdd=V --at temp=T`` with its own folder under ``build/crossings/``. The
+two ``--at`` options combine, and they replace the supply and temperature
+that a row names. Check the first line of a run's deck (``run.sp``), which
+gives the process, supply and temperature that were simulated. This was
+checked for every run below. The target takes ``JOBS`` as its core count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Mismatch samples
+   * - bitcell
+     - rsnm
+     - 10 (seeds 1 to 10)
+   * - wordline driver, precharge, write driver
+     - write
+     - 10 (seeds 1 to 10)
+   * - registers, predecoders, control, sense amplifiers
+     - read
+     - 2 (seeds 1 and 2)
+   * - full adder
+     - arcs
+     - none
+   * - input driver, NOR, product driver, adder tree
+     - mac
+     - none
+
+The column contains no resistor or capacitor device of the PDK, so there is
+no crossing of passives against transistors.
+
+Every figure in the table is from the schematic with estimated wire loads. It
+comes from one run of ``make crossings JOBS=3``, whose ss point at 1.08 V and
+125 C was run on its own with the same command lines. The figures are these:
+
+- rsnm: the read SNM's mean less four sigma over the 10 samples. The
+  specification sets the row at 1.08 V, so the points at 1.2 V and 1.32 V are
+  given for information.
+- write: the slowest flip of the 10 samples, the worse of writing a 1 and a 0.
+- read: the slower access of the 2 samples. Each run also checks every word
+  read, the four written rows and the unselected wordlines, and found no error
+  at any point.
+- arcs: the slower edge of the carry arc and of the sum arc through CON, in
+  ns. No row of the specification applies to them, and they are given to show
+  how the MAC delay is made up.
+- mac: the slowest of the 0 to 240, 240 to 0 and longest-pair transitions.
+  Every transition settled to the right sum at every point.
+
+=====  =================  =============================  ==============  ========
+Bench  Crossing           Figure                         Limit           Result
+=====  =================  =============================  ==============  ========
+rsnm   ss, 1.32 V, -40 C  245 mV (mean 294, sigma 12.1)  at least 60 mV  pass
+rsnm   ss, 1.08 V, 125 C  171 mV (mean 219, sigma 11.9)  at least 60 mV  pass
+rsnm   ff, 1.08 V, 125 C  118 mV (mean 166, sigma 11.9)  at least 60 mV  pass
+rsnm   sf, 1.08 V, -40 C  205 mV (mean 252, sigma 11.8)  at least 60 mV  pass
+rsnm   sf, 1.08 V, 125 C  168 mV (mean 216, sigma 11.8)  at least 60 mV  pass
+rsnm   fs, 1.08 V, -40 C  167 mV (mean 213, sigma 11.6)  at least 60 mV  pass
+rsnm   fs, 1.08 V, 125 C  120 mV (mean 168, sigma 11.9)  at least 60 mV  pass
+rsnm   tt, 1.2 V, -40 C   203 mV (mean 250, sigma 11.8)  at least 60 mV  pass
+rsnm   tt, 1.2 V, 125 C   156 mV (mean 205, sigma 12.0)  at least 60 mV  pass
+write  ss, 1.32 V, -40 C  0.158 ns                       at most 1 ns    pass
+write  ss, 1.08 V, 125 C  0.283 ns                       at most 1 ns    pass
+write  ff, 1.08 V, 125 C  0.185 ns                       at most 1 ns    pass
+write  sf, 1.08 V, -40 C  0.258 ns                       at most 1 ns    pass
+write  sf, 1.08 V, 125 C  0.267 ns                       at most 1 ns    pass
+write  fs, 1.08 V, -40 C  0.182 ns                       at most 1 ns    pass
+write  fs, 1.08 V, 125 C  0.197 ns                       at most 1 ns    pass
+write  tt, 1.2 V, -40 C   0.161 ns                       at most 1 ns    pass
+write  tt, 1.2 V, 125 C   0.183 ns                       at most 1 ns    pass
+read   ss, 1.32 V, -40 C  1.193 ns, no error             at most 3 ns    pass
+read   ss, 1.08 V, 125 C  2.075 ns, no error             at most 3 ns    pass
+read   ff, 1.08 V, 125 C  1.496 ns, no error             at most 3 ns    pass
+read   sf, 1.08 V, -40 C  1.645 ns, no error             at most 3 ns    pass
+read   sf, 1.08 V, 125 C  1.752 ns, no error             at most 3 ns    pass
+read   fs, 1.08 V, -40 C  1.645 ns, no error             at most 3 ns    pass
+read   fs, 1.08 V, 125 C  1.774 ns, no error             at most 3 ns    pass
+read   tt, 1.2 V, -40 C   1.296 ns, no error             at most 3 ns    pass
+read   tt, 1.2 V, 125 C   1.454 ns, no error             at most 3 ns    pass
+arcs   ss, 1.32 V, -40 C  carry 0.122, sum 0.378 ns      no row          recorded
+arcs   ss, 1.08 V, 125 C  carry 0.204, sum 0.623 ns      no row          recorded
+arcs   ff, 1.08 V, 125 C  carry 0.136, sum 0.388 ns      no row          recorded
+arcs   sf, 1.08 V, -40 C  carry 0.175, sum 0.513 ns      no row          recorded
+arcs   sf, 1.08 V, 125 C  carry 0.175, sum 0.486 ns      no row          recorded
+arcs   fs, 1.08 V, -40 C  carry 0.160, sum 0.529 ns      no row          recorded
+arcs   fs, 1.08 V, 125 C  carry 0.157, sum 0.492 ns      no row          recorded
+arcs   tt, 1.2 V, -40 C   carry 0.129, sum 0.397 ns      no row          recorded
+arcs   tt, 1.2 V, 125 C   carry 0.135, sum 0.396 ns      no row          recorded
+mac    ss, 1.32 V, -40 C  1.672 ns, right sums           at most 3 ns    pass
+mac    ss, 1.08 V, 125 C  2.765 ns, right sums           at most 3 ns    pass
+mac    ff, 1.08 V, 125 C  1.817 ns, right sums           at most 3 ns    pass
+mac    sf, 1.08 V, -40 C  2.174 ns, right sums           at most 3 ns    pass
+mac    sf, 1.08 V, 125 C  2.066 ns, right sums           at most 3 ns    pass
+mac    fs, 1.08 V, -40 C  2.567 ns, right sums           at most 3 ns    pass
+mac    fs, 1.08 V, 125 C  2.443 ns, right sums           at most 3 ns    pass
+mac    tt, 1.2 V, -40 C   1.787 ns, right sums           at most 3 ns    pass
+mac    tt, 1.2 V, 125 C   1.763 ns, right sums           at most 3 ns    pass
+=====  =================  =============================  ==============  ========
+
+No block stopped working and no row was missed at any crossing, so no
+pending row follows from them. Some points repeat what CI runs already (the
+mac bench at both temperature ends of every corner, the rsnm bench at 1.08 V
+at every corner and both ends, and sf and fs at their own temperatures), and
+they agree with CI's figures. The 2 ns stretch row, which gates nothing, is
+met at ss and 1.32 V, at ff and 1.08 V and at tt, and missed at the other
+points.
+
+Three results are worth knowing when you change the column:
+
+- The slowest read of the range is ss at 1.08 V and 125 C (2.08 ns), which
+  CI does not run. CI's read at ss and -40 C gives 1.95 ns. Both are
+  within the 3 ns row, but the hot point is above the architecture's 2.0 ns
+  plan for the read.
+- At ff, 1.08 V and 125 C, where leakage works against the bitline split and
+  the cell's hold, every read returns the right word (1.50 ns), and after
+  writing a 1 and a 0 the cell's Q sits at 1.078 V and below 25 uV. The read
+  bench does not save the bitlines, so the split at sense enable was not
+  measured.
+- The lowest read SNM margin is at ff, 1.08 V and 125 C (118 mV) and at fs,
+  1.08 V and 125 C (120 mV), both points that CI holds with 50 samples.
+
+MAC delay under mismatch
+------------------------
+
+``make mac-mismatch`` runs the mac bench at ss, 1.08 V and -40 C, once
+without mismatch and over 10 mismatch samples (seeds 1 to 10, the PDK's
+``mos_ss_mismatch`` library). The specification's MAC delay row has no
+samples, so ``--samples`` does not reach it. The target uses a configuration
+of its own, ``signoff/sweeps/mac_mismatch.toml``, which includes the column's
+configuration and adds a row that holds every sample to the specification's
+3 ns. It sits below ``signoff/`` rather than in it, so that the loop of
+``make test`` over the configurations in ``signoff/`` leaves it out. About 11
+runs of 3 CPU minutes each are made, so give it ``JOBS=3`` or more.
+
+Every figure below is from the schematic, in the run of ``make mac-mismatch
+JOBS=3``. Times are in ns from the input edge to the last output bit
+settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 0 to 240
+     - 240 to 0
+     - Longest pair
+     - Worst
+   * - no mismatch
+     - 2.902
+     - 2.306
+     - 2.510
+     - 2.902
+   * - 1
+     - 2.927
+     - 2.313
+     - 2.503
+     - 2.927
+   * - 2
+     - 2.911
+     - 2.334
+     - 3.050
+     - 3.050
+   * - 3
+     - 2.935
+     - 2.311
+     - 2.971
+     - 2.971
+   * - 4
+     - 2.904
+     - 2.269
+     - 2.928
+     - 2.928
+   * - 5
+     - 2.852
+     - 2.312
+     - 2.779
+     - 2.852
+   * - 6
+     - 2.885
+     - 2.248
+     - 2.566
+     - 2.885
+   * - 7
+     - 2.862
+     - 2.257
+     - 2.509
+     - 2.862
+   * - 8
+     - 2.891
+     - 2.351
+     - 2.969
+     - 2.969
+   * - 9
+     - 2.887
+     - 2.407
+     - 2.636
+     - 2.887
+   * - 10
+     - 2.901
+     - 2.362
+     - 2.791
+     - 2.901
+
+Over the 10 samples the worst transition has a mean of 2.923 ns and a sigma
+of 0.060 ns, and its worst is 3.050 ns (seed 2). Every sample gave the right
+sums. The schematic without mismatch leaves 0.10 ns against the 3 ns row,
+and mismatch alone takes more than that, so one sample in ten misses the row
+by 0.05 ns. The mean plus three sigma is 3.10 ns. The row in CI has no
+samples and still passes at 2.90 ns, so this miss is listed in
+``signoff/pending``.
+
+The 0 to 240 transition moves little (2.85 to 2.94 ns). The longest pair,
+which gives 2.51 ns without mismatch, spreads from 2.50 to 3.05 ns, because
+MAC5 glitches in six of the ten samples. In seed 2, MAC5 rises at 2.05 ns,
+falls at 2.48 ns and rises for good at 3.05 ns after the input edge. A
+diagnostic rerun of seeds 2 and 7 with more nodes saved (not a bench of the
+project, run once) traced the pulse to bit 5 of the second 6-bit adder
+(``xtree.xlevel3_1``), whose SN5 feeds operand B5 of the 7-bit adder:
+
+- Bit 4 of the 5-bit adder ``xlevel2_2`` pulses (SN4 up at 1.05 ns, down at
+  1.75 ns), so the carry into bit 5 of ``xlevel3_1`` (``con4``) pulses too.
+  It falls at 1.32 ns and recovers at 2.28 ns in seed 2, and at 1.34 and
+  2.14 ns in seed 7.
+- Operand A5 of that bit (CO of ``xlevel2_2``) falls at 1.78 ns in both
+  seeds, and the sum arc from it ends at about 2.2 ns.
+- In seed 7 the carry recovers before the sum has switched, the two changes
+  cancel and SN5 rises once (1.66 ns). In seed 2 the carry recovers 0.14 ns
+  later, SN5 completes a full pulse (up 1.62, down 2.20, up 2.64 ns), and the
+  7-bit adder's sum arc carries it to MAC5 at 3.05 ns.
+
+The longest pair was found by a unit-delay search of the tree, which sees no
+such hazard. A race of about 0.1 ns between the end of a carry pulse and a
+sum arc decides whether the pulse survives, and mismatch moves the race by
+that much. The proposed mend has two parts, neither of them made yet:
+
+- Search pairs again with an event-driven evaluation that keeps every
+  transition and spreads each arc by its mismatch sigma, as the timing model
+  must, and add the worst pair that ends in a full pulse to the mac bench as
+  a third run.
+- Recover at least 0.15 ns on the MAC path at ss and -40 C, so that the worst
+  sample keeps the 0.10 ns margin that the extracted array needs. The
+  candidates are the NOR's rising P through its two-high PMOS stack
+  (0.33 ns with the input driver) and the sum core's pull-ups, which cost
+  0.06 ns when they were lengthened for standby leakage. Each must be judged
+  against the standby leakage and energy rows and with ``make
+  mac-mismatch``.
+
 Design failures
 ---------------
 

@@ -102,6 +102,8 @@ means that every failing item is listed in `signoff/pending`.
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
 | `make pair` | searches the longest sensitised vector pair of the tree again |
+| `make crossings JOBS=3` | runs each block's shortest bench at the supply and temperature crossings, outside CI |
+| `make mac-mismatch JOBS=3` | runs the mac bench at ss and -40 C over 10 mismatch samples, outside CI |
 
 The benches are plain ngspice decks in `benches/`, the leaf cells are in
 `cells/` and the assemblies in `top/`. `doc/design_notes.rst` keeps the sizing
