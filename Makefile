@@ -30,10 +30,10 @@ arcs:
 	signoff sim signoff/cim_column.toml arcs --corner fs
 	signoff sim signoff/cim_column.toml arcs --corner tt
 
-# Each block's shortest bench, with its sample count, at the crossings of the
-# supply and temperature ranges. Outside CI, results go in the design notes.
+# Shortest bench of each block, with its mismatch samples
 CROSSING_BENCHES := rsnm:10 write:10 read:2 arcs: mac:
 
+# Run every bench at each crossing and fail at the end if any run failed
 crossings:
 	@status=0; for entry in $(CROSSING_BENCHES); do \
 		bench=$${entry%:*}; samples=$${entry#*:}; \
@@ -45,6 +45,7 @@ crossings:
 		$$run --corner tt --at vdd=1.2 --at temp=-40,125 --out build/crossings/$$bench/tt || status=1; \
 	done; exit $$status
 
+# Run the mac bench's own configuration, which CI's loop over signoff/*.toml leaves out
 mac-mismatch:
 	signoff sim signoff/sweeps/mac_mismatch.toml mac -j $(JOBS) --corner ss --at temp=-40 --samples 10 --out build/mac_mismatch
 
