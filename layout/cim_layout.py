@@ -26,12 +26,12 @@ CONT, CONT_SPACE, ACT_CONT, POLY_CONT = 160, 180, 70, 70
 CONT_GATE, CONT_POLY_ACT, POLY_ACT, ENDCAP, POLY_SPACE = 110, 140, 70, 180, 180
 ACT_SPACE, TAP, RAIL = 210, 300, 210
 M1_SPACE, END = 180, 50
-VIA, VIA_M1, PAD_M2 = 190, 10, 380
+VIA, VIA_M1, PAD = 190, 10, 720
 PSD_GATE, PSD_NTAP, PSD_ACT, WELL_TAP = 300, 30, 180, 240
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
 
 HALF = CONT // 2
 
@@ -78,16 +78,24 @@ HEIGHT = P_TOP + PSD_GATE + PSD_NTAP + TAP // 2
 WELL_BOTTOM = (N_TOP + P_BOTTOM) // 10 * 5
 
 # place the row wires: INB and WL in the cell, the four P tracks of a row in the array
-Y_INB = RAIL // 2 + M1_SPACE + VIA // 2 + END
+# Four M3 tracks (INB, WL and the short P routes of the two east places) and two M4
+# tracks (the long P routes of the two west places) are spread evenly over the row
+# and its mirror images, because a minimum space between two of them couples
+# about 0.15 fF/um.
+M3_TRACKS = [round(HEIGHT * (2 * n + 1) / 40) * 5 for n in range(4)]
+Y_INB, Y_WL = M3_TRACKS[:2]
+P_TRACKS = [("m4", 900), ("m4", 2630), ("m3", M3_TRACKS[2]), ("m3", M3_TRACKS[3])]
 X_INB = X_NOR_END - HALF - M1_SPACE - VIA // 2 - VIA_M1
 X_WL_VIA = X_MID - HALF - M1_SPACE - VIA // 2 - END
-Y_WL = 1250
-P_TRACKS = [round((Y_WL + 500 + n * (HEIGHT - 850 - Y_WL) / (BITS - 1)) / 5) * 5 for n in range(BITS)]
 Y_P_VIA = Y_PMOS_CONT + CONT + CONT_SPACE
+P_STUB = (P_TRACKS[0][1] - VIA // 2 - END, P_TRACKS[-1][1] + VIA // 2 + END)
 
 assert X_INB - 150 >= X_NOR_QB + GATE_L // 2 + POLY_SPACE, "INB pad too near the NOR's QB gate"
 assert Y_WL_CONT - HALF >= TAP // 2 + CONT_POLY_ACT, "WL contact too near the substrate tap"
 assert N_TOP + 310 <= WELL_BOTTOM <= P_BOTTOM - 310, "NWell edge too near a device"
+assert RAIL // 2 + M1_SPACE + VIA // 2 + END <= Y_INB <= Y_P_CONT - HALF - END - M1_SPACE - VIA // 2 - END, "INB stack does not fit"
+assert P_STUB[0] >= Y_INB + 100 + 210, "P stub too near the INB pad"
+assert all(abs(y - track) >= 410 for layer, y in P_TRACKS if layer == "m4" for track in (Y_WL, Y_INB)), "M4 stack pad too near an M3 track"
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -193,7 +201,7 @@ def draw_bitcell():
     via_pad = VIA // 2 + VIA_M1
     box(cell, "m1", X_NOR_END - via_pad, Y_PMOS_CONT - HALF, X_NOR_END + via_pad, Y_P_VIA + VIA // 2 + END)
     square(cell, "via1", X_NOR_END, Y_P_VIA, VIA)
-    box(cell, "m2", X_NOR_END - 100, P_TRACKS[0] - VIA // 2 - END, X_NOR_END + 100, P_TRACKS[-1] + VIA // 2 + END)
+    box(cell, "m2", X_NOR_END - 100, P_STUB[0], X_NOR_END + 100, P_STUB[1])
     label(cell, "m2", "P", X_NOR_END, Y_P_VIA)
 
     # run the bitlines on M2 from the access devices' outer contacts
@@ -215,7 +223,7 @@ def draw_bitcell():
     # lift INB from its poly contact to its M3 track through one stack
     box(cell, "m1", X_NOR_VSS + HALF + M1_SPACE, Y_INB - VIA // 2 - END, X_INB + via_pad, Y_INB + VIA // 2 + END)
     square(cell, "via1", X_INB, Y_INB, VIA)
-    square(cell, "m2", X_INB, Y_INB, PAD_M2)
+    box(cell, "m2", X_INB - PAD // 2, Y_INB - 100, X_INB + PAD // 2, Y_INB + 100)
     square(cell, "via2", X_INB, Y_INB, VIA)
     box(cell, "m3", 0, Y_INB - 100, WIDTH, Y_INB + 100)
     label(cell, "m3", "INB", WIDTH // 2, Y_INB)
@@ -248,11 +256,17 @@ def draw_array(bitcell):
             reference.set_gds_property(61, f"xr{row}b{bit}")
             cell.add(reference)
 
-            # take P east to the tree on the row's track of this place
-            x, y = stub(place), across(P_TRACKS[place])
+            # take P east to the tree on the row's track of this place, lifting it to M4 through a pad
+            layer, track = P_TRACKS[place]
+            x, y = stub(place), across(track)
             square(cell, "via2", x, y, VIA)
-            box(cell, "m3", x - VIA // 2 - END, y - 100, east, y + 100)
-            label(cell, "m3", f"P{row}_{bit}", east - 100, y)
+            if layer == "m4":
+                inward = -1 if flip_x else 1
+                left, right = sorted((x + inward * (VIA // 2 + END), x - inward * (PAD - VIA // 2 - END)))
+                box(cell, "m3", left, y - 100, right, y + 100)
+                square(cell, "via3", x, y, VIA)
+            box(cell, layer, x - VIA // 2 - END, y - 100, east, y + 100)
+            label(cell, layer, f"P{row}_{bit}", east - 100, y)
 
         label(cell, "m3", f"WL{row}", 100, across(Y_WL))
         label(cell, "m3", f"INB{row}", 100, across(Y_INB))
@@ -263,7 +277,8 @@ def draw_array(bitcell):
             label(cell, "m2", f"{name}{bit}", place * WIDTH + (WIDTH - x if place % 2 else x), HEIGHT // 2)
 
     # strap the rails on the west side, VDD next to the array and VSS outside it
-    for name, x, first in (("VDD", -500, HEIGHT), ("VSS", -1200, 0)):
+    # Keep them 2.5 um from the west bitline, which they would load by about 5 fF at the least space.
+    for name, x, first in (("VDD", -2600, HEIGHT), ("VSS", -3300, 0)):
         rails = range(first, ROWS * HEIGHT + 1, 2 * HEIGHT)
         box(cell, "m2", x - 200, rails[0] - VIA // 2 - END, x + 200, rails[-1] + VIA // 2 + END)
         for y in rails:
@@ -289,7 +304,8 @@ def main():
 
     # report each bit's P route on M3, from its stub to the east edge
     for place, bit in enumerate(ORDER):
-        print(f"P of bit {bit}: {(BITS * WIDTH - stub(place)) / 1000:.2f} um of M3 on track {P_TRACKS[place] / 1000:g} um")
+        layer, track = P_TRACKS[place]
+        print(f"P of bit {bit}: {(BITS * WIDTH - stub(place)) / 1000:.2f} um of {layer.upper()} on the track at {track / 1000:g} um")
 
 
 if __name__ == "__main__":
