@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff tables arcs pair clean
+.PHONY: all test pytest signoff layout layout-png tables arcs pair clean
 
 all:
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -16,11 +16,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+layout:
+	$(PYTHON) layout/cim_layout.py
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py
 
 tables:
 	$(PYTHON) benches/device_table.py

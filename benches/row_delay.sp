@@ -6,8 +6,12 @@ Product delay of the array's farthest cell
 
 * Row 0 holds weight 8 (only bit 3 set), and IN0 rises at 1 ns and falls at 4 ns.
 * Bit 3 sits at the west end of the array, farthest from the tree, and its P
-* drives a product_driver. The other P wires of the row stay low, so their
+* drives a product driver. The other P wires of the row stay low, so their
 * coupling loads P0_3 as it would in the column.
+* The configuration of the array alone may simulate only drawn cells, so kit
+* cells stand in for the column's own: sg13g2_inv_1 (0.74/1.12 um) for the input
+* and product drivers (0.6/1.2 um), and sg13g2_inv_4 (7.4 um of gate) for a full
+* adder's A input (about 8 um).
 
 vdd vcc 0 {vdd}
 vss vss 0 0
@@ -24,18 +28,18 @@ vs s 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)
 rs s t 1k
 xs t u vbench vss bench_inv
 xi u in vbench vss bench_inv
-xin in inb0 vcc vss input_driver
+xin inb0 in vcc vss sg13g2_inv_1
 
 xarray vcc vss bl bl bl bl bl bl bl bl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl inb0 vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 p2_0 p2_1 p2_2 p2_3 p3_0 p3_1 p3_2 p3_3 p4_0 p4_1 p4_2 p4_3 p5_0 p5_1 p5_2 p5_3 p6_0 p6_1 p6_2 p6_3 p7_0 p7_1 p7_2 p7_3 p8_0 p8_1 p8_2 p8_3 p9_0 p9_1 p9_2 p9_3 p10_0 p10_1 p10_2 p10_3 p11_0 p11_1 p11_2 p11_3 p12_0 p12_1 p12_2 p12_3 p13_0 p13_1 p13_2 p13_3 p14_0 p14_1 p14_2 p14_3 p15_0 p15_1 p15_2 p15_3 bitcell_array
 
 * load row 0's products as the tree does, with the run from the array's east edge to the
 * level-1 adders beside it (about 5 um at the tree's 0.2 fF/um)
-xfa0 p0_0 vss vss s0 sn0 co0 con0 vcc vss full_adder
-xpd1 p0_1 pn1 vcc vss product_driver
-xfa1 pn1 vss vss s1 sn1 co1 con1 vcc vss full_adder
-xfa2 p0_2 vss vss s2 sn2 co2 con2 vcc vss full_adder
-xpd3 p0_3 pn3 vcc vss product_driver
-xfa3 pn3 vss vss s3 sn3 co3 con3 vcc vss full_adder
+xfa0 a0 p0_0 vcc vss sg13g2_inv_4
+xpd1 pn1 p0_1 vcc vss sg13g2_inv_1
+xfa1 a1 pn1 vcc vss sg13g2_inv_4
+xfa2 a2 p0_2 vcc vss sg13g2_inv_4
+xpd3 pn3 p0_3 vcc vss sg13g2_inv_1
+xfa3 a3 pn3 vcc vss sg13g2_inv_4
 crun0 p0_0 vss {run}
 crun1 p0_1 vss {run}
 crun2 p0_2 vss {run}
