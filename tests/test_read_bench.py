@@ -21,9 +21,10 @@ def test_unchanged_latch_prints_a_failing_access(tmp_path):
     assert ROW0 in text, "the read bench no longer preloads row 0 as this test expects"
     deck.write_text(text.replace(ROW0, SAME_AS_ROW1))
 
-    print("running the read bench at tt without mismatch")
+    # The copy has no layouts, so the bench runs on the schematic array.
+    print("running the read bench at tt without mismatch, on the schematic")
     result = subprocess.run(["signoff", "sim", "signoff/cim_column.toml", "read", "--corner", "tt",
-                             "--samples", "0"], cwd=tmp_path, capture_output=True, text=True, timeout=900)
+                             "--samples", "0", "--schematic"], cwd=tmp_path, capture_output=True, text=True, timeout=900)
     print(result.stdout[-2000:])
     found = re.search(r"access_ns=([-+0-9.eE]+)", result.stdout)
     assert found, "the read bench printed no access_ns"
