@@ -77,24 +77,26 @@ Y_PMOS_CONT = P_BOTTOM + ACT_CONT + HALF
 HEIGHT = P_TOP + PSD_GATE + PSD_NTAP + TAP // 2
 WELL_BOTTOM = (N_TOP + P_BOTTOM) // 10 * 5
 
-# place the row wires: INB and WL in the cell, the four P tracks of a row in the array
-# Four M3 tracks (INB, WL and the short P routes of the two east places) and two M4
-# tracks (the long P routes of the two west places) are spread evenly over the row
-# and its mirror images, because a minimum space between two of them couples
-# about 0.15 fF/um.
+# place the row wires: WL and INB in the cell, the four P tracks of a row in the array
+# WL sits on M3 right over its contact. INB and the short P routes of the two east
+# places take the other three M3 tracks, and the long P routes of the two west
+# places two M4 tracks, each spread evenly over the row and its mirror images,
+# because a minimum space between two of them couples about 0.15 fF/um.
 M3_TRACKS = [round(HEIGHT * (2 * n + 1) / 40) * 5 for n in range(4)]
-Y_INB, Y_WL = M3_TRACKS[:2]
+Y_WL, Y_INB = Y_WL_CONT, M3_TRACKS[1]
 P_TRACKS = [("m4", 900), ("m4", 2630), ("m3", M3_TRACKS[2]), ("m3", M3_TRACKS[3])]
+X_BL_LINE = PAD // 2 + 210 + 100
 X_INB = X_NOR_END - HALF - M1_SPACE - VIA // 2 - VIA_M1
-X_WL_VIA = X_MID - HALF - M1_SPACE - VIA // 2 - END
+Y_INB_CONT = RAIL // 2 + M1_SPACE + VIA // 2 + END
+X_INB_VIA = X_NOR_VSS + HALF + M1_SPACE + VIA_M1 + VIA // 2
 Y_P_VIA = Y_PMOS_CONT + CONT + CONT_SPACE
 P_STUB = (P_TRACKS[0][1] - VIA // 2 - END, P_TRACKS[-1][1] + VIA // 2 + END)
 
 assert X_INB - 150 >= X_NOR_QB + GATE_L // 2 + POLY_SPACE, "INB pad too near the NOR's QB gate"
 assert Y_WL_CONT - HALF >= TAP // 2 + CONT_POLY_ACT, "WL contact too near the substrate tap"
 assert N_TOP + 310 <= WELL_BOTTOM <= P_BOTTOM - 310, "NWell edge too near a device"
-assert RAIL // 2 + M1_SPACE + VIA // 2 + END <= Y_INB <= Y_P_CONT - HALF - END - M1_SPACE - VIA // 2 - END, "INB stack does not fit"
-assert P_STUB[0] >= Y_INB + 100 + 210, "P stub too near the INB pad"
+assert Y_INB_CONT + VIA // 2 + END <= Y_P_CONT - HALF - END - M1_SPACE, "INB contact too near the P contact"
+assert X_NOR_END - X_INB_VIA >= 200 + 210, "INB strip too near the P stub"
 assert all(abs(y - track) >= 410 for layer, y in P_TRACKS if layer == "m4" for track in (Y_WL, Y_INB)), "M4 stack pad too near an M3 track"
 
 
@@ -163,9 +165,9 @@ def draw_bitcell():
         gate(cell, x, GATE_L, N_BOTTOM - ENDCAP, P_TOP + ENDCAP)
     box(cell, "poly", X_NOR_VSS - pad // 2, Y_QB - pad // 2, X_NOR_QB + GATE_L // 2, Y_QB + pad // 2)
     square(cell, "cont", X_NOR_VSS, Y_QB, CONT)
-    square(cell, "poly", X_INB, Y_INB, pad)
-    gate(cell, X_NOR_INB, GATE_L, Y_INB, N_BOTTOM)
-    square(cell, "cont", X_INB, Y_INB, CONT)
+    square(cell, "poly", X_INB, Y_INB_CONT, pad)
+    gate(cell, X_NOR_INB, GATE_L, Y_INB_CONT, N_BOTTOM)
+    square(cell, "cont", X_INB, Y_INB_CONT, CONT)
 
     # contact the diffusions
     for x in (X_BL, X_Q, X_MID, X_QB, X_BLB, X_NOR_VSS, X_NOR_END):
@@ -205,26 +207,30 @@ def draw_bitcell():
     label(cell, "m2", "P", X_NOR_END, Y_P_VIA)
 
     # run the bitlines on M2 from the access devices' outer contacts
-    for x, name in ((X_BL, "BL"), (X_BLB, "BLB")):
+    # BL jogs inward past the WL stack, because the mirrored column's BL would
+    # otherwise run 0.31 um away along the whole array and couple 9 fF to it.
+    for x, line, name in ((X_BL, X_BL_LINE, "BL"), (X_BLB, X_BLB, "BLB")):
         box(cell, "m1", x - 165, Y_N_CONT - VIA // 2 - END, x + 165, Y_N_CONT + VIA // 2 + END)
         square(cell, "via1", x, Y_N_CONT, VIA)
-        box(cell, "m2", x - 100, 0, x + 100, HEIGHT)
-        label(cell, "m2", name, x, HEIGHT // 2)
+        box(cell, "m2", min(x, line) - VIA // 2 - END, Y_N_CONT - 100, max(x, line) + 100, Y_N_CONT + 100)
+        box(cell, "m2", line - 100, 0, line + 100, HEIGHT)
+        label(cell, "m2", name, line, HEIGHT // 2)
 
-    # lift WL from its poly contact to its M3 track
+    # lift WL from its poly contact to its M3 track through a stack on the cell's edge,
+    # which the mirrored cell beside it shares
     square(cell, "cont", X_WL, Y_WL_CONT, CONT)
-    box(cell, "m1", X_WL - HALF - END, Y_WL_CONT - via_pad, X_WL_VIA + VIA // 2 + END, Y_WL_CONT + via_pad)
-    square(cell, "via1", X_WL_VIA, Y_WL_CONT, VIA)
-    box(cell, "m2", X_WL_VIA - 100, Y_WL_CONT - VIA // 2 - END, X_WL_VIA + 100, Y_WL + VIA // 2 + END)
-    square(cell, "via2", X_WL_VIA, Y_WL, VIA)
-    box(cell, "m3", 0, Y_WL - 100, WIDTH, Y_WL + 100)
+    box(cell, "m1", -VIA // 2 - END, Y_WL_CONT - via_pad, X_WL + HALF + END, Y_WL_CONT + via_pad)
+    square(cell, "via1", 0, Y_WL, VIA)
+    box(cell, "m2", -PAD // 2, Y_WL - 100, PAD // 2, Y_WL + 100)
+    square(cell, "via2", 0, Y_WL, VIA)
+    box(cell, "m3", -VIA // 2 - END, Y_WL - 100, WIDTH, Y_WL + 100)
     label(cell, "m3", "WL", WIDTH // 2, Y_WL)
 
-    # lift INB from its poly contact to its M3 track through one stack
-    box(cell, "m1", X_NOR_VSS + HALF + M1_SPACE, Y_INB - VIA // 2 - END, X_INB + via_pad, Y_INB + VIA // 2 + END)
-    square(cell, "via1", X_INB, Y_INB, VIA)
-    box(cell, "m2", X_INB - PAD // 2, Y_INB - 100, X_INB + PAD // 2, Y_INB + 100)
-    square(cell, "via2", X_INB, Y_INB, VIA)
+    # lift INB from its poly contact to its M3 track on an M2 strip clear of the P stub
+    box(cell, "m1", X_NOR_VSS + HALF + M1_SPACE, Y_INB_CONT - VIA // 2 - END, X_INB + via_pad, Y_INB_CONT + VIA // 2 + END)
+    square(cell, "via1", X_INB_VIA, Y_INB_CONT, VIA)
+    box(cell, "m2", X_INB_VIA - 100, Y_INB_CONT - VIA // 2 - END, X_INB_VIA + 100, Y_INB + VIA // 2 + END)
+    square(cell, "via2", X_INB_VIA, Y_INB, VIA)
     box(cell, "m3", 0, Y_INB - 100, WIDTH, Y_INB + 100)
     label(cell, "m3", "INB", WIDTH // 2, Y_INB)
 
@@ -273,7 +279,7 @@ def draw_array(bitcell):
 
     # label the bitlines
     for place, bit in enumerate(ORDER):
-        for x, name in ((X_BL, "BL"), (X_BLB, "BLB")):
+        for x, name in ((X_BL_LINE, "BL"), (X_BLB, "BLB")):
             label(cell, "m2", f"{name}{bit}", place * WIDTH + (WIDTH - x if place % 2 else x), HEIGHT // 2)
 
     # strap the rails on the west side, VDD next to the array and VSS outside it

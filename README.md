@@ -47,10 +47,35 @@ over corners, temperatures and mismatch samples.
 | Timing model against the transistors | 15 % | | | not built |
 | Sequencer bench, reset test and flow | | | | not built |
 
-The timing model, the sequencer, the layout and the datasheet's extracted
-figures are not built yet, and every such part stands in `signoff/pending`.
-No figure here is from an extracted netlist. The standby figure does not
+The timing model, the sequencer and the datasheet's extracted figures are not
+built yet, and every such part stands in `signoff/pending`. No figure in this
+table is from an extracted netlist. The standby figure does not
 include the sequencer, which is not built yet, and leaves it only 0.07 uA.
+
+## Layout
+
+The bitcell and its 16 by 4 array are drawn by `layout/cim_layout.py` with
+gdstk, and the GDS is written to `build/gds/`. The cell is 4.44 by 3.51 um and
+the array 17.76 by 56.16 um, with the supply straps 2.5 to 3.5 um west of it.
+The cells are mirrored in both axes, so neighbours share rails, wells and
+taps. BL and BLB run on Metal2, WL and INB on Metal3, and each P runs east to
+the tree on a track of its own: Metal4 for the two bit columns farther from the
+tree (bits 3 and 1, which feed a product driver) and Metal3 for the nearer two
+(bits 2 and 0). Each cell instance carries its schematic name in GDS property 61,
+and Q and QB are labelled in the cell.
+
+| Figure, extracted layout | Value | Run |
+|---|---|---|
+| DRC (kit deck) and LVS of the cell and the array | clean, matched | `signoff run signoff/bitcell.toml`, `signoff run signoff/bitcell_array.toml` |
+| Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV | `signoff run signoff/bitcell.toml` |
+| IN to P of the farthest cell, ss, -40 C | 0.185 ns (0.176 ns on the schematic with its estimated loads) | `signoff run signoff/bitcell_array.toml` |
+| P wire, farthest cell (13.6 um) and nearest (4.2 um) | 2.7 to 2.8 fF and 1.7 fF | the extraction of that run |
+| INB wire of a row of four cells | 4.7 to 5.4 fF | the extraction of that run |
+
+The two analog benches hold only drawn and kit cells, as that kind of
+configuration requires, so kit inverters of about the same size stand in for
+the input driver, the product driver and an adder input. `make layout-png`
+redraws `doc/bitcell.png` and `doc/bitcell_array.png` from the GDS.
 
 ## Run time
 
@@ -90,12 +115,14 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 | Command | What it does |
 |---|---|
 | `make` | runs the whole column (column bench), the mac bench and the energy bench at tt and prints their results |
-| `make test` | runs the project's tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the project's tests, draws the layout, then runs `signoff run` on each configuration in `signoff/` |
+| `make layout` | writes the bitcell and array GDS to `build/gds/` |
+| `make layout-png` | redraws the layout pictures in `doc/` |
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
 | `make pair` | searches the longest sensitised vector pair of the tree again |
 
 The benches are plain ngspice decks in `benches/`, the leaf cells are in
-`cells/` and the assemblies in `top/`. `doc/design_notes.rst` keeps the sizing
+`cells/`, the assemblies in `top/` and the layout script in `layout/`. `doc/design_notes.rst` keeps the sizing
 decisions and every design failure met, and `doc/design_review.rst` the review
 of the architecture.
