@@ -56,7 +56,7 @@ include the sequencer, which is not built yet, and leaves it only 0.07 uA.
 
 The bitcell and its 16 by 4 array are drawn by `layout/cim_layout.py` with
 gdstk, and the GDS is written to `build/gds/`. The cell is 4.44 by 3.51 um and
-the array 17.76 by 56.16 um, with the supply straps 2.5 to 3.5 um west of it.
+the array 17.76 by 56.16 um, with its supply straps 2.4 to 3.5 um west of it.
 The cells are mirrored in both axes, so neighbours share rails, wells and
 taps. BL and BLB run on Metal2, WL and INB on Metal3, and each P runs east to
 the tree on a track of its own: Metal4 for the two bit columns farther from the
@@ -68,9 +68,10 @@ and Q and QB are labelled in the cell.
 |---|---|---|
 | DRC (kit deck) and LVS of the cell and the array | clean, matched | `signoff run signoff/bitcell.toml`, `signoff run signoff/bitcell_array.toml` |
 | Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV | `signoff run signoff/bitcell.toml` |
-| IN to P of the farthest cell, ss, -40 C | 0.185 ns (0.176 ns on the schematic with its estimated loads) | `signoff run signoff/bitcell_array.toml` |
-| P wire, farthest cell (13.6 um) and nearest (4.2 um) | 2.7 to 2.8 fF and 1.7 fF | the extraction of that run |
-| INB wire of a row of four cells | 4.7 to 5.4 fF | the extraction of that run |
+| IN to P of the farthest cell, ss, -40 C | 0.192 ns (0.176 ns on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` |
+| P wire, farthest cell (13.6 um) and nearest (4.2 um) | 2.7 to 2.8 fF and 1.8 fF | the extraction of that run |
+| INB wire of a row of four cells | 5.4 fF | the extraction of that run |
+| BL and BLB of a bit column | 9.3 to 11.9 fF | the extraction of that run |
 
 The two analog benches hold only drawn and kit cells, as that kind of
 configuration requires, so kit inverters of about the same size stand in for
