@@ -26,8 +26,8 @@ CONT, CONT_SPACE, ACT_CONT, POLY_CONT = 160, 180, 70, 70
 CONT_GATE, CONT_POLY_ACT, POLY_ACT, ENDCAP, POLY_SPACE = 110, 140, 70, 180, 180
 ACT_SPACE, TAP, RAIL = 210, 300, 210
 M1_SPACE, END = 180, 50
-VIA, VIA_M1, PAD = 190, 10, 720
-PSD_GATE, PSD_NTAP, PSD_ACT, WELL_TAP = 300, 30, 180, 240
+VIA, VIA_M1, WIRE, M2_SPACE, PAD = 190, 10, 200, 210, 720
+PSD_GATE, PSD_NTAP, WELL_TAP = 300, 30, 240
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
           "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0)}
@@ -79,25 +79,26 @@ WELL_BOTTOM = (N_TOP + P_BOTTOM) // 10 * 5
 
 # place the row wires: WL and INB in the cell, the four P tracks of a row in the array
 # WL sits on M3 right over its contact. INB and the short P routes of the two east
-# places take the other three M3 tracks, and the long P routes of the two west
-# places two M4 tracks, each spread evenly over the row and its mirror images,
-# because a minimum space between two of them couples about 0.15 fF/um.
-M3_TRACKS = [round(HEIGHT * (2 * n + 1) / 40) * 5 for n in range(4)]
-Y_WL, Y_INB = Y_WL_CONT, M3_TRACKS[1]
-P_TRACKS = [("m4", 900), ("m4", 2630), ("m3", M3_TRACKS[2]), ("m3", M3_TRACKS[3])]
-X_BL_LINE = PAD // 2 + 210 + 100
+# places take three more M3 tracks, and the long P routes of the two west places
+# two M4 tracks, as if four and two tracks were spread evenly over the row and its
+# mirror images, because a minimum space between two of them couples about 0.15 fF/um.
+M3_TRACKS = [round(HEIGHT * (2 * n + 1) / 40) * 5 for n in range(1, 4)]
+M4_TRACKS = [round(HEIGHT * (2 * n + 1) / 20) * 5 for n in range(2)]
+Y_WL, Y_INB = Y_WL_CONT, M3_TRACKS[0]
+P_TRACKS = [("m4", M4_TRACKS[0]), ("m4", M4_TRACKS[1]), ("m3", M3_TRACKS[1]), ("m3", M3_TRACKS[2])]
+X_BL_LINE = PAD // 2 + M2_SPACE + WIRE // 2
 X_INB = X_NOR_END - HALF - M1_SPACE - VIA // 2 - VIA_M1
 Y_INB_CONT = RAIL // 2 + M1_SPACE + VIA // 2 + END
 X_INB_VIA = X_NOR_VSS + HALF + M1_SPACE + VIA_M1 + VIA // 2
 Y_P_VIA = Y_PMOS_CONT + CONT + CONT_SPACE
 P_STUB = (P_TRACKS[0][1] - VIA // 2 - END, P_TRACKS[-1][1] + VIA // 2 + END)
 
-assert X_INB - 150 >= X_NOR_QB + GATE_L // 2 + POLY_SPACE, "INB pad too near the NOR's QB gate"
+assert X_INB - HALF - POLY_CONT >= X_NOR_QB + GATE_L // 2 + POLY_SPACE, "INB pad too near the NOR's QB gate"
 assert Y_WL_CONT - HALF >= TAP // 2 + CONT_POLY_ACT, "WL contact too near the substrate tap"
 assert N_TOP + 310 <= WELL_BOTTOM <= P_BOTTOM - 310, "NWell edge too near a device"
 assert Y_INB_CONT + VIA // 2 + END <= Y_P_CONT - HALF - END - M1_SPACE, "INB contact too near the P contact"
-assert X_NOR_END - X_INB_VIA >= 200 + 210, "INB strip too near the P stub"
-assert all(abs(y - track) >= 410 for layer, y in P_TRACKS if layer == "m4" for track in (Y_WL, Y_INB)), "M4 stack pad too near an M3 track"
+assert X_NOR_END - X_INB_VIA >= WIRE + M2_SPACE, "INB strip too near the P stub"
+assert all(abs(y - track) >= WIRE + M2_SPACE for y in M4_TRACKS for track in (Y_WL, Y_INB)), "M4 stack pad too near an M3 track"
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -203,7 +204,7 @@ def draw_bitcell():
     via_pad = VIA // 2 + VIA_M1
     box(cell, "m1", X_NOR_END - via_pad, Y_PMOS_CONT - HALF, X_NOR_END + via_pad, Y_P_VIA + VIA // 2 + END)
     square(cell, "via1", X_NOR_END, Y_P_VIA, VIA)
-    box(cell, "m2", X_NOR_END - 100, P_STUB[0], X_NOR_END + 100, P_STUB[1])
+    box(cell, "m2", X_NOR_END - WIRE // 2, P_STUB[0], X_NOR_END + WIRE // 2, P_STUB[1])
     label(cell, "m2", "P", X_NOR_END, Y_P_VIA)
 
     # run the bitlines on M2 from the access devices' outer contacts
@@ -212,8 +213,8 @@ def draw_bitcell():
     for x, line, name in ((X_BL, X_BL_LINE, "BL"), (X_BLB, X_BLB, "BLB")):
         box(cell, "m1", x - 165, Y_N_CONT - VIA // 2 - END, x + 165, Y_N_CONT + VIA // 2 + END)
         square(cell, "via1", x, Y_N_CONT, VIA)
-        box(cell, "m2", min(x, line) - VIA // 2 - END, Y_N_CONT - 100, max(x, line) + 100, Y_N_CONT + 100)
-        box(cell, "m2", line - 100, 0, line + 100, HEIGHT)
+        box(cell, "m2", min(x, line) - VIA // 2 - END, Y_N_CONT - WIRE // 2, max(x, line) + WIRE // 2, Y_N_CONT + WIRE // 2)
+        box(cell, "m2", line - WIRE // 2, 0, line + WIRE // 2, HEIGHT)
         label(cell, "m2", name, line, HEIGHT // 2)
 
     # lift WL from its poly contact to its M3 track through a stack on the cell's edge,
@@ -221,17 +222,17 @@ def draw_bitcell():
     square(cell, "cont", X_WL, Y_WL_CONT, CONT)
     box(cell, "m1", -VIA // 2 - END, Y_WL_CONT - via_pad, X_WL + HALF + END, Y_WL_CONT + via_pad)
     square(cell, "via1", 0, Y_WL, VIA)
-    box(cell, "m2", -PAD // 2, Y_WL - 100, PAD // 2, Y_WL + 100)
+    box(cell, "m2", -PAD // 2, Y_WL - WIRE // 2, PAD // 2, Y_WL + WIRE // 2)
     square(cell, "via2", 0, Y_WL, VIA)
-    box(cell, "m3", -VIA // 2 - END, Y_WL - 100, WIDTH, Y_WL + 100)
+    box(cell, "m3", -VIA // 2 - END, Y_WL - WIRE // 2, WIDTH, Y_WL + WIRE // 2)
     label(cell, "m3", "WL", WIDTH // 2, Y_WL)
 
     # lift INB from its poly contact to its M3 track on an M2 strip clear of the P stub
     box(cell, "m1", X_NOR_VSS + HALF + M1_SPACE, Y_INB_CONT - VIA // 2 - END, X_INB + via_pad, Y_INB_CONT + VIA // 2 + END)
     square(cell, "via1", X_INB_VIA, Y_INB_CONT, VIA)
-    box(cell, "m2", X_INB_VIA - 100, Y_INB_CONT - VIA // 2 - END, X_INB_VIA + 100, Y_INB + VIA // 2 + END)
+    box(cell, "m2", X_INB_VIA - WIRE // 2, Y_INB_CONT - VIA // 2 - END, X_INB_VIA + WIRE // 2, Y_INB + VIA // 2 + END)
     square(cell, "via2", X_INB_VIA, Y_INB, VIA)
-    box(cell, "m3", 0, Y_INB - 100, WIDTH, Y_INB + 100)
+    box(cell, "m3", 0, Y_INB - WIRE // 2, WIDTH, Y_INB + WIRE // 2)
     label(cell, "m3", "INB", WIDTH // 2, Y_INB)
 
     label(cell, "m1", "VSS", WIDTH // 2, 0)
@@ -269,9 +270,9 @@ def draw_array(bitcell):
             if layer == "m4":
                 inward = -1 if flip_x else 1
                 left, right = sorted((x + inward * (VIA // 2 + END), x - inward * (PAD - VIA // 2 - END)))
-                box(cell, "m3", left, y - 100, right, y + 100)
+                box(cell, "m3", left, y - WIRE // 2, right, y + WIRE // 2)
                 square(cell, "via3", x, y, VIA)
-            box(cell, layer, x - VIA // 2 - END, y - 100, east, y + 100)
+            box(cell, layer, x - VIA // 2 - END, y - WIRE // 2, east, y + WIRE // 2)
             label(cell, layer, f"P{row}_{bit}", east - 100, y)
 
         label(cell, "m3", f"WL{row}", 100, across(Y_WL))
@@ -283,7 +284,7 @@ def draw_array(bitcell):
             label(cell, "m2", f"{name}{bit}", place * WIDTH + (WIDTH - x if place % 2 else x), HEIGHT // 2)
 
     # strap the rails on the west side, VDD next to the array and VSS outside it
-    # Keep them 2.5 um from the west bitline, which they would load by about 5 fF at the least space.
+    # Keep them 2.4 um clear of the array: 0.45 um from the west bitline, they coupled 6 fF to it.
     for name, x, first in (("VDD", -2600, HEIGHT), ("VSS", -3300, 0)):
         rails = range(first, ROWS * HEIGHT + 1, 2 * HEIGHT)
         box(cell, "m2", x - 200, rails[0] - VIA // 2 - END, x + 200, rails[-1] + VIA // 2 + END)
@@ -308,7 +309,7 @@ def main():
     library.write_gds(OUT / "bitcell_array.gds")
     print(f"wrote {OUT / 'bitcell_array.gds'}: {BITS} x {ROWS} cells, {BITS * WIDTH / 1000:g} x {ROWS * HEIGHT / 1000:g} um")
 
-    # report each bit's P route on M3, from its stub to the east edge
+    # report each bit's P route, from its stub to the east edge
     for place, bit in enumerate(ORDER):
         layer, track = P_TRACKS[place]
         print(f"P of bit {bit}: {(BITS * WIDTH - stub(place)) / 1000:.2f} um of {layer.upper()} on the track at {track / 1000:g} um")
