@@ -68,7 +68,7 @@ and Q and QB are labelled in the cell.
 |---|---|---|
 | DRC (kit deck) and LVS of the cell and the array | clean, matched | `signoff run signoff/bitcell.toml`, `signoff run signoff/bitcell_array.toml` |
 | Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV | `signoff run signoff/bitcell.toml` |
-| IN to P of the farthest cell, ss, -40 C | 0.192 ns (0.176 ns on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` |
+| IN to P of the farthest cell, ss, -40 C | 0.191 ns (0.176 ns on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` |
 | P wire, farthest cell (13.6 um) and nearest (4.2 um) | 2.7 to 2.8 fF and 1.8 fF | the extraction of that run |
 | INB wire of a row of four cells | 5.4 fF | the extraction of that run |
 | BL and BLB of a bit column | 9.3 to 11.9 fF | the extraction of that run |
