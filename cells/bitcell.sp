@@ -21,16 +21,9 @@ XMAR BLB WL QB VSS sg13_lv_nmos w=0.20u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=
 * product NOR of INB and QB
 * 1.0 um PMOS stack, 0.4 um NMOS: one adder input and the P route (about 14 fF) in 0.33 ns from IN at ss
 * The INB device sits next to P because INB is the input that switches during a MAC.
-XMPNQ NP QB VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.24p ps=2.68u pd=2.48u
-XMPNI P INB NP VDD sg13_lv_pmos w=1.00u l=0.13u as=0.24p ad=0.34p ps=2.48u pd=2.68u
-XMNNQ P QB VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNNI P INB VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-
-* wire shares
-* one cell pitch of bitline (about 1.5 um) and of row wire (about 3 um), and the P route to the tree
-CBL BL VSS 0.3f
-CBLB BLB VSS 0.3f
-CWL WL VSS 0.6f
-CINB INB VSS 0.6f
-CP P VSS 3f
+* NP and the NMOS side of P are shared 0.38 um diffusions between the two gates, split between the devices.
+XMPNQ NP QB VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=2.38u
+XMPNI P INB NP VDD sg13_lv_pmos w=1.00u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u
+XMNNQ P QB VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=1.18u
+XMNNI P INB VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=1.18u
 .ends bitcell
