@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch clean
 
-all:
+all: layout
 	signoff sim signoff/cim_column.toml column --corner tt
 	signoff sim signoff/cim_column.toml mac --corner tt
 	signoff sim signoff/cim_column.toml energy --corner tt

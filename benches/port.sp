@@ -94,9 +94,10 @@ XLOAD3 q3 qn3 vdda vssa input_driver
 
 .control
 save q0 q1 q2 q3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+* Names built here are not renamed for the extracted array, so they take its flat form.
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3
-    save xarray.xr{$r}b{$b}.q
+    save xarray.xr{$r}b{$b}_q
   end
 end
 run
@@ -137,7 +138,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3
     let e = floor(w/2^$b) - 2*floor(w/2^($b+1))
     let v = -1
-    meas tran v find v(xarray.xr{$r}b{$b}.q) at=50n
+    meas tran v find v(xarray.xr{$r}b{$b}_q) at=50n
     if e > 0.5
       if v < high
         let errors = errors + 1

@@ -659,3 +659,55 @@ Operating point slower than the transient
    stock build. Skipping the operating point with ``uic`` was tried and not
    kept: the stack nodes it leaves at 0 V made the MAC delay 0.12 ns longer
    than from the settled state, and the whole column then gave wrong sums.
+
+Shortened read bench lost its failing figure
+   With no cycle after the timed read, a Q bit that never moved left the
+   timing measurement empty, and the sign-off command discarded the run
+   instead of judging the printed ``access_ns = 99``. The read bench now lists
+   that measurement in ``may_fail``, and ``tests/test_read_bench.py`` sees the
+   failing figure again.
+
+Notch in Metal1 under the P via
+   The first bitcell left a Metal1 notch below the via pad of P, which the
+   kit's deck flagged. The pad now reaches down to the P strap.
+
+P routes too heavy on one layer
+   With all four P tracks of a row on Metal3 at minimum pitch beside WL, the
+   farthest P extracted at 5.3 fF. The two long routes moved to Metal4 and the
+   tracks were spread over the row, which gave 2.7 to 2.8 fF.
+
+Supply strap beside the west bitline
+   A supply strap 0.45 um from the westmost bitline coupled 5.8 fF onto it.
+   The straps moved 2.4 um west of the array.
+
+Bitlines of mirrored columns too close
+   Mirrored neighbours put two bitlines 0.31 um apart, with 9.3 fF of coupling
+   and 15 fF on an inner bitline. On the extracted array one of four ss
+   mismatch samples misread (Q2 at 0.80 V at the end of the first read's
+   phase). The wordline vias are now stacked once on the shared cell edge and
+   BL moved 0.6 um inward, and all four samples read correctly.
+
+INB beside the P tracks
+   INB in the middle of the row picks up coupling from the switching P tracks
+   (5.4 fF a row against 4.7 fF at the bottom). It stays there, because the
+   bottom track was needed for WL to free the bitline.
+
+Wordline via stacks of neighbours
+   The Via1, Via2 and Metal2 stacks of two mirrored cells' wordlines sat
+   0.3 um apart (V1.b, V2.b, M2.b). One shared stack is now centred on the
+   cell edge.
+
+Metal4 landing pad drawn as a plate
+   A landing pad drawn with its corner arguments swapped became a 30 um
+   plate. The kit's DRC deck caught it.
+
+NOR contact placed from the wrong device
+   The contact of P was placed from the taller of the cell's NMOS devices, so
+   a resize of the pull-downs alone put it outside the NOR's diffusion
+   (Cnt.g). It is now placed from the NOR's own NMOS width.
+
+Analog benches with schematic cells
+   The rows of the cell's and the array's own configurations were judged as
+   schematic while their benches used the project's input and product
+   drivers, which are not drawn. Kit inverters of about the same size stand
+   in for them there.

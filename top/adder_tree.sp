@@ -10,7 +10,75 @@
 * Wire loads assume about 0.2 fF/um for a minimum metal2 route between
 * neighbours, with each level placed beside the one it feeds and the level-1
 * adders at the pitch of two array rows. Links are then about 10, 15 and
-* 25 um long from levels 1, 2 and 3, and 2.5 um from a product driver.
+* 25 um long from levels 1, 2 and 3, 2.5 um from a product driver and 5 um
+* from the array's edge.
+
+* product runs from the array's east edge to the first gate
+* Only the part outside the array is here, because the array's extraction gives the rest.
+cp0_0 P0_0 VSS 1f
+cp0_1 P0_1 VSS 1f
+cp0_2 P0_2 VSS 1f
+cp0_3 P0_3 VSS 1f
+cp1_0 P1_0 VSS 1f
+cp1_1 P1_1 VSS 1f
+cp1_2 P1_2 VSS 1f
+cp1_3 P1_3 VSS 1f
+cp2_0 P2_0 VSS 1f
+cp2_1 P2_1 VSS 1f
+cp2_2 P2_2 VSS 1f
+cp2_3 P2_3 VSS 1f
+cp3_0 P3_0 VSS 1f
+cp3_1 P3_1 VSS 1f
+cp3_2 P3_2 VSS 1f
+cp3_3 P3_3 VSS 1f
+cp4_0 P4_0 VSS 1f
+cp4_1 P4_1 VSS 1f
+cp4_2 P4_2 VSS 1f
+cp4_3 P4_3 VSS 1f
+cp5_0 P5_0 VSS 1f
+cp5_1 P5_1 VSS 1f
+cp5_2 P5_2 VSS 1f
+cp5_3 P5_3 VSS 1f
+cp6_0 P6_0 VSS 1f
+cp6_1 P6_1 VSS 1f
+cp6_2 P6_2 VSS 1f
+cp6_3 P6_3 VSS 1f
+cp7_0 P7_0 VSS 1f
+cp7_1 P7_1 VSS 1f
+cp7_2 P7_2 VSS 1f
+cp7_3 P7_3 VSS 1f
+cp8_0 P8_0 VSS 1f
+cp8_1 P8_1 VSS 1f
+cp8_2 P8_2 VSS 1f
+cp8_3 P8_3 VSS 1f
+cp9_0 P9_0 VSS 1f
+cp9_1 P9_1 VSS 1f
+cp9_2 P9_2 VSS 1f
+cp9_3 P9_3 VSS 1f
+cp10_0 P10_0 VSS 1f
+cp10_1 P10_1 VSS 1f
+cp10_2 P10_2 VSS 1f
+cp10_3 P10_3 VSS 1f
+cp11_0 P11_0 VSS 1f
+cp11_1 P11_1 VSS 1f
+cp11_2 P11_2 VSS 1f
+cp11_3 P11_3 VSS 1f
+cp12_0 P12_0 VSS 1f
+cp12_1 P12_1 VSS 1f
+cp12_2 P12_2 VSS 1f
+cp12_3 P12_3 VSS 1f
+cp13_0 P13_0 VSS 1f
+cp13_1 P13_1 VSS 1f
+cp13_2 P13_2 VSS 1f
+cp13_3 P13_3 VSS 1f
+cp14_0 P14_0 VSS 1f
+cp14_1 P14_1 VSS 1f
+cp14_2 P14_2 VSS 1f
+cp14_3 P14_3 VSS 1f
+cp15_0 P15_0 VSS 1f
+cp15_1 P15_1 VSS 1f
+cp15_2 P15_2 VSS 1f
+cp15_3 P15_3 VSS 1f
 
 * product drivers, bits 1 and 3
 xdriver0_1 P0_1 pn0_1 VDD VSS product_driver
