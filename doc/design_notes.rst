@@ -536,9 +536,83 @@ Over the 10 samples the worst transition has a mean of 2.923 ns and a sigma
 of 0.060 ns, and its worst is 3.050 ns (seed 2). Every sample gave the right
 sums. The schematic without mismatch leaves 0.10 ns against the 3 ns row,
 and mismatch alone takes more than that, so one sample in ten misses the row
-by 0.05 ns. The mean plus three sigma is 3.10 ns. The row in CI has no
-samples and still passes at 2.90 ns, so this miss is listed in
-``signoff/pending``.
+by 0.05 ns. The mean plus three sigma is 3.10 ns.
+
+The same target was run again once the array was drawn (``make mac-mismatch
+JOBS=4``), so the array below is the extracted layout while the drivers and
+the tree stay schematic. The extracted array loads P with less than the 3 fF
+a cell that the schematic estimated, so every transition is a little
+shorter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 0 to 240
+     - 240 to 0
+     - Longest pair
+     - Worst
+   * - no mismatch
+     - 2.877
+     - 2.297
+     - 2.499
+     - 2.877
+   * - 1
+     - 2.904
+     - 2.305
+     - 2.521
+     - 2.904
+   * - 2
+     - 2.897
+     - 2.326
+     - 2.999
+     - 2.999
+   * - 3
+     - 2.907
+     - 2.306
+     - 2.982
+     - 2.982
+   * - 4
+     - 2.878
+     - 2.259
+     - 2.938
+     - 2.938
+   * - 5
+     - 2.825
+     - 2.295
+     - 2.503
+     - 2.825
+   * - 6
+     - 2.844
+     - 2.248
+     - 2.582
+     - 2.844
+   * - 7
+     - 2.846
+     - 2.247
+     - 2.512
+     - 2.846
+   * - 8
+     - 2.876
+     - 2.342
+     - 2.830
+     - 2.876
+   * - 9
+     - 2.876
+     - 2.394
+     - 2.607
+     - 2.876
+   * - 10
+     - 2.864
+     - 2.354
+     - 2.722
+     - 2.864
+
+On the extracted array the worst transition has a mean of 2.895 ns and a
+sigma of 0.059 ns, and its worst is 2.999 ns (seed 2), so every sample meets
+the 3 ns row, with 1 ps to spare. The mean plus three sigma is 3.07 ns, so a
+larger sample count is expected to find misses, and the MAC delay has no
+margin left for mismatch at ss and -40 C.
 
 The 0 to 240 transition moves little (2.85 to 2.94 ns). The longest pair,
 which gives 2.51 ns without mismatch, spreads from 2.50 to 3.05 ns, because
@@ -562,7 +636,8 @@ project, run once) traced the pulse to bit 5 of the second 6-bit adder
 The longest pair was found by a unit-delay search of the tree, which sees no
 such hazard. A race of about 0.1 ns between the end of a carry pulse and a
 sum arc decides whether the pulse survives, and mismatch moves the race by
-that much. The proposed mend has two parts, neither of them made yet:
+that much. The proposed mend has two parts, neither of them made yet, and
+both belong with the timing model, which must search pairs this way:
 
 - Search pairs again with an event-driven evaluation that keeps every
   transition and spreads each arc by its mismatch sigma, as the timing model
