@@ -651,6 +651,47 @@ both belong with the timing model, which must search pairs this way:
   against the standby leakage and energy rows and with ``make
   mac-mismatch``.
 
+Preloads and probes on a missing node
+-------------------------------------
+
+Once the array is extracted, its inner nodes take flat names (``xr0b0_q`` for
+``xr0b0.q``). The sign-off command renames a probe or ``.ic`` written into the
+deck's own instance of the array (``xarray.xr0b0.q``), but not one below an
+assembly level (``xcol.xarray.xr0b0.q``) or one built in a ``.control`` loop.
+The column fixture and the port bench's loops therefore use the flat names,
+and these benches need the extracted array (``--schematic`` does not serve
+them).
+
+ngspice alone runs on from the operating point when a node is missing. Runs of
+the read and write benches with one misspelled node, made once through
+``signoff sim`` with a throwaway configuration, showed what it prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Missing node in
+     - ngspice prints
+   * - ``.ic``
+     - ``Warning : IC on non-existent node - xarray.xr0b2.qq, ignored``
+   * - ``meas``
+     - ``Error: no such vector as v(xdut.qq).``
+   * - ``wrdata``
+     - ``Error: no such vector x1.lost``
+   * - ``print`` or ``let``
+     - ``Warning from checkvalid: vector x1.gone is not available or has zero length.``
+   * - ``save`` or ``.save``
+     - nothing
+   * - a device wired to an inner node
+     - nothing (a new node is made)
+
+The sign-off command refused every one of those runs that showed the
+``.ic``, ``meas`` or ``print`` message (the read bench's row printed "not
+measured", although the deck itself printed an access time). The benches
+rely on that and carry no check of their own, because it is the sign-off
+command's. The ``wrdata`` case was not run. The last two print nothing. The rsnm bench forces Q and QB through
+resistors, and a missed node there leaves the butterfly with fewer than three
+crossings, for which ``benches/snm.py`` prints a failing figure.
+
 Design failures
 ---------------
 

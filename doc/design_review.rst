@@ -223,3 +223,13 @@ Status says what has been run, at which corners, and what has not.
        is high. The rule goes into the port table and the datasheet.
      - sequencer bench case.
      - Not built.
+
+Rows that do not apply
+----------------------
+
+The column holds no feedback amplifier and no self-biased block. The sense
+amplifier is a clocked latch that is reset in every cycle, and every other
+block is static CMOS logic or a precharged bitline. The specification's
+stability and start-up rows therefore do not apply, and no bench is kept for
+them. The column uses no resistor or capacitor device of the kit, so there is
+no crossing of passives against transistors either.

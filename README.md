@@ -52,6 +52,12 @@ built yet, and every such part stands in `signoff/pending`. No figure in this
 table is from an extracted netlist. The standby figure does not
 include the sequencer, which is not built yet, and leaves it only 0.07 uA.
 
+The column holds no feedback amplifier and no self-biased block. The sense
+amplifier is a clocked latch that is reset in every cycle, so the
+specification's stability and start-up rows do not apply. The column uses no
+resistor or capacitor device of the kit, so there is no crossing of passives
+against transistors.
+
 ## Layout
 
 The bitcell and its 16 by 4 array are drawn by `layout/cim_layout.py` with
