@@ -86,7 +86,7 @@ alterparam in_level14=1
 alterparam in_level15=0
 reset
 save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-tran 10p 9n
+tran 100p 9n
 rusage time
 wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
 echo "sample full.txt mac 1.9e-9 0" >> checks.txt
@@ -131,7 +131,7 @@ alterparam in_edge=42n
 alterparam in_rest=99n
 reset
 save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
-tran 10p 49n
+tran 100p 49n
 rusage time
 wrdata pattern.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
 echo "sample pattern.txt mac 1.9e-9 0" >> checks.txt

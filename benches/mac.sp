@@ -92,7 +92,9 @@ alterparam in_end13=0
 alterparam in_end14=1
 alterparam in_end15=1
 reset
-run
+
+* stop once the pair's window has closed
+tran 10p 8n
 rusage time
 * row 1 moves 0 -> 1 in this pair, so its pin marks the input edge
 meas tran pair_edge when v(in1)=$&half rise=1 td=1.5n

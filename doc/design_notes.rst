@@ -316,6 +316,39 @@ within 1 ps.
 At about 22 s a run, the 50 read runs and the 5 port runs need about 1,500 CPU
 seconds together, against 4,942 s for the old read bench in the last CI run.
 
+Run time with the extracted array
+---------------------------------
+
+The extracted array adds about 2,900 capacitors, many of them between nets,
+and ngspice caps its step at the deck's TSTEP when that is the smaller of
+TSTEP and a fiftieth of the stop time. With a TSTEP of 10 ps every run of
+the column and mac benches took a point every 10 ps, quiet or not. These
+runs on the extracted array at ss, one at a time with the stock ngspice,
+set the changes below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU s, TSTEP 10 ps
+     - CPU s, TSTEP 100 ps
+     - Result
+   * - column, run 1 and run 2
+     - 140 and 468
+     - 87 and 318
+     - 0 wrong bits in both
+   * - mac, both runs, -40 C
+     - 258
+     - 140
+     - 2.877 and 2.873 ns
+
+The column bench checks sampled values, as the read and port benches do with
+their 100 ps TSTEP, so it now runs at 100 ps too. The mac bench times edges
+against a 3 ns row with about 0.1 ns to spare, and a coarser step moved its
+figure by up to 10 ps (50 ps gave 2.870 ns at -40 C and 2.748 against
+2.738 ns at 125 C), so it keeps 10 ps. Its second run now stops at 8 ns,
+once the pair's window has closed, in place of 14 ns.
+
 Crossings of supply and temperature
 -----------------------------------
 
