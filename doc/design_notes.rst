@@ -349,6 +349,54 @@ figure by up to 10 ps (50 ps gave 2.870 ns at -40 C and 2.748 against
 2.738 ns at 125 C), so it keeps 10 ps. Its second run now stops at 8 ns,
 once the pair's window has closed, in place of 14 ns.
 
+Extracted array in the sign-off
+-------------------------------
+
+With the array drawn, every bench that holds the array simulates its
+extraction, and the run of each P from the array's east edge to the tree
+(about 5 um, 1 fF) sits in the tree as an estimated load. The CI run of
+commit 78b9e75 gave these figures at the worst corner, against the previous
+CI run on the schematic array with the wider cell devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic array, earlier
+     - Extracted array
+     - Limit
+   * - MAC delay, ss, -40 C
+     - 2.90 ns
+     - 2.88 ns
+     - 3 ns
+   * - Read access, ss
+     - 1.95 ns
+     - 1.96 ns
+     - 3 ns
+   * - Function and SRAM port function
+     - 0 wrong bits
+     - 0 wrong bits
+     - 0
+   * - Energy, tt
+     - 3.66 pJ
+     - 3.49 pJ
+     - 6 pJ
+   * - Standby leakage, ff
+     - 4.93 uA
+     - 4.81 uA
+     - 5 uA
+   * - Write, ss (extracted cell)
+     - 0.28 ns
+     - 0.35 ns
+     - 1 ns
+
+The extracted P wires (1.8 to 2.8 fF inside the array, 1 fF outside) load
+the NOR less than the 3 fF a cell that the schematic estimated, so the MAC
+delay fell by 0.02 ns and needed no mend. INB extracted at 1.34 fF a cell
+against the 0.6 fF estimate, which the input driver carries without a
+visible cost. The write became 0.07 ns slower, because Q and QB carry their
+drawn wiring (0.8 and 1.2 fF) and the bitlines about 10 fF each.
+
 Crossings of supply and temperature
 -----------------------------------
 

@@ -28,7 +28,8 @@ Status says what has been run, at which corners, and what has not.
        core pins the opposite one.
      - ``tests/test_tree_wiring.py`` (netlist evaluation over all-zero,
        all-ones and 10,000 seeded vectors); column bench.
-     - Test passes. Column bench met at tt.
+     - Test passes. Column bench met at every corner on the extracted
+       array (CI run of 78b9e75).
    * - 2
      - A read or write bench with no defined start state times an edge that
        was never sensed, or none at all.
@@ -37,8 +38,9 @@ Status says what has been run, at which corners, and what has not.
        or unchanged Q. The write bench starts the cell opposite by ``.ic`` and
        writes both values.
      - read and write benches.
-     - Met at every corner. The read bench fails a read whose latch already
-       holds the answer (``tests/test_read_bench.py``).
+     - Met at every corner on the extracted array. The read bench fails a
+       read whose latch already holds the answer
+       (``tests/test_read_bench.py``).
    * - 3
      - A, WE and D moving at the falling clock edge write the next cycle's D
        into the old row, or pulse another wordline onto a discharged
@@ -49,9 +51,7 @@ Status says what has been run, at which corners, and what has not.
      - port bench, which moves A, WE and D at the falling edge, checks that
        every other wordline stays under 0.3 V and reads every written row
        back (row sram_port_function).
-     - Met at every corner on the schematic. The highest unselected wordline
-       reaches 14.4 mV at ff (``signoff sim signoff/cim_column.toml port``
-       at the five corners; not yet in a CI run).
+     - Met at every corner on the extracted array (CI run of 78b9e75).
    * - 4
      - A sequencer that registers all 64 activation bits leaks 3 to 6 uA at
        ff and 125 C, and one weight pattern hides the worst case.
@@ -59,8 +59,8 @@ Status says what has been run, at which corners, and what has not.
      - The sequencer does not register x. The standby bench takes the worst of
        all-0, all-15 and random weights.
      - standby bench at ff, 1.32 V, 125 C.
-     - Met without the sequencer, 4.93 uA. The sequencer's netlist is not
-       in the bench yet.
+     - Met without the sequencer, 4.81 uA on the extracted array
+       (CI run of 78b9e75). The sequencer's netlist is not in the bench yet.
    * - 5
      - A sum arc of half its real length puts the longest route at 4.25 ns
        at 1x sizing.
@@ -69,27 +69,31 @@ Status says what has been run, at which corners, and what has not.
        at most 2x the sum core.
      - full adder arcs at ss (-40 C, 125 C) and fs; mac bench with the longest
        sensitised pair.
-     - Met, 2.90 ns at ss and -40 C, after thirteen sizings (design notes).
+     - Met, 2.88 ns at ss and -40 C on the extracted array (CI run of 78b9e75),
+       after thirteen sizings (design notes). Over ten mismatch samples the
+       worst is 3.00 ns (``make mac-mismatch``).
    * - 6
      - A 3x carry core costs 7.6 to 8.1 pJ against 6 pJ.
      - Serious
      - Carry core capped at 2x, speed from polarity and short wires.
      - energy bench, rerun with the mac bench after each adder resize.
-     - Met at tt, 3.66 pJ.
+     - Met at tt, 3.49 pJ on the extracted array (CI run of 78b9e75).
    * - 7
      - The kit's slow corner is hot while the locked ss corner is cold.
      - Minor
      - MAC delay at -40 C and 125 C at every corner.
      - mac_delay row; crossing runs outside CI.
-     - Row runs at both temperatures. Crossing runs not yet made.
+     - Row runs at both temperatures. ``make crossings`` ran each block's
+       shortest bench at nine crossings on the schematic, ss at 1.08 V and
+       125 C among them, and every run met its row (design notes).
    * - 8
      - An 80 ns whole-column run with a 1 ps step exceeds the CI limit.
      - Minor
      - Weights preloaded by ``.ic``, one column deck with two runs, step of
        10 ps or more.
      - column deck timed at ss; CPU time of every bench printed in CI.
-     - Column deck takes 524 CPU seconds at ss in CI (README). CI prints
-       each bench's CPU time.
+     - Column deck takes at most 422 CPU seconds a corner on the extracted
+       array (CI run of 78b9e75). CI prints each bench's CPU time.
    * - 9
      - Rise and fall arcs differ by 15 to 60 %, and edge rate moves them by
        20 to 40 %.
@@ -102,7 +106,7 @@ Status says what has been run, at which corners, and what has not.
      - Minor
      - Budget line corrected.
      - read bench at ss and sf.
-     - Met, read access 1.95 ns at ss.
+     - Met, read access 1.96 ns at ss on the extracted array (CI run of 78b9e75).
    * - 11
      - The sequencer cannot see a write during a run.
      - Minor
@@ -114,7 +118,7 @@ Status says what has been run, at which corners, and what has not.
      - Minor
      - Writes timed in both directions.
      - write bench.
-     - Met, 0.28 ns at ss, both directions.
+     - Met, 0.35 ns at ss, both directions, on the extracted cell (CI run of 78b9e75).
    * - 13
      - A 400 MHz cycle leaves little for the column once launch and capture
        are counted.
@@ -128,7 +132,8 @@ Status says what has been run, at which corners, and what has not.
      - Minor
      - 75 mV target, device areas set for sigma.
      - rsnm bench, 50 samples at five corners and both temperatures.
-     - Met. Worst mean less four worst sigma is 135 mV.
+     - Met. Worst mean less four worst sigma is 130 mV on the extracted
+       cell (CI run of 78b9e75).
    * - 15
      - The sequencer's launch (clock tree, counter, select buffer,
        multiplexer and idle gate) takes 1.47 ns with the 5 % derate against
@@ -155,8 +160,9 @@ Status says what has been run, at which corners, and what has not.
        reach.
      - standby bench at ff, 1.32 V, 125 C.
      - Attempt 1 (bitcell pull-downs and access devices) brought the column
-       alone from 4.93 to 4.82 uA on the schematic (design notes). The
-       sequencer and the inputs-high state are not in the bench yet.
+       alone from 4.93 to 4.82 uA on the schematic (design notes), and the
+       extracted array gives 4.81 uA. The sequencer and the inputs-high
+       state are not in the bench yet.
    * - 17
      - A gdstk reference carries no instance name, so the extraction names
        the cells in file order and unlabelled Q and QB get names from their
@@ -170,8 +176,9 @@ Status says what has been run, at which corners, and what has not.
        active rows and of all rows. A run whose log shows an ``.ic`` on a
        missing node is refused by the sign-off command, so the row fails.
      - column, mac, read and port benches on the extracted array.
-     - Column bench at tt met on the schematic with the new run 1. The
-       extracted array is not yet in the sign-off.
+     - Met. Function, MAC delay and read access ran on the extracted array
+       at every corner with 0 wrong bits (CI run of 78b9e75). No own log check was
+       written, because the sign-off command makes that check.
    * - 18
      - A signed agreement lets a model at 2.17 ns pass against 2.90 ns on
        the transistors, an error window of T less the capture setup ignores
@@ -194,9 +201,8 @@ Status says what has been run, at which corners, and what has not.
        run once a corner in the port bench. The model bench's transistor
        half is one pair with eight saved outputs.
      - CPU report that CI prints.
-     - The short read bench and the port bench take about 1,500 CPU seconds
-       together on the schematic, against 4,942 s for the old read bench.
-       Not yet in a CI run.
+     - ``make test`` took 7,402 CPU seconds over all its processes and
+       1,216 s on 8 cores (CI run of 78b9e75), before the model and the flow join it.
    * - 20
      - Predecoders swapped at the wordline drivers pass benches that write
        only rows whose address halves are equal.
@@ -205,7 +211,7 @@ Status says what has been run, at which corners, and what has not.
        in which those rows are active. The decoder netlist is evaluated for
        all 16 addresses.
      - column bench; ``tests/test_decoder.py``.
-     - Column bench met at tt. Test passes.
+     - Column bench met at every corner (CI run of 78b9e75). Test passes.
    * - 21
      - A net that glitches and returns to its old value has no arrival in a
        one-arrival timing model (weights 8, 7, 1, MAC 8 before and after).

@@ -28,29 +28,51 @@ weights. The column runs from 1.08 to 1.32 V at junction temperatures from
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/cim_column.toml` of the
-CI run (`.ci/run`) on a fresh clone on 2026-12-21, on the schematic: hand-written SPICE with estimated wire loads and junction areas, no
-layout yet. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
-125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C), and each figure is the worst
-over corners, temperatures and mismatch samples.
+Every figure below comes from one CI run (`.ci/run` on a fresh clone of
+commit 78b9e75, 2026-12-22), that is from `signoff run signoff/cim_column.toml`
+and the two layout configurations. "Extracted" means that the bench simulated
+the extracted layout of the bitcell or the array, while the drivers, the
+adder tree and the SRAM periphery stay schematic (hand-written SPICE with
+estimated wire loads and junction areas). The corners are tt (1.2 V, 27 C),
+ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C) and fs (1.08 V,
+125 C), and each figure is the worst over corners, temperatures and mismatch
+samples. The last column gives the figure of the previous CI run, on the
+schematic array with its estimated wire loads and the wider cell devices.
 
-| Row of the specification | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Function: all-zero, all-ones, written and read-back rows, random MAC (wrong bits) | 0 | 0 | every corner | met, schematic |
-| MAC delay, input edge to last output bit settled | 3 ns | 2.90 ns | ss, -40 C | met, schematic |
-| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 2.90 ns | ss, -40 C | missed (stretch), schematic |
-| Energy, all-ones MAC after all-zeros | 6 pJ | 3.66 pJ | tt | met, schematic |
-| Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 135 mV | ff, 125 C (mean 173 mV), sf, -40 C (sigma 9.3 mV) | met, schematic |
-| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.28 ns | ss | met, schematic |
-| Read access, clock edge to latched data (10 samples) | 3 ns | 1.95 ns | ss | met, schematic |
-| Standby leakage, ff, 1.32 V, 125 C | 5 uA | 4.93 uA | ff, all weights 15 | met, schematic, without the sequencer |
-| Timing model against the transistors | 15 % | | | not built |
-| Sequencer bench, reset test and flow | | | | not built |
+| Row of the specification | Limit | Worst | Where | Status | Schematic, earlier |
+|---|---|---|---|---|---|
+| Function: all-zero, eight rows, all-ones, written and read-back rows, random MAC (wrong bits) | 0 | 0 | every corner | met, extracted array | 0 |
+| MAC delay, input edge to last output bit settled | 3 ns | 2.88 ns | ss, -40 C | met, extracted array | 2.90 ns |
+| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 2.88 ns | ss, -40 C | missed (stretch), extracted array | 2.90 ns |
+| Energy, all-ones MAC after all-zeros | 6 pJ | 3.49 pJ | tt | met, extracted array | 3.66 pJ |
+| Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 130 mV | ff, 125 C (mean 171 mV), ss, -40 C (sigma 10.4 mV) | met, extracted cell | 135 mV |
+| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met, extracted cell | 0.28 ns |
+| Read access, clock edge to latched data (10 samples) | 3 ns | 1.96 ns | ss | met, extracted array | 1.95 ns |
+| Standby leakage, ff, 1.32 V, 125 C | 5 uA | 4.81 uA | ff, all weights 15 | met, extracted array, without the sequencer | 4.93 uA |
+| Timing model against the transistors | 15 % | | | not built | |
+| Sequencer bench, reset test and flow | | | | not built | |
 
-The timing model, the sequencer and the datasheet's extracted figures are not
-built yet, and every such part stands in `signoff/pending`. No figure in this
-table is from an extracted netlist. The standby figure does not
-include the sequencer, which is not built yet, and leaves it only 0.07 uA.
+The project adds one row of its own, the SRAM port's function (writes with the
+inputs moving at the falling clock edge, read-backs of every cell and no other
+wordline above 0.3 V), met with 0 wrong bits at every corner on the extracted
+array. The all-ones MAC with weight 15 in every row (240) is the mac bench's
+first run. The timing model, the sequencer and the datasheet's extracted
+figures are not built yet, and every such part stands in `signoff/pending`.
+The standby figure does not include the sequencer, which leaves it only
+0.19 uA.
+
+| Corner | MAC delay, -40 / 125 C (ns) | Read access (ns) | Write (ns) |
+|---|---|---|---|
+| tt | 1.75 / 1.75 | 1.38 | 0.27 |
+| ss | 2.88 / 2.74 | 1.96 | 0.35 |
+| ff | 1.14 / 1.18 | 1.10 | 0.22 |
+| sf | 2.15 / 2.04 | 1.67 | 0.33 |
+| fs | 2.52 / 2.41 | 1.79 | 0.25 |
+
+Outside CI, the mac bench at ss and -40 C over ten mismatch samples on the
+extracted array gave a worst of 3.00 ns and a mean of 2.90 ns with a sigma of
+0.06 ns (`make mac-mismatch`, design notes), so the MAC delay has no margin
+left for mismatch there.
 
 The column holds no feedback amplifier and no self-biased block. The sense
 amplifier is a clocked latch that is reset in every cycle, so the
@@ -72,12 +94,14 @@ and Q and QB are labelled in the cell.
 
 | Figure, extracted layout | Value | Run |
 |---|---|---|
-| DRC (kit deck) and LVS of the cell and the array | clean, matched | `signoff run signoff/bitcell.toml`, `signoff run signoff/bitcell_array.toml` |
-| Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV | `signoff run signoff/bitcell.toml` |
-| IN to P of the farthest cell, ss, -40 C | 0.191 ns (0.176 ns on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` |
-| P wire, farthest cell (13.6 um) and nearest (4.2 um) | 2.7 to 2.8 fF and 1.8 fF | the extraction of that run |
-| INB wire of a row of four cells | 5.4 fF | the extraction of that run |
-| BL and BLB of a bit column | 9.3 to 11.9 fF | the extraction of that run |
+| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 78b9e75, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
+| Area of the cell and of the array | 20.9 and 1,222.5 um2 | the same runs |
+| Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV (ff) | `signoff run signoff/bitcell.toml` in that CI run |
+| IN to P of the farthest cell, ss, -40 C (bound 0.27 ns) | 0.191 ns (0.176 ns in a `signoff sim` run on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` in that CI run |
+| Wiring capacitance of the cell and of the array | 5.0 and 360 fF | the extractions of those runs |
+| P wire, farthest cell (13.6 um) and nearest (4.2 um) | 2.7 to 2.8 fF and 1.8 fF | the array's extraction, read from the netlist |
+| INB wire of a row of four cells | 5.4 fF | the same |
+| BL and BLB of a bit column | 9.3 to 11.9 fF | the same |
 
 The two analog benches hold only drawn and kit cells, as that kind of
 configuration requires, so kit inverters of about the same size stand in for
@@ -86,11 +110,14 @@ redraws `doc/bitcell.png` and `doc/bitcell_array.png` from the GDS.
 
 ## Run time
 
-CI runs the stock ngspice build. There, one run of the column bench takes up to
-524 CPU seconds (ss), within a budget of 10 CPU minutes a corner, and the
-longest mac run 182 CPU seconds. The whole sign-off run holds 817 simulations
-and 9,300 CPU seconds, and `.ci/run` took 26 minutes on 8 cores. CI prints the
-CPU time of every bench from the ngspice logs (`benches/cpu_report.py`).
+CI runs the stock ngspice build. In the CI run above, `make test` took
+1,216 s of wall time on 8 cores and 7,402 CPU seconds (user and system) over
+all its processes: the tests, the layout script, DRC, LVS, extraction, the
+planted faults and 822 ngspice runs. The ngspice runs of the column's
+configuration took 6,406 CPU seconds, of which the column bench took 2,014
+(422 s at its longest corner), the mac bench 1,826 and the read bench 1,183.
+CI prints the CPU time of every bench from the ngspice logs
+(`benches/cpu_report.py`) and the whole run's CPU time.
 
 ## Ports
 
