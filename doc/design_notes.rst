@@ -391,11 +391,11 @@ CI run on the schematic array with the wider cell devices:
      - 1 ns
 
 The extracted P wires (1.8 to 2.8 fF inside the array, 1 fF outside) load
-the NOR less than the 3 fF a cell that the schematic estimated, so the MAC
-delay fell by 0.02 ns and needed no mend. INB extracted at 1.34 fF a cell
-against the 0.6 fF estimate, which the input driver carries without a
-visible cost. The write became 0.07 ns slower, because Q and QB carry their
-drawn wiring (0.8 and 1.2 fF) and the bitlines about 10 fF each.
+the NOR less than the 3 fF a cell that the schematic estimated, while INB
+extracted at 1.34 fF a cell against the 0.6 fF estimate. Together they moved
+the MAC delay by -0.02 ns, so it needed no mend. The write became 0.07 ns
+slower on the extracted cell, whose Q and QB carry their drawn wiring (0.8
+and 1.2 fF). That cause was not separated further.
 
 Crossings of supply and temperature
 -----------------------------------
