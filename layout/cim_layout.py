@@ -240,9 +240,14 @@ def draw_bitcell():
     return cell
 
 
+def at_place(place, x):
+    """Array x of the cell x at this place, where odd places are mirrored."""
+    return place * WIDTH + (WIDTH - x if place % 2 else x)
+
+
 def stub(place):
     """x of the P stub of the cell at this place, in the array."""
-    return place * WIDTH + (WIDTH - X_NOR_END if place % 2 else X_NOR_END)
+    return at_place(place, X_NOR_END)
 
 
 def draw_array(bitcell):
@@ -281,7 +286,7 @@ def draw_array(bitcell):
     # label the bitlines
     for place, bit in enumerate(ORDER):
         for x, name in ((X_BL_LINE, "BL"), (X_BLB, "BLB")):
-            label(cell, "m2", f"{name}{bit}", place * WIDTH + (WIDTH - x if place % 2 else x), HEIGHT // 2)
+            label(cell, "m2", f"{name}{bit}", at_place(place, x), HEIGHT // 2)
 
     # strap the rails on the west side, VDD next to the array and VSS outside it
     # Keep them 2.4 um clear of the array: 0.45 um from the west bitline, they coupled 6 fF to it.
