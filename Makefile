@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch clean
+.PHONY: all test pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch clean
 
-all: layout
+all: layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
 	signoff sim signoff/cim_column.toml mac --corner tt
 	signoff sim signoff/cim_column.toml energy --corner tt
@@ -16,7 +16,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: layout cosim
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -24,6 +24,11 @@ signoff: layout
 
 layout:
 	$(PYTHON) layout/cim_layout.py
+
+# Compile the sequencer for the column bench's d_cosim run
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/column_cosim.vvp rtl/sequencer.sv tb/column_cosim.sv
 
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py

@@ -1,144 +1,70 @@
-Whole column: weights, read back and MAC
+Whole column with its sequencer: weights, read back and a 4-bit MAC
 .csparam vsup={vdd}
 .include $ROOT/benches/column_fixture.sp
 
-* Run 1 preloads a pattern with a different weight in every row by .ic and
-* checks the all-zero MAC, then the MAC of eight active rows, then the all-ones
-* MAC. The rows differ, so a permuted mapping of preloaded cells moves the sums.
-* The all-ones MAC of weight 15 everywhere (240) is the mac bench's first run.
-* Run 2 preloads a fixed random pattern with rows 1, 6, 11 and 12
-* inverted, writes their true values, reads them back and checks a MAC in which
-* those four rows are active. Their high and low address halves differ, so a
-* swap of the predecoders sends the writes elsewhere and moves the sum.
+* The weights are preloaded by .ic as a fixed random pattern with rows 1, 6, 11
+* and 12 inverted. The SRAM port writes their true values and reads them back.
+* Their high and low address halves differ, so a swap of the predecoders sends
+* the writes elsewhere and moves the sums. The sequencer's RTL runs in Icarus
+* through d_cosim and drives IN0 to IN15 through bridges and real drivers. Its
+* MAC starts once the writes are done and runs while the reads go on. The four
+* partial sums are all rows (120), the written rows (23), no row (0) and eight
+* rows (75), so the result is 1127.
 
-.param sram_on=0 in_edge=2n in_rest=5.5n
-.param in_level0=1 in_level1=1 in_level2=1 in_level3=1 in_level4=1 in_level5=1 in_level6=1 in_level7=1 in_level8=1 in_level9=1 in_level10=1 in_level11=1 in_level12=1 in_level13=1 in_level14=1 in_level15=1
+.param weight0=9 weight1=12 weight2=14 weight3=7 weight4=0 weight5=12 weight6=10 weight7=10 weight8=15 weight9=6 weight10=1 weight11=4 weight12=11 weight13=13 weight14=8 weight15=2
 
-* clock eight cycles of 5 ns in run 2 only
-v_clk s_clk 0 pwl(0n 0 2n 0 2.05n {vdd*sram_on*1} 4.5n {vdd*sram_on*1} 4.55n 0 7n 0 7.05n {vdd*sram_on*1} 9.5n {vdd*sram_on*1} 9.55n 0 12n 0 12.05n {vdd*sram_on*1} 14.5n {vdd*sram_on*1} 14.55n 0 17n 0 17.05n {vdd*sram_on*1} 19.5n {vdd*sram_on*1} 19.55n 0 22n 0 22.05n {vdd*sram_on*1} 24.5n {vdd*sram_on*1} 24.55n 0 27n 0 27.05n {vdd*sram_on*1} 29.5n {vdd*sram_on*1} 29.55n 0 32n 0 32.05n {vdd*sram_on*1} 34.5n {vdd*sram_on*1} 34.55n 0 37n 0 37.05n {vdd*sram_on*1} 39.5n {vdd*sram_on*1} 39.55n 0)
+* clock the SRAM port eight cycles of 5 ns: four writes, then four reads
+v_clk s_clk 0 pwl(0n 0 2n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 7n 0 7.05n {vdd} 9.5n {vdd} 9.55n 0 12n 0 12.05n {vdd} 14.5n {vdd} 14.55n 0 17n 0 17.05n {vdd} 19.5n {vdd} 19.55n 0 22n 0 22.05n {vdd} 24.5n {vdd} 24.55n 0 27n 0 27.05n {vdd} 29.5n {vdd} 29.55n 0 32n 0 32.05n {vdd} 34.5n {vdd} 34.55n 0 37n 0 37.05n {vdd} 39.5n {vdd} 39.55n 0)
+v_a0 s_a0 0 pwl(0n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n {vdd} 26n {vdd} 26.05n 0 31n 0 31.05n {vdd} 36n {vdd} 36.05n 0)
+v_a1 s_a1 0 pwl(0n 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n {vdd} 31n {vdd} 31.05n {vdd} 36n {vdd} 36.05n 0)
+v_a2 s_a2 0 pwl(0n 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n {vdd} 31n {vdd} 31.05n 0 36n 0 36.05n {vdd})
+v_a3 s_a3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n {vdd} 36n {vdd} 36.05n {vdd})
+v_we s_we 0 pwl(0n {vdd} 6n {vdd} 6.05n {vdd} 11n {vdd} 11.05n {vdd} 16n {vdd} 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d0 s_d0 0 pwl(0n {vdd} 6n {vdd} 6.05n {vdd} 11n {vdd} 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d1 s_d1 0 pwl(0n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d2 s_d2 0 pwl(0n 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+v_d3 s_d3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
 
-* write rows 1, 6, 11 and 12, then read them back
-v_a0 s_a0 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n {vdd*sram_on*1} 26n {vdd*sram_on*1} 26.05n 0 31n 0 31.05n {vdd*sram_on*1} 36n {vdd*sram_on*1} 36.05n 0)
-v_a1 s_a1 0 pwl(0n 0 6n 0 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n {vdd*sram_on*1} 31n {vdd*sram_on*1} 31.05n {vdd*sram_on*1} 36n {vdd*sram_on*1} 36.05n 0)
-v_a2 s_a2 0 pwl(0n 0 6n 0 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n 0 16n 0 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n {vdd*sram_on*1} 31n {vdd*sram_on*1} 31.05n 0 36n 0 36.05n {vdd*sram_on*1})
-v_a3 s_a3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n {vdd*sram_on*1} 36n {vdd*sram_on*1} 36.05n {vdd*sram_on*1})
-v_we s_we 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
-v_d0 s_d0 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
-v_d1 s_d1 0 pwl(0n {vdd*sram_on*1} 6n {vdd*sram_on*1} 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
-v_d2 s_d2 0 pwl(0n 0 6n 0 6.05n {vdd*sram_on*1} 11n {vdd*sram_on*1} 11.05n 0 16n 0 16.05n {vdd*sram_on*1} 21n {vdd*sram_on*1} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
-v_d3 s_d3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd*sram_on*1} 16n {vdd*sram_on*1} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
+* run the sequencer at 6.5 ns, start sampled at 23 ns, done at 49 ns
+v_seq_clk seq_clk 0 pulse(0 {vdd} 16.5n 50p 50p 3.2n 6.5n)
+v_seq_rst seq_rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
+v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 
-* raise the active rows at in_edge and every other row at in_rest
-v_in0 s_in0 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level0} {in_rest} {vdd*in_level0} {in_rest+50p} {vdd})
-v_in1 s_in1 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level1} {in_rest} {vdd*in_level1} {in_rest+50p} {vdd})
-v_in2 s_in2 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level2} {in_rest} {vdd*in_level2} {in_rest+50p} {vdd})
-v_in3 s_in3 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level3} {in_rest} {vdd*in_level3} {in_rest+50p} {vdd})
-v_in4 s_in4 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level4} {in_rest} {vdd*in_level4} {in_rest+50p} {vdd})
-v_in5 s_in5 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level5} {in_rest} {vdd*in_level5} {in_rest+50p} {vdd})
-v_in6 s_in6 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level6} {in_rest} {vdd*in_level6} {in_rest+50p} {vdd})
-v_in7 s_in7 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level7} {in_rest} {vdd*in_level7} {in_rest+50p} {vdd})
-v_in8 s_in8 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level8} {in_rest} {vdd*in_level8} {in_rest+50p} {vdd})
-v_in9 s_in9 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level9} {in_rest} {vdd*in_level9} {in_rest+50p} {vdd})
-v_in10 s_in10 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level10} {in_rest} {vdd*in_level10} {in_rest+50p} {vdd})
-v_in11 s_in11 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level11} {in_rest} {vdd*in_level11} {in_rest+50p} {vdd})
-v_in12 s_in12 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level12} {in_rest} {vdd*in_level12} {in_rest+50p} {vdd})
-v_in13 s_in13 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level13} {in_rest} {vdd*in_level13} {in_rest+50p} {vdd})
-v_in14 s_in14 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level14} {in_rest} {vdd*in_level14} {in_rest+50p} {vdd})
-v_in15 s_in15 0 pwl(0 0 {in_edge} 0 {in_edge+50p} {vdd*in_level15} {in_rest} {vdd*in_level15} {in_rest+50p} {vdd})
+* bridge the sequencer's pins
+* Bridges default to 1 ns, so each delay is set. The routed sequencer's launch
+* (clock to col_in) and capture (col_mac to the accumulator's setup) at slow are
+* transport delays in the RTL wrapper. Activation r is nibble r of x.
+.model to_digital adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cosim.vvp"
++ "+x=898dc8998c9899c9" "+launch_ps=1400" "+capture_ps=1530"]
+a_inputs [seq_clk seq_rst_n seq_start mac7 mac6 mac5 mac4 mac3 mac2 mac1 mac0] [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] to_digital
+a_sequencer [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] [d_in15 d_in14 d_in13 d_in12 d_in11 d_in10 d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_result11 d_result10 d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0 d_busy d_done] sequencer_rtl
+a_col_in [d_in0 d_in1 d_in2 d_in3 d_in4 d_in5 d_in6 d_in7 d_in8 d_in9 d_in10 d_in11 d_in12 d_in13 d_in14 d_in15] [s_in0 s_in1 s_in2 s_in3 s_in4 s_in5 s_in6 s_in7 s_in8 s_in9 s_in10 s_in11 s_in12 s_in13 s_in14 s_in15] to_analog
+a_result [d_result0 d_result1 d_result2 d_result3 d_result4 d_result5 d_result6 d_result7 d_result8 d_result9 d_result10 d_result11] [result0 result1 result2 result3 result4 result5 result6 result7 result8 result9 result10 result11] to_analog
 
 .control
 set wr_singlescale
 set wr_vecnames
 echo "vdd $&vsup" > checks.txt
-
-* run 1: all-zero, eight rows, then all-ones
-alterparam weight0=3
-alterparam weight1=12
-alterparam weight2=5
-alterparam weight3=10
-alterparam weight4=6
-alterparam weight5=9
-alterparam weight6=14
-alterparam weight7=1
-alterparam weight8=7
-alterparam weight9=8
-alterparam weight10=13
-alterparam weight11=2
-alterparam weight12=11
-alterparam weight13=4
-alterparam weight14=0
-alterparam weight15=15
-alterparam in_level0=1
-alterparam in_level1=0
-alterparam in_level2=1
-alterparam in_level3=1
-alterparam in_level4=0
-alterparam in_level5=1
-alterparam in_level6=0
-alterparam in_level7=0
-alterparam in_level8=1
-alterparam in_level9=1
-alterparam in_level10=0
-alterparam in_level11=0
-alterparam in_level12=1
-alterparam in_level13=0
-alterparam in_level14=1
-alterparam in_level15=0
-reset
-save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-tran 100p 9n
-rusage time
-wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-echo "sample full.txt mac 1.9e-9 0" >> checks.txt
-echo "sample full.txt mac 5.4e-9 53" >> checks.txt
-echo "sample full.txt mac 8.9e-9 120" >> checks.txt
-
-* run 2: the fixed random pattern
-alterparam weight0=9
-alterparam weight1=12
-alterparam weight2=14
-alterparam weight3=7
-alterparam weight4=0
-alterparam weight5=12
-alterparam weight6=10
-alterparam weight7=10
-alterparam weight8=15
-alterparam weight9=6
-alterparam weight10=1
-alterparam weight11=4
-alterparam weight12=11
-alterparam weight13=13
-alterparam weight14=8
-alterparam weight15=2
-alterparam in_level0=1
-alterparam in_level1=1
-alterparam in_level2=0
-alterparam in_level3=1
-alterparam in_level4=0
-alterparam in_level5=0
-alterparam in_level6=1
-alterparam in_level7=0
-alterparam in_level8=1
-alterparam in_level9=0
-alterparam in_level10=0
-alterparam in_level11=1
-alterparam in_level12=1
-alterparam in_level13=0
-alterparam in_level14=1
-alterparam in_level15=0
-alterparam sram_on=1
-alterparam in_edge=42n
-alterparam in_rest=99n
-reset
 save v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
-tran 100p 49n
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9) v(result10) v(result11)
+tran 100p 50n
 rusage time
-wrdata pattern.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
-echo "sample pattern.txt mac 1.9e-9 0" >> checks.txt
-echo "sample pattern.txt q 2.67e-08 3" >> checks.txt
-echo "sample pattern.txt q 3.17e-08 5" >> checks.txt
-echo "sample pattern.txt q 3.67e-08 11" >> checks.txt
-echo "sample pattern.txt q 4.17e-08 4" >> checks.txt
-echo "sample pattern.txt mac 48.9e-9 62" >> checks.txt
+wrdata column.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(q0) v(q1) v(q2) v(q3)
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9) v(result10) v(result11)
+
+* check the idle column, the read-backs and each partial sum just before its capture
+echo "sample column.txt mac 1.9e-9 0" >> checks.txt
+echo "sample column.txt mac 23.9e-9 0" >> checks.txt
+echo "sample column.txt q 2.67e-08 3" >> checks.txt
+echo "sample column.txt q 3.17e-08 5" >> checks.txt
+echo "sample column.txt q 3.67e-08 11" >> checks.txt
+echo "sample column.txt q 4.17e-08 4" >> checks.txt
+echo "sample column.txt mac 27.9e-9 120" >> checks.txt
+echo "sample column.txt mac 34.4e-9 23" >> checks.txt
+echo "sample column.txt mac 40.9e-9 0" >> checks.txt
+echo "sample column.txt mac 47.4e-9 75" >> checks.txt
+echo "sample column.txt result 49.9e-9 1127" >> checks.txt
 .endc
 .end
