@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch clean
+.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch sequencer-bench clean
 
 all: layout
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -57,6 +57,22 @@ mac-mismatch:
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
+
+SEQUENCER_DIR := $(or $(SIGNOFF_DIR),build/sequencer)
+SEQUENCER_SOURCES := rtl/sequencer.sv tb/column_model.sv tb/sequencer_bench.sv
+
+# Run the sequencer bench in Icarus, and fail when a figure line is missing
+sequencer-bench:
+	@mkdir -p $(SEQUENCER_DIR)
+	@echo "iverilog -g2012 $(SEQUENCER_SOURCES)"
+	@iverilog -g2012 -Wall -s sequencer_bench -o $(SEQUENCER_DIR)/sequencer_bench.vvp $(SEQUENCER_SOURCES)
+	@vvp -n $(SEQUENCER_DIR)/sequencer_bench.vvp > $(SEQUENCER_DIR)/sequencer_bench.log; status=$$?; \
+		cat $(SEQUENCER_DIR)/sequencer_bench.log; \
+		[ $$status -eq 0 ] || { echo "vvp exited with $$status" >&2; exit 1; }; \
+		for figure in failures unknown_outputs; do \
+			[ $$(grep -c "^$$figure = [0-9][0-9]*$$" $(SEQUENCER_DIR)/sequencer_bench.log) -eq 1 ] || \
+				{ echo "no single line '$$figure = N' in the bench's output" >&2; exit 1; }; \
+		done
 
 clean:
 	rm -rf build
