@@ -22,7 +22,7 @@ module column_model #(
     int          violations = 0;
 
     // sum the row products
-    // The product is a multiplication, so an unknown IN makes MAC unknown.
+    // Multiply rather than select, so that an unknown IN makes MAC unknown.
     always_comb begin
         sum = '0;
         for (int row = 0; row < 16; row++)

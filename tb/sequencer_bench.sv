@@ -33,7 +33,7 @@ module sequencer_bench;
     int expected_violations = 0;
     int violations_driven   = 0;
 
-    // coverage counts
+    // count the cases reached
     int results_checked   = 0;
     int full_scale        = 0;
     int back_to_back      = 0;
@@ -53,7 +53,7 @@ module sequencer_bench;
     // run the clock, and stop it only when low
     always #(PERIOD / 2) if (clock_running || clk) clk = ~clk;
 
-    // report helpers
+    // report failures and unknown bits
     task automatic fail(input string message);
         failures++;
         if (failures <= DETAIL_LIMIT)
@@ -83,7 +83,7 @@ module sequencer_bench;
         return {$random(seed), $random(seed)};
     endfunction
 
-    // reference weights, updated when the host drives a write
+    // keep the reference weights, updated when the host drives a write
     logic [3:0] weight_ref [16];
 
     function automatic logic [11:0] dot_product(input logic [63:0] activations);
@@ -100,7 +100,7 @@ module sequencer_bench;
         return slice;
     endfunction
 
-    // reference sequence: 0 idle, 1 to 4 bits 3 to 0 on col_in, 5 done
+    // follow the reference sequence: 0 idle, 1 to 4 bits 3 to 0 on col_in, 5 done
     int          phase = 0;
     logic [11:0] expected;
     bit          compare_result;
@@ -188,7 +188,7 @@ module sequencer_bench;
         step_seen = dut.step;
     end
 
-    // host port actions, driven at the falling edge
+    // drive the host's ports at the falling edge
     bit read_pending = 1'b0;
     int read_row;
 
@@ -357,9 +357,9 @@ module sequencer_bench;
         x     = 'x;
         start = 1'bx;
         #5 check_reset("reset held, clock stopped, x and start unknown");
-        start = 1'b0;
         #5 rst_n = 1'b1;
-        #1 check_reset("reset released, clock stopped");
+        #1 check_reset("reset released, clock stopped, x and start unknown");
+        #5 start = 1'b0;
         clock_running = 1'b1;
         repeat (2) next_cycle();
 
