@@ -31,12 +31,12 @@ v_seq_rst seq_rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 
 * bridge the sequencer's pins
-* Bridges default to 1 ns, so each delay is set. The routed sequencer's launch
+* Bridges and d_cosim default to 1 ns, so each delay is set. The routed sequencer's launch
 * (clock to col_in) and capture (col_mac to the accumulator's setup) at slow are
 * transport delays in the RTL wrapper. Activation r is nibble r of x.
 .model to_digital adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cosim.vvp"
+.model sequencer_rtl d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/column_cosim.vvp"
 + "+x=898dc8998c9899c9" "+launch_ps=1400" "+capture_ps=1530"]
 a_inputs [seq_clk seq_rst_n seq_start mac7 mac6 mac5 mac4 mac3 mac2 mac1 mac0] [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] to_digital
 a_sequencer [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] [d_in15 d_in14 d_in13 d_in12 d_in11 d_in10 d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_result11 d_result10 d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0 d_busy d_done] sequencer_rtl
