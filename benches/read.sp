@@ -92,6 +92,9 @@ XLOAD3 q3 qn3 vdda vssa input_driver
 save clk q0 q1 q2 q3
 run
 rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata read.txt v(clk) v(q0) v(q1) v(q2) v(q3)
 
 let half = vsup/2
 let high = 0.8*vsup
