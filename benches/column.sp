@@ -31,16 +31,37 @@ v_seq_rst seq_rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 
 * bridge the sequencer's pins
-* Bridges and d_cosim default to 1 ns, so each delay is set. The routed sequencer's launch
-* (clock to col_in) and capture (col_mac to the accumulator's setup) at slow are
-* transport delays in the RTL wrapper. Activation r is nibble r of x.
+* Bridges and d_cosim default to 1 ns, so each delay is set. The RTL's clock
+* runs early by the routed sequencer's capture time at slow (col_mac to the
+* accumulator's setup, 1.53 ns), and col_in leaves through buffers that add the
+* capture and the launch time at slow (clock to col_in, 1.40 ns). Each MAC so has
+* exactly the period less launch and capture to settle. No delay sits inside
+* the RTL, because d_cosim cannot take back a Verilog event when ngspice
+* rejects a time step. Activation r is nibble r of x.
 .model to_digital adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .model sequencer_rtl d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/column_cosim.vvp"
-+ "+x=898dc8998c9899c9" "+launch_ps=1400" "+capture_ps=1530"]
++ "+x=898dc8998c9899c9"]
 a_inputs [seq_clk seq_rst_n seq_start mac7 mac6 mac5 mac4 mac3 mac2 mac1 mac0] [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] to_digital
 a_sequencer [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] [d_in15 d_in14 d_in13 d_in12 d_in11 d_in10 d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_result11 d_result10 d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0 d_busy d_done] sequencer_rtl
-a_col_in [d_in0 d_in1 d_in2 d_in3 d_in4 d_in5 d_in6 d_in7 d_in8 d_in9 d_in10 d_in11 d_in12 d_in13 d_in14 d_in15] [s_in0 s_in1 s_in2 s_in3 s_in4 s_in5 s_in6 s_in7 s_in8 s_in9 s_in10 s_in11 s_in12 s_in13 s_in14 s_in15] to_analog
+.model launch_capture d_buffer(rise_delay=2.93n fall_delay=2.93n)
+a_launch0 d_in0 d_late0 launch_capture
+a_launch1 d_in1 d_late1 launch_capture
+a_launch2 d_in2 d_late2 launch_capture
+a_launch3 d_in3 d_late3 launch_capture
+a_launch4 d_in4 d_late4 launch_capture
+a_launch5 d_in5 d_late5 launch_capture
+a_launch6 d_in6 d_late6 launch_capture
+a_launch7 d_in7 d_late7 launch_capture
+a_launch8 d_in8 d_late8 launch_capture
+a_launch9 d_in9 d_late9 launch_capture
+a_launch10 d_in10 d_late10 launch_capture
+a_launch11 d_in11 d_late11 launch_capture
+a_launch12 d_in12 d_late12 launch_capture
+a_launch13 d_in13 d_late13 launch_capture
+a_launch14 d_in14 d_late14 launch_capture
+a_launch15 d_in15 d_late15 launch_capture
+a_col_in [d_late0 d_late1 d_late2 d_late3 d_late4 d_late5 d_late6 d_late7 d_late8 d_late9 d_late10 d_late11 d_late12 d_late13 d_late14 d_late15] [s_in0 s_in1 s_in2 s_in3 s_in4 s_in5 s_in6 s_in7 s_in8 s_in9 s_in10 s_in11 s_in12 s_in13 s_in14 s_in15] to_analog
 a_result [d_result0 d_result1 d_result2 d_result3 d_result4 d_result5 d_result6 d_result7 d_result8 d_result9 d_result10 d_result11] [result0 result1 result2 result3 result4 result5 result6 result7 result8 result9 result10 result11] to_analog
 
 .control
@@ -56,15 +77,15 @@ wrdata column.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7
 
 * check the idle column, the read-backs and each partial sum just before its capture
 echo "sample column.txt mac 1.9e-9 0" >> checks.txt
-echo "sample column.txt mac 23.9e-9 0" >> checks.txt
+echo "sample column.txt mac 25.5e-9 0" >> checks.txt
 echo "sample column.txt q 2.67e-08 3" >> checks.txt
 echo "sample column.txt q 3.17e-08 5" >> checks.txt
 echo "sample column.txt q 3.67e-08 11" >> checks.txt
 echo "sample column.txt q 4.17e-08 4" >> checks.txt
-echo "sample column.txt mac 27.9e-9 120" >> checks.txt
-echo "sample column.txt mac 34.4e-9 23" >> checks.txt
-echo "sample column.txt mac 40.9e-9 0" >> checks.txt
-echo "sample column.txt mac 47.4e-9 75" >> checks.txt
+echo "sample column.txt mac 29.45e-9 120" >> checks.txt
+echo "sample column.txt mac 35.95e-9 23" >> checks.txt
+echo "sample column.txt mac 42.45e-9 0" >> checks.txt
+echo "sample column.txt mac 48.95e-9 75" >> checks.txt
 echo "sample column.txt result 49.9e-9 1127" >> checks.txt
 .endc
 .end
