@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch clean
+.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch flow sequencer-netlist clean
 
 all: layout
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -57,6 +57,23 @@ mac-mismatch:
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
+
+# Sequencer flow, its figures and its routed netlist in SPICE
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+FLOW_SOURCES := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/make_tracks.tcl flow/fastroute.tcl
+SEQUENCER_PORTS := clk rst_n start x col_in col_mac result busy done
+
+flow:
+	flow/run_flow.sh
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
+	flow/run_flow.sh
+
+sequencer-netlist: $(FLOW_RESULTS)/6_final.v
+	$(PYTHON) flow/spice_netlist.py --verilog $(FLOW_RESULTS)/6_final.v --def $(FLOW_RESULTS)/6_final.def \
+		--library $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+		--config flow/config.mk --ports "$(SEQUENCER_PORTS)" --command "make sequencer-netlist" \
+		--tool "OpenROAD $(strip $(shell openroad -version))" --output top/sequencer_netlist.sp
 
 clean:
 	rm -rf build

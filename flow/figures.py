@@ -61,7 +61,7 @@ def timing_summary(path):
             raise ReportError(f"{path}: {key} is not a number: {value!r}")
         # OpenSTA gives an unconstrained design an infinite slack
         if not math.isfinite(number) or abs(number) > 100:
-            raise ReportError(f"{path}: {key} = {value} is out of range")
+            raise ReportError(f"{path}: {key} of {value} is out of range")
         figures[key] = number
     missing = [key for key in SUMMARY_KEYS if key not in figures]
     if corner is None or missing:

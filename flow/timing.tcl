@@ -12,8 +12,11 @@ read_sdc $::env(TIMING_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
-# Fail on anything left untimed
-check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+# Stop on anything left untimed
+if {![check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks]} {
+  puts "timing: check_setup found untimed paths at $corner"
+  exit 1
+}
 
 # Write the full reports
 report_checks -path_delay max -group_path_count 5 -fields {slew cap input_pins} -digits 4 > $out/timing_$corner.rpt
