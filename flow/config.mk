@@ -29,9 +29,11 @@ export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.6
 
-# Clock tree within the Liberty fanout limit of 8
+# Clock tree within the Liberty fanout limit of 8, from buf_2 cells, which
+# leak half as much as the buf_4 cells that the tree builder picks otherwise
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # Tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_SOURCE)/make_tracks.tcl

@@ -104,7 +104,7 @@ class Parser:
 
 
 def read_verilog(path):
-    """Ports (name, direction, width or None) and instances (cell, name, {pin: net}) of one module."""
+    """Ports (name, direction, width or None), instances (cell, name, {pin: net}) and assigns of one module."""
     parser = Parser(read_text(path), path)
     parser.take("name", "module")
     module = parser.take("name")
@@ -116,6 +116,7 @@ def read_verilog(path):
 
     ports = []
     instances = []
+    assigns = []
     while parser.peek() != ("name", "endmodule"):
         keyword = parser.take("name")
 
@@ -140,7 +141,12 @@ def read_verilog(path):
                 ports += [(name, keyword, width) for name in names]
             continue
         if keyword == "assign":
-            raise NetlistError(f"{path}: assign statements are not supported")
+            target = parser.net()
+            parser.take("symbol", "=")
+            source = parser.net()
+            parser.take("symbol", ";")
+            assigns.append((target, source))
+            continue
 
         # Cell instance
         name = parser.take("name")
@@ -160,7 +166,7 @@ def read_verilog(path):
         parser.take("symbol", ")")
         parser.take("symbol", ";")
         instances.append((keyword, name, pins))
-    return module, ports, instances
+    return module, ports, instances, assigns
 
 
 def read_def_cells(path):
@@ -179,19 +185,30 @@ def spice_name(name):
 def convert(verilog, library, layout, port_order, header):
     """The subcircuit's lines."""
     cells = read_subcircuits(library)
-    module, ports, instances = read_verilog(verilog)
+    module, ports, instances, assigns = read_verilog(verilog)
 
     # Expand the ports in the requested order, bit 0 first
     declared = {name: width for name, _, width in ports}
     if sorted(declared) != sorted(port_order):
         raise NetlistError(f"ports {sorted(declared)} differ from the requested {sorted(port_order)}")
     nodes = {}
+    aliases = {}
     port_nodes = list(SUPPLIES)
     for name in port_order:
         bits = [name] if declared[name] is None else [f"{name}[{bit}]" for bit in range(declared[name])]
         for bit in bits:
             nodes[bit] = spice_name(bit)
             port_nodes.append(nodes[bit])
+
+    # Merge each assigned net into its port, which a SPICE netlist can only do by one node
+    for target, source in assigns:
+        if target not in nodes or source in nodes:
+            raise NetlistError(f"assign {target} = {source} joins two ports or two inner nets")
+        if source in aliases:
+            raise NetlistError(f"net {source} is assigned to {aliases[source]} and {target}")
+        aliases[source] = target
+    for net, target in aliases.items():
+        nodes[net] = nodes[target]
 
     # Write one line for each instance, in the library's pin order
     lines = []
@@ -235,6 +252,7 @@ def convert(verilog, library, layout, port_order, header):
     # Refuse two nets on one node
     owners = {}
     for net, node in nodes.items():
+        net = aliases.get(net, net)
         if node.lower() in owners and owners[node.lower()] != net:
             raise NetlistError(f"nets {net} and {owners[node.lower()]} share the node {node}")
         owners[node.lower()] = net

@@ -25,6 +25,12 @@ def test_known_answer():
     assert convert() == expected
 
 
+def test_assigned_output_becomes_the_port():
+    print("converting the same circuit with an output port assigned from an inner net")
+    expected = (CASES / "small_expected.sp").read_text().splitlines()
+    assert convert("assigned_output.v") == expected
+
+
 def test_pins_follow_the_subcircuit_order():
     print("checking the mux's pins against its subcircuit line")
     mux = next(line for line in convert() if line.endswith("sg13g2_mux2_1")).split()
@@ -46,6 +52,7 @@ def test_port_order_is_kept():
     ("constant.v", "small.def", PORTS),
     ("truncated.v", "small.def", PORTS),
     ("name_collision.v", "small.def", PORTS),
+    ("assign_joins_ports.v", "small.def", PORTS),
     ("small.v", "antenna_not_in_netlist.def", PORTS),
     ("small.v", "small.def", ["clk", "a"]),
     ("small.v", "small.def", ["clk", "a", "y", "z"]),
