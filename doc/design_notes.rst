@@ -908,3 +908,183 @@ Analog benches with schematic cells
    schematic while their benches used the project's input and product
    drivers, which are not drawn. Kit inverters of about the same size stand
    in for them there.
+
+Sequencer flow
+--------------
+
+The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2) with ``flow/run_flow.sh``, which is also the command of the
+``flow`` bench. The script runs ORFS in ``build/flow``, or in the bench's run
+folder under ``signoff``, and then times the routed netlist in OpenSTA once at
+each corner. Each session loads one Liberty (slow 1.08 V 125 C or fast 1.32 V
+-40 C), the committed SDC with its 5 % derate and the SPEF that the flow
+extracted from the routed design. ``flow/figures.py`` prints the routing
+violations and the worst setup and hold slack of the two corners, and prints
+failing figures when a report is missing or cannot be read. You can run the
+flow alone with ``make flow``. ``NUM_CORES`` sets the flow's threads and is
+held to ``nproc``.
+
+The clock is 6.5 ns. The port delays of the SDC are these, from the clock
+port's edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Max (ns)
+     - Min (ns)
+     - Reason
+   * - col_in
+     - 5.0 (output)
+     - 0.0
+     - 3.0 ns column and 2.0 ns capture
+   * - col_mac
+     - 4.5 (input)
+     - 0.3
+     - 1.5 ns launch and 3.0 ns column. The earliest col_in change is 0.35 ns
+       after the edge at fast
+   * - start, x
+     - 2.0 (input)
+     - 0.1
+     - host registers on clk. x to col_in is a two-cycle path, because x is
+       valid at the edge that samples start and held while busy
+   * - rst_n
+     - 2.0 (input)
+     - 0.1
+     - released by the host's synchroniser, timed by recovery and removal
+   * - result, busy, done
+     - 2.0 (output)
+     - 0.0
+     - host registers on clk
+
+Every input is driven by a kit buf_4 and every output carries 10 fF. The
+figures below come from ``NUM_CORES=2 signoff sim signoff/cim_column.toml
+flow`` on the committed settings, which took 77 s of wall time and 82 CPU
+seconds, with 0 routing violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Launch (ns)
+     - Capture (ns)
+   * - slow, 1.08 V, 125 C
+     - 0.038
+     - 0.138
+     - 1.462
+     - 1.513
+   * - fast, 1.32 V, -40 C
+     - 0.890
+     - 0.186
+     - 0.610
+     - 0.630
+
+Launch is the time from the clock port's edge to the last col_in bit settled,
+through the clock tree, the counter flip-flop and the multiplexer. Capture is
+the time before the next edge by which col_mac must be stable: the path to the
+accumulator and its setup, less the capture clock's latency. Both include the
+derate. The worst setup path is the launch of col_in from the counter, so a
+shorter period needs a faster launch first.
+
+Routed netlist and its standby leakage
+--------------------------------------
+
+``make sequencer-netlist`` converts the routed netlist (``6_final.v``) into
+``top/sequencer_netlist.sp`` with ``flow/spice_netlist.py``. The subcircuit
+holds 207 kit cells, 16 of them flip-flops, with each instance's pins in the
+order of the kit's ``sg13g2_stdcell.spice``. Its ports are VDD and VSS, then
+clk, rst_n, start, x_0 to x_63, col_in_0 to col_in_15, col_mac_0 to
+col_mac_7, result_0 to result_11, busy and done. Fill cells hold no devices and
+are left out. The converter fails if the layout places a cell with devices,
+such as an antenna diode, that the netlist lacks.
+
+The netlist was run once in plain ngspice, outside the sign-off benches, with
+the kit's mos_ff models at 1.32 V and 125 C. Reset was released after 2 ns with
+clk, start, x and col_mac held low. Every output settled below 20 uV, and the
+supply current over 20 to 30 ns was 4.47 uA, equal to that over 25 to 30 ns
+within 0.01 %. A second run with a separate supply for each instance gave this
+breakdown:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Count
+     - Leakage (nA)
+   * - flip-flops (dfrbpq_1, dfrbpq_2)
+     - 16
+     - 1193
+   * - clock tree (buf_2)
+     - 5
+     - 191
+   * - buffers from placement and repair (buf_1 to buf_8)
+     - 26
+     - 935
+   * - hold delay cells on rst_n and start
+     - 2
+     - 86
+   * - multiplexers, select decode, adder and control
+     - 158
+     - 2066
+   * - total
+     - 207
+     - 4470
+
+This is more than twice the 2.0 uA that the plan gives the sequencer. Two buf_8
+cells on the decoded selects leak 150 nA each, and the sixteen a21oi_2 cells
+that drive col_in 245 nA together. These settings of the flow were run and not
+kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Setup slack at slow (ns)
+     - Leakage (uA)
+   * - clock tree of buf_4 cells (the tree builder's choice)
+     - 0.034
+     - 4.64
+   * - clock tree of buf_1 cells
+     - -0.067
+     - 4.69
+   * - timing-driven placement off
+     - -0.076
+     - 6.31
+   * - speed mapping (mux4 cells with an and2 each)
+     - 0.051
+     - 5.59
+   * - core of 80 um
+     - -0.035
+     - not run
+
+Sequencer design failures
+-------------------------
+
+Port buffers broke the launch budget
+   The flow's default buffer on every one of the 105 ports put 0.17 ns on the
+   col_in path, and setup slack at slow was -0.091 ns. They also added 127
+   cells to the standby leakage. The ports are now driven by the logic itself
+   (``DONT_BUFFER_PORTS``), and the slack is 0.038 ns.
+
+Hold buffers on col_mac
+   A minimum input delay of 0.1 ns on col_mac made the flow add six delay
+   cells to the accumulator's inputs. col_mac can only move after col_in, so
+   its minimum delay is now 0.3 ns, below the sequencer's own fastest col_in
+   change, and the delay cells are gone.
+
+Gray count decoded by synthesis
+   With area mapping, synthesis turns the four-input multiplexers into AOI
+   gates on four decoded selects. Each Gray step then moves two decoded
+   selects, so a col_in whose two bits are both 1 can pulse low between bits.
+   The pulse ends before the launch time that the flow reports, so the
+   capture is not affected, but the column switches for it. Speed mapping
+   keeps the kit's mux4 cells on the Gray-coded select and leaks 1.1 uA more.
+   This is not fixed.
+
+Sequencer over its standby budget
+   At 4.47 uA the sequencer alone takes more than the IP's 5 uA less the
+   column's share. The flip-flops are fixed by the design, and about a quarter
+   of the rest is buffers that the flow adds for the select fanout and the
+   launch budget. This is not fixed.
