@@ -1064,7 +1064,7 @@ Sequencer design failures
 
 Port buffers broke the launch budget
    The flow's default buffer on every one of the 105 ports put 0.17 ns on the
-   col_in path, and setup slack at slow was -0.091 ns. They also added 127
+   col_in path, and setup slack at slow was -0.091 ns. They also added about 100
    cells to the standby leakage. The ports are now driven by the logic itself
    (``DONT_BUFFER_PORTS``), and the slack is 0.038 ns.
 

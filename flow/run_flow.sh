@@ -6,7 +6,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 run=${SIGNOFF_DIR:-$root/build}/flow
 cores=${NUM_CORES:-$(nproc)}
 if [ "$cores" -gt "$(nproc)" ]; then cores=$(nproc); fi
-platform=$FLOW_HOME/platforms/ihp-sg13g2
+flow_home=${FLOW_HOME:-}
+platform=$flow_home/platforms/ihp-sg13g2
 results=$run/results/ihp-sg13g2/sequencer/base
 status=0
 
@@ -16,7 +17,10 @@ mkdir -p "$run"
 
 # Run the stock flow to the routed design
 echo "flow: running ORFS on $cores cores in $run"
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
+if [ -z "$flow_home" ]; then
+    echo "flow: FLOW_HOME is not set"
+    status=1
+elif ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
         NUM_CORES="$cores" finish > "$run/flow.log" 2>&1; then
     echo "flow: ORFS failed, see $run/flow.log"
     tail -20 "$run/flow.log"
