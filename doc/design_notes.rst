@@ -1035,7 +1035,8 @@ breakdown:
 This is more than twice the 2.0 uA that the plan gives the sequencer. Two buf_8
 cells on the decoded selects leak 150 nA each, and the sixteen a21oi_2 cells
 that drive col_in 245 nA together. These settings of the flow were run and not
-kept:
+kept. Note that the setup slack at slow moves by several tens of ps with the
+placement, so a change to the floorplan must be timed again.
 
 .. list-table::
    :header-rows: 1
@@ -1057,7 +1058,13 @@ kept:
      - 5.59
    * - core of 80 um
      - -0.035
-     - not run
+     - 5.65
+   * - placement density 0.4
+     - -0.021
+     - 5.61
+   * - placement density 0.8
+     - -0.057
+     - 5.04
 
 Sequencer design failures
 -------------------------
