@@ -914,8 +914,8 @@ Sequencer flow
 
 The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform
 ihp-sg13g2) with ``flow/run_flow.sh``, which is also the command of the
-``flow`` bench. The script runs ORFS in ``build/flow``, or in the bench's run
-folder under ``signoff``, and then times the routed netlist in OpenSTA once at
+``flow`` bench. The script runs ORFS in ``build/flow``, or in the run folder
+that ``signoff`` gives the bench, and then times the routed netlist in OpenSTA once at
 each corner. Each session loads one Liberty (slow 1.08 V 125 C or fast 1.32 V
 -40 C), the committed SDC with its 5 % derate and the SPEF that the flow
 extracted from the routed design. ``flow/figures.py`` prints the routing
@@ -959,8 +959,8 @@ port's edge:
 
 Every input is driven by a kit buf_4 and every output carries 10 fF. The
 figures below come from ``NUM_CORES=2 signoff sim signoff/cim_column.toml
-flow`` on the committed settings, which took 77 s of wall time and 82 CPU
-seconds, with 0 routing violations.
+flow`` on the committed settings. Two such runs gave the same figures and took
+70 and 77 s of wall time and 75 and 82 CPU seconds. The route has 0 violations.
 
 .. list-table::
    :header-rows: 1
