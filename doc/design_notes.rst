@@ -1095,3 +1095,88 @@ Sequencer over its standby budget
    column's share. The flip-flops are fixed by the design, and about a quarter
    of the rest is buffers that the flow adds for the select fanout and the
    launch budget. This is not fixed.
+
+Standby with the sequencer
+--------------------------
+
+The standby bench now holds the IP as delivered: the column and the routed
+sequencer on the kit's standard-cell transistor netlists
+(``top/sequencer_netlist.sp``), with the sequencer on a supply of its own so
+that its share is printed. The sequencer is reset at the start and then idle
+with its clock stopped, so it holds col_in and every IN low. One run of
+12 ns for each weight pattern (all 15, all 0, random) holds the other inputs
+(A, WE, D and x) all low until 6 ns and all high after, and the mean current
+is taken over 4 to 6 ns and 10 to 12 ns. A trial run with windows at 3 to 5,
+5 to 7 and 10 to 14 ns gave the same column current to all printed digits.
+The operating point takes about 95 of the 100 CPU seconds of a short run, so
+the two input levels share one. The first version, six runs of 14 ns, gave
+the table below.
+
+.. list-table:: ff, 1.32 V, 125 C, extracted array, schematic column, routed sequencer (``signoff sim signoff/cim_column.toml standby --corner ff``)
+   :header-rows: 1
+
+   * - Weights, inputs
+     - Column (uA)
+     - Sequencer (uA)
+     - IP (uA)
+   * - all 15, low
+     - 4.81
+     - 4.47
+     - 9.28
+   * - all 15, high
+     - 4.88
+     - 5.24
+     - 10.11
+   * - all 0, high
+     - 4.20
+     - 5.24
+     - 9.44
+   * - all 0, low
+     - 4.14
+     - 4.47
+     - 8.61
+   * - random, low
+     - 4.48
+     - 4.47
+     - 8.95
+   * - random, high
+     - 4.54
+     - 5.24
+     - 9.78
+
+The row's limit is 5 uA, so the IP misses it by a factor of two. The row was
+met by the column alone (4.81 uA), and it now measures the whole IP for the
+first time. It stands in ``signoff/pending`` with its best figure, after the
+three attempts below.
+
+Standby attempt 2, the fewest flip-flops and gates
+   The sequencer holds exactly the 16 flip-flops of the architecture (acc, the
+   Gray count, busy and done), and every one needs its reset for the reset
+   test. Seven settings of the flow (clock tree cells, timing-driven
+   placement, speed mapping, core size and density) gave 4.64 to 6.31 uA
+   against 4.47 uA for the kept one (section "Routed netlist and its standby
+   leakage"). The flip-flops alone leak 1.19 uA, and the multiplexers, the
+   select decode, the adder and the control 2.07 uA. With x held high the
+   sequencer leaks 5.24 uA, which is above the IP's whole limit before the
+   column is counted.
+
+Standby attempt 3, a footer on the adder tree
+   The tree leaks 2.78 uA at ff, 1.32 V and 125 C (section "Standby leakage").
+   A footer NMOS between the tree and VSS, off in standby, must carry the
+   tree's switching current, about 1.5 mA on average over the all-ones MAC
+   (3.49 pJ in 2 ns at 1.2 V). To keep its drop near 30 mV, which at 1.08 V
+   already costs about 5 % of the 2.88 ns MAC delay at ss and -40 C, it needs
+   about 20 ohm, or about 110 um of width at 0.46 mS/um in the linear region
+   (device table). Off, such a device leaks about 0.8 uA (7.2 nA/um), so the
+   tree would drop from 2.78 to about 1 uA, and its switch would need a new
+   enable port driven by busy. This is an estimate from the device table,
+   and no footer was simulated. It leaves the IP at about 8.3 uA, and the
+   0.14 ns it costs is more than the 0.12 ns that the MAC delay has left at ss,
+   so the footer was not built.
+
+The column's own devices that idle off and are not on the MAC path were cut
+in attempt 1 (bitcell), and in the steps of section "Standby leakage" before
+it. Even with no column leakage at all, the sequencer's 5.24 uA with x high
+misses the row. Meeting it would need a sequencer of long-channel or
+power-gated cells, which the kit's standard-cell library does not hold, so
+the row is out of reach with this architecture.
