@@ -39,12 +39,13 @@ XMsn6 ns2 B ns3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.14p ad=0.14p ps=1.68u pd=1.
 XMsn5 ns3 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.14p ps=1.88u pd=1.68u
 
 * add the output inverters
-* minimum devices: they load SN and CON, which are on every route, while S and CO
-* drive only the top operand of a level link or a MAC output (design notes)
+* S at minimum: it loads SN, which is on every route, and drives only a MAC output
 XMip1 S SN VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMin1 S SN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMip2 CO CON VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMin2 CO CON VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* CO at 0.2/0.4 um: it drives the next level's top operand, about 9 fF of gate, on the
+* longest routes, and a minimum inverter there cost 0.5 ns at ss (design notes)
+XMip2 CO CON VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+XMin2 CO CON VSS VSS sg13_lv_nmos w=0.2u l=0.13u as=0.07p ad=0.07p ps=1.08u pd=1.08u
 
 * load the inner wires
 Ccon CON VSS 0.4f

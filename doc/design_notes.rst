@@ -1180,3 +1180,38 @@ it. Even with no column leakage at all, the sequencer's 5.24 uA with x high
 misses the row. Meeting it would need a sequencer of long-channel or
 power-gated cells, which the kit's standard-cell library does not hold, so
 the row is out of reach with this architecture.
+
+Carry-out inverter on the longest routes
+----------------------------------------
+
+The timing model's own search (model bench, ss, extracted array) found a
+vector pair that took 3.15 ns on transistors, above the 3 ns of the MAC delay
+row, while the mac bench's pair from the unit-delay search took 2.88 ns. The
+pair's last output waits on the top carries of each level, and each of those
+reaches the next level's top operand through the CO inverter. That inverter
+was at minimum size (0.15/0.15 um) to keep the load on CON small, so it drove
+about 9 fF of full-adder gate at a fan-out near 28 (model arc CON to CO,
+0.37 ns at ss). The pair was run again on transistors with only the CO
+inverter changed (ngspice on the model bench's deck, ss, -40 C, sample 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CO inverter, NMOS/PMOS (um)
+     - Pair (ns)
+   * - 0.15/0.15
+     - 3.152
+   * - 0.2/0.4
+     - 2.618
+   * - 0.3/0.6
+     - 2.616
+   * - 0.4/0.8
+     - 2.747
+   * - 0.6/1.2
+     - 2.736
+
+The S inverter at 0.3/0.6 on top of the 0.4/0.8 CO gave 2.795 ns, so S stays
+at minimum. The CO inverter is now 0.2/0.4 um. The mac bench at ss gave
+2.885 ns at -40 C and 2.740 ns at 125 C with it (``signoff sim
+signoff/cim_column.toml mac --corner ss --at temp=-40,125``), the same as
+before, because its pairs do not run through the level links' top operands.
