@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch sequencer-bench flow sequencer-netlist clean
+.PHONY: all test pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy sequencer-bench flow sequencer-netlist clean
 
 all: layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -59,6 +59,10 @@ crossings:
 # Run the mac bench under mismatch in a configuration of its own, outside CI
 mac-mismatch:
 	signoff sim sweeps/mac_mismatch.toml mac -j $(JOBS) --corner ss --at temp=-40 --samples 10 --out build/mac_mismatch
+
+# Run one 4-bit MAC of the column bench on the compute path at tt, outside CI
+mac4-energy:
+	signoff sim signoff/cim_column.toml mac4 --corner tt --out build/mac4_energy
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
