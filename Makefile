@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch clean
+.PHONY: all test pytest signoff layout layout-png tables arcs pair crossings mac-mismatch glitch-pair clean
 
 all: layout
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -54,6 +54,10 @@ crossings:
 # Run the mac bench under mismatch in a configuration of its own, outside CI
 mac-mismatch:
 	signoff sim sweeps/mac_mismatch.toml mac -j $(JOBS) --corner ss --at temp=-40 --samples 10 --out build/mac_mismatch
+
+# Run the 8/7/1 glitch pair on the compute path against the timing model, outside CI
+glitch-pair: layout
+	signoff sim sweeps/model_glitch.toml glitch --corner ss --at temp=-40 --out build/glitch_pair
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
