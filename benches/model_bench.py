@@ -194,15 +194,17 @@ def last_move(columns, bit, reference_row, vdd):
 def glitch(settings, folder, model):
     """The 8/7/1 pair: MAC stays 8 while MAC3 pulses. Compare MAC3's last move."""
     weights, before, after = GLITCH_PAIR
-    columns, reference_row, settle = simulate_pair(settings, folder, model, GLITCH_PAIR)
-    moves, transistor_ns = last_move(columns, 3, reference_row, float(settings["vdd"]))
-    reference = "rise" if after[reference_row] else "fall"
+    first = next(row for row in range(tree.ROWS) if before[row] != after[row])
+    reference = "rise" if after[first] else "fall"
     _, _, _, outputs = timing.Events(model).settle(weights, before, after, reference)
+    log("model MAC3 moves at " + ", ".join(f"{time:.3f} ns to {value}" for time, value in outputs["mac3"]))
     if not outputs["mac3"]:
         raise PairError("MAC3 does not move in the model")
     model_ns = outputs["mac3"][-1][0]
-    log(f"MAC3 crossed half supply {moves} times on transistors and moved {len(outputs['mac3'])} times in the model")
+    columns, reference_row, settle = simulate_pair(settings, folder, model, GLITCH_PAIR)
     log(f"bus settled {settle:.3f} ns after IN{reference_row} on transistors")
+    moves, transistor_ns = last_move(columns, 3, reference_row, float(settings["vdd"]))
+    log(f"MAC3 crossed half supply {moves} times on transistors")
     return {"glitch_model_ns": model_ns, "glitch_transistor_ns": transistor_ns,
             "glitch_moves": moves, "agreement_pct": timing.agreement_pct(model_ns, transistor_ns)}
 

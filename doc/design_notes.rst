@@ -908,3 +908,208 @@ Analog benches with schematic cells
    schematic while their benches used the project's input and product
    drivers, which are not drawn. Kit inverters of about the same size stand
    in for them there.
+
+Timing model
+------------
+
+The timing model in ``model/timing.py`` holds the adder tree as inverting
+gates (carry core, sum core, output inverters and product drivers), read from
+the tree's netlist by ``model/tree.py``. The command bench ``model``
+(``benches/model_bench.py``) builds it at the run's corner and sample from a
+stage run of its own, searches the model's worst vector pair, and times that
+pair on the compute path with the extracted array. You run it with::
+
+   signoff sim signoff/cim_column.toml model --corner ss --out build/model_ss
+
+Stage run
+~~~~~~~~~
+
+The stage run (``model/stages.py``) contains the extracted array, twelve of
+its rows driven through 1 kOhm and two bench inverters as in the mac bench,
+and twenty adders under test. Weight 15 is written into every row through
+the bitlines during the operating point, so the run needs no initial
+condition. Each adder under test takes one operand straight from a product
+(P of bit 0 or 2, or PN of bit 1 or 3 through a product driver) and the other
+through a level-1 adder, whose SN or CO then drives it. Its carry input comes
+from the carry core of another adder, and it is loaded by an adder on SN, CON
+and CO and by the output load of the mac bench on S. Eight steps of 1 ns each
+move one input of every adder under test, in an order that gives every pin,
+sum arc and edge at least ten events over the twenty adders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Measured on
+   * - ``source_in``
+     - bench source to IN, twelve rows
+   * - ``in_p_adder``, ``in_p_driver``
+     - IN to P of the products that feed an adder or a product driver, twenty each
+   * - ``p_pn``
+     - product driver, twenty
+   * - ``a_con``, ``b_con``, ``ci_con``
+     - an input to CON, where the other two inputs differ
+   * - ``con_sn``
+     - CON to SN on the same events, the second half of a sum through the carry core
+   * - ``a_sn``, ``b_sn``, ``ci_sn``
+     - an input to SN, where the other two inputs are equal and CON holds
+   * - ``sn_s``, ``con_co``
+     - the output inverters
+
+Each arc is kept for both output edges as a straight-line fit of delay and
+output slew (20 to 80 %) over input slew, held at the ends of the
+characterised slews. The residual of the delay fit is the arc's mismatch
+spread. A table with fewer than eight samples fails the run.
+
+Model
+~~~~~
+
+Every gate inverts, so an input rise is delayed by its arc's falling table
+and an input fall by its rising table, each at the slew that the input
+transition carries. A later input transition that is due no later than a
+pending one on the same pin removes it, which lets a pulse shorter than the
+difference of the two delays vanish. The gate's output follows its function
+of the delayed inputs, every transition of every net is kept, and the settle
+time is the last transition of any MAC output. Time zero is the 50 % crossing
+of the bench's IN pin of the first moving row.
+
+The error count runs the same rules on a 5 ps grid with 8192 vectors to the
+word array, with each net's slew fixed by its driver. On the nominal model
+the grid and the event run agree to the grid step (``tests/test_timing_model.py``).
+The count draws one delay offset for each gate pin and edge from the
+characterised spread (seed 1, one die) and runs 100,000 random vectors
+(seed 1). A vector is late when an output moves after the clock period less
+the sequencer's launch and capture. Until the routed flow gives its own slow
+figures, 1.40 ns and 1.53 ns from the second design review are used, so at
+400 MHz the column has -0.43 ns and every vector whose MAC moves is counted.
+
+The worst pair is searched on the grid over 10,000 random pairs and eight
+rounds of single-bit changes, ranked by the earliest settle time over the
+nominal model and three mismatch draws. The finalists are ranked again with
+slews carried, and the nominal settle time of the chosen pair is the model's
+MAC delay.
+
+Results
+~~~~~~~
+
+Runs of ``signoff sim signoff/cim_column.toml model`` at each corner, two
+mismatch samples each. The model's figures come from its stage run, the
+transistor figures from the compute path with the extracted array and the
+schematic tree. Times are in ns from the IN crossing to the last MAC
+crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Model
+     - Extracted array, same pair
+     - Agreement
+     - Timing errors
+   * - ss, 1
+     - 3.405
+     - 3.137
+     - 8.6 %
+     - 99996
+   * - ss, 2
+     - 3.393
+     - 3.629
+     - 6.5 %
+     - 99996
+   * - tt, 1
+     - 2.047
+     - 2.207
+     - 7.2 %
+     - 99997
+   * - tt, 2
+     - 2.150
+     - 2.182
+     - 1.4 %
+     - 99997
+   * - ff, 1
+     - 1.596
+     - 1.661
+     - 3.9 %
+     - 99998
+   * - ff, 2
+     - 1.594
+     - 1.659
+     - 3.9 %
+     - 99998
+
+Every corner that was run meets the specification's 15 % against the
+transistors. The
+timing errors are every vector whose MAC moves, because the budget at
+400 MHz is negative with the sequencer figures above, so the stretch row is
+missed by construction until launch and capture shrink.
+
+One run at ss takes about 130 CPU s, against an aim of 60 s: 75 s for the
+stage run, 50 s for the pair run and under 10 s of Python (search, error
+count and measurements). The pair run spends about 35 s in its operating
+point, because ngspice is several times slower per iteration when the
+weights are held by ``.ic``. A trial that held each storage node through
+10 kOhm to its level instead took 9 s there. It is not used, because the
+mac bench preloads by ``.ic`` and the model's pair should be run the same
+way. Fewer adders under test would shorten the stage run, at the cost of
+samples for each arc.
+
+Glitch pair
+~~~~~~~~~~~
+
+Weights 8, 7 and 1 in rows 0, 1 and 2, with IN0 falling while IN1 and IN2
+rise, keep MAC at 8. In the model, the sum of rows 0 and 1 drops to 7 and the
+carry of 7 + 1 then ripples through the 5-bit adder, so MAC3 falls 1.815 ns
+and rises again 2.466 ns after the IN0 crossing. The model's settle time of
+the pair is therefore 2.466 ns. ``make glitch-pair`` runs the pair on the
+compute path at ss and -40 C without mismatch, with its own stage run for
+the model (configuration ``sweeps/model_glitch.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - MAC3
+     - MAC settle
+   * - Model, stage run of that target
+     - falls at 1.815 ns, rises at 2.466 ns
+     - 2.466 ns
+   * - Extracted array, same run
+     - stays at 1.08 V, no crossing
+     - 0 (MAC2 moves by 8 mV)
+
+The target fails its row, because the transistors show no pulse at all. The
+pulses that the model carries from the 5-bit adder onward are 150 to 650 ps
+wide at ss, and the transistors do not pass them to MAC3, while a transport
+delay does.
+An inertial rejection of pulses narrower than an arc's output edge is the
+next step for the model, and must keep the grid and the event run in
+agreement.
+
+Model failures
+~~~~~~~~~~~~~~
+
+Worst pair decided by a race
+   The first search ranked pairs on the nominal model alone. At ss, sample 2,
+   it picked a pair whose 3.39 ns rested on a glitch, and the transistors of
+   that sample settled the pair at 2.41 ns (41 % apart). The search now ranks each pair by its earliest
+   settle time over the nominal model and three mismatch draws, and the same
+   sample agrees within 6.5 %.
+
+Straight sum arcs mixed
+   The straight arcs A, B and CI to SN are taken with the other two inputs
+   both low or both high. These are different stacks of the sum core, and
+   their delays differ by about 100 ps at ss, so the tables of these arcs show
+   a spread of 40 to 60 ps that is not mismatch. The model does not yet
+   split them by the level of CON.
+
+Design failures found by the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MAC delay beyond 3 ns at ss under mismatch
+   The model's worst pairs at ss settle at 3.14 ns (sample 1) and 3.63 ns
+   (sample 2) on the compute path with the extracted array, against the
+   specification's 3 ns. The mac bench's own pair gives 2.88 ns without
+   mismatch. The model's MAC delay at ss is 3.39 to 3.41 ns, so the row
+   ``model_mac_delay`` is missed on the design as it stands. Not yet mended:
+   the MAC path needs about 0.6 ns at ss, and the mac bench should run the
+   model's pair as well.

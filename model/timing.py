@@ -314,16 +314,10 @@ class Events:
     of every net is kept.
     """
 
-    def __init__(self, model, grid_ps=None, frozen=None):
+    def __init__(self, model, frozen=None):
         self.model = model
         self.network = model.network
-        self.grid_ps = grid_ps
         self.frozen = frozen
-
-    def _round(self, time):
-        if self.grid_ps is None:
-            return time
-        return round(time / self.grid_ps) * self.grid_ps
 
     def run(self, weights, in_before, in_after, reference="rise"):
         """Return (transitions {net: [(ps, value, slew)]}, MAC before, MAC after)."""
@@ -360,7 +354,7 @@ class Events:
                     delay, out_slew = self.frozen[gate_number][pin][edge]
                 else:
                     delay, out_slew = model.pin_delay(gate_number, pin, edge, slew)
-                schedule(gate_number, pin, self._round(time + delay), new, out_slew)
+                schedule(gate_number, pin, time + delay, new, out_slew)
 
         # start the products from the rows that move
         firsts = []
@@ -375,7 +369,7 @@ class Events:
                     else:
                         delay, slew = model.product_edge(name, edge, in_slew)
                         time = shift + delay
-                    firsts.append((self._round(time), name, in_after[row], slew))
+                    firsts.append((time, name, in_after[row], slew))
         for time, name, new, slew in sorted(firsts):
             launch(name, time, new, slew)
 
@@ -518,7 +512,6 @@ class Grid:
         self.network = model.network
         self.frozen = frozen if frozen is not None else freeze(model, reference)
         self.step_ps = step_ps
-        self.steps = {}
         self.product_steps = {name: {edge: self._steps(self.frozen.products[name][edge][0])
                                      for edge in EDGES} for name in self.network.products}
         self.pin_steps = [[{edge: self._steps(pin[edge][0]) for edge in EDGES} for pin in gate]
