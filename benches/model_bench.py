@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Timing model bench"""
+"""Timing model bench: stage runs, worst pair, agreement and error count"""
 
 import os
 import re

@@ -1,4 +1,4 @@
-"""Stage runs of the timing model"""
+"""Stage characterisation deck and its measurement"""
 
 import itertools
 import random

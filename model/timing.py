@@ -39,10 +39,6 @@ ARCS = {
 MIN_SAMPLES = 6
 TABLE_POINTS = 5
 
-# Gate hold of the glitch-free model that the worst pair must also be late on,
-# as a share of the gate's shortest arc
-SEARCH_HOLD = 1.0
-
 
 class TableError(Exception):
     """Raised for a characterisation table that is missing, incomplete or garbled."""
@@ -278,7 +274,7 @@ def mac_of(value, outputs):
 class Model:
     """Arc tables on the tree's gates, with an optional mismatch draw for each instance."""
 
-    def __init__(self, network, tables, seed=None, hold=0.0):
+    def __init__(self, network, tables, seed=None):
         self.network = network
         self.tables = tables
         self.seed = seed
@@ -296,22 +292,14 @@ class Model:
             name: {edge: offset(product_kind(int(name.split("_")[1])), edge) for edge in EDGES}
             for name in network.products}
 
-        # take each gate's hold, a share of its shortest arc, out of its pin delays
-        self.holds = []
-        for gate in network.gates:
-            shortest = min(tables[(arc, edge)].delay(float(np.mean(tables[(arc, edge)].slew)))
-                           for arc in gate.arcs for edge in EDGES)
-            self.holds.append(hold * shortest)
-
     def pin_delay(self, gate_number, pin, input_edge, slew):
-        """Delay and output slew of a gate pin, less the gate's hold. Every gate
-        inverts, so an input rise is delayed by the arc of a falling output."""
+        """Delay and output slew of a gate pin. Every gate inverts, so an input rise
+        is delayed by the arc of a falling output."""
         gate = self.network.gates[gate_number]
         arc = gate.arcs[pin]
         edge = "fall" if input_edge == "rise" else "rise"
         table = self.tables[(arc, edge)]
-        delay = table.delay(slew) + self.offsets[gate_number][pin][edge] - self.holds[gate_number]
-        return max(delay, 0.0), table.out_slew(slew)
+        return table.delay(slew) + self.offsets[gate_number][pin][edge], table.out_slew(slew)
 
     def input_edge(self, edge, reference):
         """IN crossing of a row moving in edge, against the reference row's crossing, and its slew."""
@@ -329,20 +317,17 @@ class Events:
     """Event-driven run of the model.
 
     Every transition of a gate input reaches the gate after its own transport
-    delay, which is the arc delay of the output edge it causes less the gate's
-    hold. A later input transition that is due no later than a pending one on
-    the same pin removes it, so a pulse shorter than the difference of the two
-    delays vanishes. The gate's output takes each new value of its function
-    of the delayed inputs once that value has lasted for the hold, and every
-    transition of every net is kept. With no hold, every pulse of the function
-    reaches the output.
+    delay, which is the arc delay of the output edge it causes. A later input
+    transition that is due no later than a pending one on the same pin removes
+    it, so a pulse shorter than the difference of the two delays vanishes. The
+    gate's output is its function of the delayed inputs, and every transition
+    of every net is kept.
     """
 
     def __init__(self, model, frozen=None):
         self.model = model
         self.network = model.network
         self.frozen = frozen
-        self.holds = frozen.holds if frozen is not None else model.holds
 
     def run(self, weights, in_before, in_after, reference="rise"):
         """Return (transitions {net: [(ps, value, slew)]}, MAC before, MAC after)."""
@@ -352,8 +337,6 @@ class Events:
         start = network.values(weights, in_before)
         value = dict(start)
         pin_value = [[start[net] for net in gate.inputs] for gate in network.gates]
-        function = [start[gate.output] for gate in network.gates]
-        commits = [None] * len(network.gates)
         pending = [[[] for _ in gate.inputs] for gate in network.gates]
         transitions = {net: [] for net in network.nets}
         queue = []
@@ -369,7 +352,7 @@ class Events:
             if new != projected:
                 alive = [True]
                 waiting.append((time, new, alive))
-                heapq.heappush(queue, (time, 0, sequence, gate_number, pin, new, slew, alive))
+                heapq.heappush(queue, (time, sequence, gate_number, pin, new, slew, alive))
                 sequence += 1
 
         def launch(net, time, new, slew):
@@ -400,13 +383,12 @@ class Events:
         for time, name, new, slew in sorted(firsts):
             launch(name, time, new, slew)
 
-        # propagate in time order; inputs due at one time reach a gate together,
-        # and before an output due at that time is committed
+        # propagate in time order; events due at one time reach a gate together
         while queue:
             time = queue[0][0]
             touched = {}
-            while queue and queue[0][0] == time and queue[0][1] == 0:
-                _, _, _, gate_number, pin, new, slew, alive = heapq.heappop(queue)
+            while queue and queue[0][0] == time:
+                _, _, gate_number, pin, new, slew, alive = heapq.heappop(queue)
                 if not alive[0]:
                     continue
                 pending[gate_number][pin].pop(0)
@@ -415,26 +397,8 @@ class Events:
             for gate_number, slew in sorted(touched.items()):
                 gate = network.gates[gate_number]
                 new = gate.function(pin_value[gate_number])
-                if new == function[gate_number]:
-                    continue
-                function[gate_number] = new
-                if commits[gate_number] is not None:
-                    commits[gate_number][0] = False
-                    commits[gate_number] = None
                 if new != value[gate.output]:
-                    alive = [True]
-                    commits[gate_number] = alive
-                    heapq.heappush(queue, (time + self.holds[gate_number], 1, gate_number, sequence,
-                                           -1, new, slew, alive))
-                    sequence += 1
-
-            # commit in the tree's order, so that an input that a commit moves at
-            # this same time still reaches the gates after it first
-            while queue and queue[0][0] == time and queue[0][1] == 1:
-                _, _, gate_number, _, _, new, slew, alive = heapq.heappop(queue)
-                if alive[0]:
-                    commits[gate_number] = None
-                    launch(network.gates[gate_number].output, time, new, slew)
+                    launch(gate.output, time, new, slew)
 
         mac_before = mac_of(start, network.outputs)
         mac_after = mac_of(value, network.outputs)
@@ -455,7 +419,6 @@ class Frozen(list):
     """Delay and output slew of every gate pin and input edge, with slews fixed in advance."""
 
     products = None
-    holds = None
 
 
 def freeze(model, reference="rise"):
@@ -465,7 +428,6 @@ def freeze(model, reference="rise"):
     slews = {}
     frozen = Frozen()
     frozen.products = {}
-    frozen.holds = list(model.holds)
     for name in network.products:
         frozen.products[name] = {}
         slews[name] = {}
@@ -542,24 +504,6 @@ def delayed(wave, rise_steps, fall_steps):
     return shifted(window(wave, fall_steps - rise_steps + 1, np.bitwise_or), rise_steps)
 
 
-def held(wave, steps):
-    """Take a new level once it has lasted for steps, as the event run's gates do."""
-    if steps <= 0:
-        return wave
-    high = window(wave, steps + 1, np.bitwise_and)
-    low = window(~wave, steps + 1, np.bitwise_and)
-    known = high | low
-    level = high
-
-    # carry the last level that lasted over the steps where neither did
-    span = 1
-    while span < wave.shape[0] and not np.all(known == ONES):
-        level = (known & level) | (~known & shifted(level, span))
-        known = known | shifted(known, span)
-        span *= 2
-    return level
-
-
 def gate_words(kind, ins):
     if kind == "inv":
         return ~ins[0]
@@ -582,7 +526,6 @@ class Grid:
                                      for edge in EDGES} for name in self.network.products}
         self.pin_steps = [[{edge: self._steps(pin[edge][0]) for edge in EDGES} for pin in gate]
                           for gate in self.frozen]
-        self.hold_steps = [self._steps(hold) for hold in self.frozen.holds]
         self.length = self._bound() + 4
         remaining = {}
         for gate in self.network.gates:
@@ -597,8 +540,8 @@ class Grid:
         arrival = {name: max(self.product_steps[name].values()) for name in self.network.products}
         arrival["vdd"] = arrival["vss"] = 0
         for number, gate in enumerate(self.network.gates):
-            arrival[gate.output] = self.hold_steps[number] + max(
-                arrival[net] + max(self.pin_steps[number][pin].values()) for pin, net in enumerate(gate.inputs))
+            arrival[gate.output] = max(arrival[net] + max(self.pin_steps[number][pin].values())
+                                       for pin, net in enumerate(gate.inputs))
         return max(arrival[net] for net in self.network.outputs)
 
     def frozen_events(self):
@@ -608,7 +551,6 @@ class Grid:
                                   for edge in EDGES} for name in self.network.products}
         for gate in self.pin_steps:
             frozen.append([{edge: (pin[edge] * self.step_ps, 0.0) for edge in EDGES} for pin in gate])
-        frozen.holds = [steps * self.step_ps for steps in self.hold_steps]
         return Events(self.model, frozen=frozen)
 
     def run(self, weights, in_before, in_after, reference="rise"):
@@ -651,7 +593,7 @@ class Grid:
                 readers[net] -= 1
                 if readers[net] == 0 and net not in self.network.outputs and net not in ("vdd", "vss"):
                     del wave[net]
-            wave[gate.output] = held(gate_words(gate.kind, ins), self.hold_steps[number])
+            wave[gate.output] = gate_words(gate.kind, ins)
 
         # find the last move of any output
         words = wave[self.network.outputs[0]].shape[1]
@@ -706,16 +648,13 @@ def search_worst(model, seed=1, random_pairs=10000, rounds=8, mutants=1024, fina
     """Find the pair whose last MAC output settles latest on every die.
 
     A pair that is late only through a glitch that survives a close race of
-    two arcs is late on some dies and not on others, and a pulse narrower
-    than a gate's own delay seldom reaches a real gate's output. Each
-    candidate is therefore ranked by its earliest settle time over the
-    nominal model, a few mismatch draws and a model whose gates pass no pulse
-    narrower than their shortest arc, on the grid. The finalists are ranked
-    the same way with slews carried from arc to arc, and the figure is the
-    chosen pair's settle time on the nominal model.
+    two arcs is late on some dies and not on others. Each candidate is
+    therefore ranked by its earliest settle time over the nominal model and a
+    few mismatch draws, on the grid, which keeps every glitch. The finalists
+    are ranked the same way with slews carried from arc to arc, and the
+    figure is the chosen pair's settle time on the nominal model.
     """
     models = [model] + [Model(model.network, model.tables, seed=1000 + number) for number in range(dies)]
-    models.append(Model(model.network, model.tables, hold=SEARCH_HOLD))
     grids = [Grid(each) for each in models]
     generator = np.random.default_rng(seed)
     full = np.full(tree.ROWS, 15)

@@ -134,10 +134,10 @@ def test_every_sum_is_exact(model):
         assert (mac_before, mac_after) == (tree.reference_mac(pair[0], pair[1]), tree.reference_mac(pair[0], pair[2]))
 
 
-@pytest.mark.parametrize("seed, hold", [(None, 0.0), (3, 0.0), (None, 1.0)])
-def test_grid_agrees_with_events(seed, hold):
-    print(f"checking the grid against event runs on 400 pairs, mismatch seed {seed}, hold {hold}")
-    model = timing.Model(timing.Network(tree.load_tree(ROOT)), flat_tables(), seed=seed, hold=hold)
+@pytest.mark.parametrize("seed", [None, 3])
+def test_grid_agrees_with_events(seed):
+    print(f"checking the grid against event runs on 400 pairs, mismatch seed {seed}")
+    model = timing.Model(timing.Network(tree.load_tree(ROOT)), flat_tables(), seed=seed)
     grid = timing.Grid(model)
     events = grid.frozen_events()
     weights, before, after = timing.random_vectors(400, 11)
@@ -158,25 +158,6 @@ def test_grid_agrees_with_events(seed, hold):
     by_grid = timing.count_errors(grid, 400, 11, clock_ns=clock, chunk=128)
     assert by_grid == by_events
     assert 100 < by_grid < 300
-
-
-def test_hold_removes_narrow_pulses_and_keeps_arrival():
-    print("checking that a hold keeps edge times and takes out pulses narrower than itself")
-    network = timing.Network(tree.load_tree(ROOT))
-    plain = timing.Events(timing.Model(network, flat_tables()))
-    held = timing.Events(timing.Model(network, flat_tables(), hold=1.0))
-    weights, low, high = one_row(0, 1)
-    assert held.settle(weights, low, high)[0] == pytest.approx(plain.settle(weights, low, high)[0])
-    weights, before, after = timing.random_vectors(300, 13)
-    plain_moves = held_moves = 0
-    for lane in range(300):
-        pair = [list(map(int, part[lane])) for part in (weights, before, after)]
-        plain_moves += sum(len(events) for events in plain.settle(*pair)[3].values())
-        result = held.settle(*pair)
-        held_moves += sum(len(events) for events in result[3].values())
-        assert result[2] == tree.reference_mac(pair[0], pair[2])
-    print(f"output moves: {plain_moves} without a hold, {held_moves} with")
-    assert held_moves < plain_moves
 
 
 def test_error_budget_subtracts_launch_and_capture():
