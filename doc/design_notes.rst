@@ -951,25 +951,20 @@ sum arc and edge at least ten events over the twenty adders.
      - an input to CON, where the other two inputs differ
    * - ``con_sn``
      - CON to SN on the same events, the second half of a sum through the carry core
-   * - ``a_sn_low``, ``b_sn_low``, ``ci_sn_low``
-     - an input to SN, where the other two inputs are low and CON holds high
-   * - ``a_sn_high``, ``b_sn_high``, ``ci_sn_high``
-     - an input to SN, where the other two inputs are high and CON holds low
+   * - ``a_sn``, ``b_sn``, ``ci_sn``
+     - an input to SN, where the other two inputs are equal and CON holds
    * - ``sn_s``, ``con_co``
      - the output inverters
 
 Each arc is kept for both output edges as a straight-line fit of delay and
 output slew (20 to 80 %) over input slew, held at the ends of the
 characterised slews. The residual of the delay fit is the arc's mismatch
-spread. A table with fewer than six samples fails the run.
+spread. A table with fewer than eight samples fails the run.
 
 Model
 ~~~~~
 
-The sum core is a NOR of A, B and CI while CON is high and a NAND while it
-is low, so each of A, B and CI reaches it through two pins, one for each
-stack, and CON selects between them. Every gate inverts, so an input rise
-is delayed by its arc's falling table
+Every gate inverts, so an input rise is delayed by its arc's falling table
 and an input fall by its rising table, each at the slew that the input
 transition carries. A later input transition that is due no later than a
 pending one on the same pin removes it, which lets a pulse shorter than the
@@ -1101,13 +1096,11 @@ Worst pair decided by a race
    sample agrees within 6.5 %.
 
 Straight sum arcs mixed
-   The first tables took each straight arc (A, B or CI to SN with CON held)
-   over both levels of the other two inputs. These are different stacks of
-   the sum core, and at ss their delays differ by 85 to 100 ps (CI to SN in
-   the stage run of ss, sample 2), so the tables showed a spread of 40 to 60 ps
-   that was not mismatch, and the fitted delays of A and B were skewed
-   against each other by as much. The arcs are now taken apart by the level
-   of the held inputs.
+   The straight arcs A, B and CI to SN are taken with the other two inputs
+   both low or both high. These are different stacks of the sum core, and
+   their delays differ by about 100 ps at ss, so the tables of these arcs show
+   a spread of 40 to 60 ps that is not mismatch. The model does not yet
+   split them by the level of CON.
 
 Design failures found by the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

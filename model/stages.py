@@ -25,7 +25,7 @@ STEP_NS = 1.0
 FIRST_NS = 1.5
 WRITE_END_NS = 0.1
 SOURCE_RAMP_NS = 0.05
-STEPS = 10
+STEPS = 8
 SETTLE_NS = 0.25
 
 # Measurement windows in ns
@@ -114,29 +114,23 @@ class Plan:
         return self.step_times()[-1] + STEP_NS + SETTLE_NS
 
 
-def sum_arc(others):
-    """Sum arc of an input step from the levels of the other two inputs."""
-    if others[0] != others[1]:
-        return "through"
-    return "high" if others[0] else "low"
-
-
 def walk_categories(sequence, start):
     """(pin, sum arc, input edge) of each step of a walk over the three inputs."""
     values = list(start)
     found = []
     for pin in sequence:
-        arc = sum_arc([values[other] for other in range(3) if other != pin])
+        others = [values[other] for other in range(3) if other != pin]
+        through = others[0] != others[1]
         values[pin] ^= 1
-        found.append((pin, arc, values[pin]))
+        found.append((pin, through, values[pin]))
     return found
 
 
-def choose_walk(inversions, tries=6000, seed=1):
+def choose_walk(inversions, tries=4000, seed=1):
     """Pick the order of input steps and the sources' start levels that cover
     every pin, sum arc and edge over all slices most evenly."""
     generator = random.Random(seed)
-    categories = list(itertools.product(range(3), ("through", "low", "high"), (0, 1)))
+    categories = list(itertools.product(range(3), (False, True), (0, 1)))
     best = None
     for _ in range(tries):
         sequence = [generator.randrange(3) for _ in range(STEPS)]
@@ -363,8 +357,8 @@ def measure(columns, plan, vdd):
             if time - preceding < GUARD_NS * 1e-9:
                 continue
             stop = min(following, time + window)
-            arc = sum_arc([level_at(times, wave[plan.pin_net(i, other)], time, vdd) for other in pins if other != pin])
-            through = arc == "through"
+            others = [level_at(times, wave[plan.pin_net(i, other)], time, vdd) for other in pins if other != pin]
+            through = others[0] != others[1]
             sn = first_edge(found[f"x{i}_sn"], time, stop)
             con = first_edge(found[f"x{i}_con"], time, stop)
             if sn is None or (through and con is None) or (not through and con is not None):
@@ -376,7 +370,7 @@ def measure(columns, plan, vdd):
                 if co is not None:
                     add("con_co", co[1], con[2], co[0] - con[0], co[2])
             else:
-                add(f"{pin}_sn_{arc}", sn[1], slew, sn[0] - time, sn[2])
+                add(f"{pin}_sn", sn[1], slew, sn[0] - time, sn[2])
             s = first_edge(found[f"x{i}_s"], sn[0], sn[0] + window, 1 - sn[1])
             if s is not None:
                 add("sn_s", s[1], sn[2], s[0] - sn[0], s[2])

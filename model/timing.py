@@ -26,17 +26,14 @@ ARCS = {
     "a_con": "full adder, A to CON",
     "b_con": "full adder, B to CON",
     "ci_con": "full adder, CI to CON",
-    "a_sn_low": "full adder, A to SN with B and CI low, CON held high",
-    "b_sn_low": "full adder, B to SN with A and CI low, CON held high",
-    "ci_sn_low": "full adder, CI to SN with A and B low, CON held high",
-    "a_sn_high": "full adder, A to SN with B and CI high, CON held low",
-    "b_sn_high": "full adder, B to SN with A and CI high, CON held low",
-    "ci_sn_high": "full adder, CI to SN with A and B high, CON held low",
+    "a_sn": "full adder, A to SN with CON held",
+    "b_sn": "full adder, B to SN with CON held",
+    "ci_sn": "full adder, CI to SN with CON held",
     "con_sn": "full adder, CON to SN, the second half of a sum through the carry core",
     "sn_s": "full adder, SN to S",
     "con_co": "full adder, CON to CO",
 }
-MIN_SAMPLES = 6
+MIN_SAMPLES = 8
 TABLE_POINTS = 5
 
 
@@ -166,13 +163,8 @@ def minority(values):
 
 
 def sum_core(values):
-    """SN from two copies of A, B and CI and from CON. With CON high the core is
-    a NOR of the first copies, with CON low a NAND of the second, and each copy
-    reaches the core through the arc of its own stack."""
-    a_low, b_low, c_low, a_high, b_high, c_high, con = values
-    if con:
-        return 1 - (a_low | b_low | c_low)
-    return 1 - (a_high & b_high & c_high)
+    a, b, c, con = values
+    return 1 - ((a & b & c) | (con & (a | b | c)))
 
 
 def inverter(values):
@@ -210,10 +202,8 @@ class Network:
         for path, pins in adders.items():
             gates.append(Gate(path + ".con", "con", pins["CON"], [pins["A"], pins["B"], pins["CI"]],
                               ["a_con", "b_con", "ci_con"]))
-            operands = [pins["A"], pins["B"], pins["CI"]]
-            gates.append(Gate(path + ".sn", "sn", pins["SN"], operands + operands + [pins["CON"]],
-                              ["a_sn_low", "b_sn_low", "ci_sn_low", "a_sn_high", "b_sn_high", "ci_sn_high",
-                               "con_sn"]))
+            gates.append(Gate(path + ".sn", "sn", pins["SN"], [pins["A"], pins["B"], pins["CI"], pins["CON"]],
+                              ["a_sn", "b_sn", "ci_sn", "con_sn"]))
             gates.append(Gate(path + ".s", "inv", pins["S"], [pins["SN"]], ["sn_s"]))
             gates.append(Gate(path + ".co", "inv", pins["CO"], [pins["CON"]], ["con_co"]))
         self.gates = self._order(gates)
@@ -510,8 +500,8 @@ def gate_words(kind, ins):
     if kind == "con":
         a, b, c = ins
         return ~((a & b) | (a & c) | (b & c))
-    a_low, b_low, c_low, a_high, b_high, c_high, con = ins
-    return ~((con & (a_low | b_low | c_low)) | (~con & (a_high & b_high & c_high)))
+    a, b, c, con = ins
+    return ~((a & b & c) | (con & (a | b | c)))
 
 
 class Grid:

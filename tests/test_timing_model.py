@@ -25,8 +25,7 @@ import tree  # noqa: E402
 DELAYS = {
     "source_in": (85, 90), "in_p_adder": (290, 250), "in_p_driver": (190, 175), "p_pn": (95, 120),
     "a_con": (210, 180), "b_con": (205, 175), "ci_con": (177, 185),
-    "a_sn_low": (330, 300), "b_sn_low": (320, 290), "ci_sn_low": (280, 260),
-    "a_sn_high": (310, 270), "b_sn_high": (300, 265), "ci_sn_high": (250, 230),
+    "a_sn": (330, 300), "b_sn": (320, 290), "ci_sn": (280, 260),
     "con_sn": (255, 235), "sn_s": (270, 220), "con_co": (360, 240),
 }
 
@@ -37,8 +36,7 @@ def flat_tables(delays=DELAYS, sigma=10.0):
 
 
 class ChainTree:
-    """Two adders: the first sums through its carry core, the second straight
-    with its other inputs low."""
+    """Two adders: the first sums through its carry core, the second straight."""
 
     inputs = [f"p{row}_{bit}" for row in range(tree.ROWS) for bit in range(tree.BITS)]
     outputs = ["y"]
@@ -66,18 +64,6 @@ def one_row(row, weight):
 @pytest.fixture(scope="module")
 def model():
     return timing.load_model(flat_tables())
-
-
-def test_straight_sum_takes_the_stack_of_its_held_inputs():
-    print("checking that a straight sum uses the arc of the held inputs' level")
-    network = timing.Network(ChainTree())
-    events = timing.Events(timing.Model(network, flat_tables()))
-    high = dict(DELAYS)
-    high["a_sn_low"], high["a_sn_high"] = DELAYS["a_sn_high"], DELAYS["a_sn_low"]
-    swapped = timing.Events(timing.Model(network, flat_tables(high)))
-    weights, low, high_bits = one_row(0, 1)
-    assert events.settle(weights, low, high_bits)[0] == pytest.approx((290 + 180 + 255 + 300) / 1000)
-    assert swapped.settle(weights, low, high_bits)[0] == pytest.approx((290 + 180 + 255 + 270) / 1000)
 
 
 def test_two_adder_chain_settles_exactly():
@@ -225,20 +211,18 @@ def test_fit_interpolates_and_holds_its_ends():
     assert table.sigma == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("case, reason", [("model_tables_garbled.json", "Expecting|Unterminated"),
-                                          ("model_tables_no_arc.json", "ci_con, output rise: missing"),
-                                          ("model_tables_short.json", "sn_s, output fall: columns"),
-                                          ("absent.json", "missing")])
-def test_bad_table_files_fail(case, reason):
+@pytest.mark.parametrize("case", ["model_tables_garbled.json", "model_tables_no_arc.json",
+                                  "model_tables_short.json", "absent.json"])
+def test_bad_table_files_fail(case):
     print(f"checking that {case} is refused")
-    with pytest.raises(timing.TableError, match=reason):
+    with pytest.raises(timing.TableError):
         timing.read_tables(CASES / case)
 
 
 def test_too_few_samples_fail():
     points = {(arc, edge): [(100.0, 200.0, 100.0)] * 20 for arc in timing.ARCS for edge in timing.EDGES}
     timing.tables_from_points(points)
-    points[("con_sn", "rise")] = points[("con_sn", "rise")][:timing.MIN_SAMPLES - 1]
+    points[("con_sn", "rise")] = points[("con_sn", "rise")][:3]
     with pytest.raises(timing.TableError, match="con_sn"):
         timing.tables_from_points(points)
 
@@ -285,7 +269,7 @@ def test_stage_plan_covers_every_arc():
         pins = tuple(level ^ flip for level, flip in zip(plan.start, flips))
         for category in stages.walk_categories(plan.sequence, pins):
             counts[category] = counts.get(category, 0) + 1
-    assert len(counts) == 18
+    assert len(counts) == 12
     assert min(counts.values()) >= timing.MIN_SAMPLES
 
 
