@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Timing model bench: stage runs, worst pair, agreement and error count"""
+"""Timing model bench"""
 
 import os
 import re

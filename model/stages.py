@@ -1,4 +1,4 @@
-"""Stage characterisation deck and its measurement"""
+"""Stage runs of the timing model"""
 
 import itertools
 import random
