@@ -992,11 +992,11 @@ MAC delay.
 Results
 ~~~~~~~
 
-Runs of ``signoff sim signoff/cim_column.toml model`` at each corner, two
-mismatch samples each. The model's figures come from its stage run, the
-transistor figures from the compute path with the extracted array and the
-schematic tree. Times are in ns from the IN crossing to the last MAC
-crossing.
+Runs of ``signoff sim signoff/cim_column.toml model --corner X`` at each
+corner, two mismatch samples each (seeds 1 and 2). The model's figures come
+from its stage run, the transistor figures from the compute path with the
+extracted array and the schematic tree. Times are in ns from the IN crossing
+to the last MAC crossing.
 
 .. list-table::
    :header-rows: 1
@@ -1036,54 +1036,76 @@ crossing.
      - 1.659
      - 3.9 %
      - 99998
+   * - sf, 1
+     - 2.692
+     - 2.413
+     - 11.6 %
+     - 99998
+   * - sf, 2
+     - 2.680
+     - 2.398
+     - 11.7 %
+     - 99997
+   * - fs, 1
+     - 2.626
+     - 2.505
+     - 4.8 %
+     - 99995
+   * - fs, 2
+     - 2.784
+     - 2.931
+     - 5.0 %
+     - 99996
 
 Every corner that was run meets the specification's 15 % against the
-transistors. The
-timing errors are every vector whose MAC moves, because the budget at
-400 MHz is negative with the sequencer figures above, so the stretch row is
-missed by construction until launch and capture shrink.
+transistors. The timing errors are every vector whose MAC moves, because
+the budget at 400 MHz is negative with the sequencer figures above, so the
+stretch row is missed by construction until launch and capture shrink.
 
-One run at ss takes about 130 CPU s, against an aim of 60 s: 75 s for the
-stage run, 50 s for the pair run and under 10 s of Python (search, error
-count and measurements). The pair run spends about 35 s in its operating
-point, because ngspice is several times slower per iteration when the
-weights are held by ``.ic``. A trial that held each storage node through
-10 kOhm to its level instead took 9 s there. It is not used, because the
-mac bench preloads by ``.ic`` and the model's pair should be run the same
-way. Fewer adders under test would shorten the stage run, at the cost of
-samples for each arc.
+One run at ss takes about 140 CPU s, against an aim of 60 s (the two samples
+of ``signoff sim`` at ss took 4 min 39 s of user time). The stage run takes
+about 75 s and the pair run about 50 s of ngspice, and the search, the error
+count and the measurements under 15 s of Python. The pair run spends most of
+its time in the operating point, because ngspice is several times slower per
+iteration when the weights are held by ``.ic``. A trial that held each
+storage node through 10 kOhm to its level instead took 9 s there. It is not
+used, because the mac bench preloads by ``.ic`` and the model's pair should
+be run the same way. Fewer adders under test would shorten the stage run, at
+the cost of samples for each arc.
 
 Glitch pair
 ~~~~~~~~~~~
 
 Weights 8, 7 and 1 in rows 0, 1 and 2, with IN0 falling while IN1 and IN2
-rise, keep MAC at 8. In the model, the sum of rows 0 and 1 drops to 7 and the
-carry of 7 + 1 then ripples through the 5-bit adder, so MAC3 falls 1.815 ns
-and rises again 2.466 ns after the IN0 crossing. The model's settle time of
-the pair is therefore 2.466 ns. ``make glitch-pair`` runs the pair on the
-compute path at ss and -40 C without mismatch, with its own stage run for
-the model (configuration ``sweeps/model_glitch.toml``):
+rise, keep MAC at 8. In the model, the sum of rows 0 and 1 drops to 7 before
+the carry of 7 + 1 has rippled through the 5-bit adder, so MAC3 pulses, and
+the pair's settle time is MAC3's last move. ``make glitch-pair`` runs the
+pair on the compute path at ss and -40 C without mismatch, with its own stage
+run for the model (configuration ``sweeps/model_glitch.toml``):
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - MAC3
+     - MAC3 after the IN0 crossing
      - MAC settle
-   * - Model, stage run of that target
+   * - Model, from the target's own stage run
      - falls at 1.815 ns, rises at 2.466 ns
      - 2.466 ns
-   * - Extracted array, same run
+   * - Extracted array and schematic tree, same run
      - stays at 1.08 V, no crossing
-     - 0 (MAC2 moves by 8 mV)
+     - no crossing (MAC2 moves by 8 mV)
 
-The target fails its row, because the transistors show no pulse at all. The
-pulses that the model carries from the 5-bit adder onward are 150 to 650 ps
-wide at ss, and the transistors do not pass them to MAC3, while a transport
-delay does.
-An inertial rejection of pulses narrower than an arc's output edge is the
-next step for the model, and must keep the grid and the event run in
-agreement.
+The run prints failing figures (``agreement_pct = 999``), because MAC3 never
+crosses on the transistors, and the target exits non-zero.
+
+The model carries a pulse of about 0.65 ns to MAC3, and the transistors show
+none. Where the transistors lose it was not traced, because the run saves only the MAC
+outputs and IN0. The model's arcs are taken one input at a time, and it has
+no rule for two inputs of a gate that move within a gate delay of each
+other, which is where this pulse starts: in the model, the 7 from rows 0 and
+1 and the 1 from row 2 reach the 5-bit adder within about 20 ps of each
+other.
 
 Model failures
 ~~~~~~~~~~~~~~
@@ -1091,16 +1113,27 @@ Model failures
 Worst pair decided by a race
    The first search ranked pairs on the nominal model alone. At ss, sample 2,
    it picked a pair whose 3.39 ns rested on a glitch, and the transistors of
-   that sample settled the pair at 2.41 ns (41 % apart). The search now ranks each pair by its earliest
-   settle time over the nominal model and three mismatch draws, and the same
-   sample agrees within 6.5 %.
+   that sample settled the pair at 2.41 ns (41 % apart). The search now ranks
+   each pair by its earliest settle time over the nominal model and three
+   mismatch draws, and the same sample agrees within 6.5 %. The race is not
+   gone: with the planted carry fault applied, sample 1 at ss gave 3.98 ns in
+   the model against 2.41 ns on the transistors (65 %).
 
 Straight sum arcs mixed
    The straight arcs A, B and CI to SN are taken with the other two inputs
-   both low or both high. These are different stacks of the sum core, and
-   their delays differ by about 100 ps at ss, so the tables of these arcs show
-   a spread of 40 to 60 ps that is not mismatch. The model does not yet
-   split them by the level of CON.
+   both low or both high. These are different stacks of the sum core, and at
+   ss their delays differ by 85 to 100 ps (CI to SN in the stage run of ss,
+   sample 2), so the tables of these arcs show a spread of 40 to 60 ps that
+   is not mismatch. A trial that took them apart by the level of the held
+   inputs (the sum core as a NOR of A, B and CI while CON is high and a NAND
+   while it is low, with ten stimulus steps) gave 5.7 % and 6.3 % at ss, but
+   its worst pair at tt, sample 2, settled at 2.12 ns in the model and at
+   1.79 ns on the transistors (19 %). A second trial that also ranked pairs
+   on a model whose gates pass no pulse narrower than their shortest arc
+   gave 2.12 ns against 1.42 ns there (49 %). Both were taken back. A search
+   for the latest pair tends to pick the pairs whose pulses the model gets
+   most wrong, so the model needs a rule for inputs that move together before
+   finer arcs pay off.
 
 Design failures found by the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1110,6 +1143,7 @@ MAC delay beyond 3 ns at ss under mismatch
    (sample 2) on the compute path with the extracted array, against the
    specification's 3 ns. The mac bench's own pair gives 2.88 ns without
    mismatch. The model's MAC delay at ss is 3.39 to 3.41 ns, so the row
-   ``model_mac_delay`` is missed on the design as it stands. Not yet mended:
-   the MAC path needs about 0.6 ns at ss, and the mac bench should run the
-   model's pair as well.
+   ``model_mac_delay`` is missed on the design as it stands, and its planted
+   fault (a carry pull-up of 0.6 um in place of 1.6 um) moves the figure to
+   3.90 to 3.98 ns. Not yet mended: the MAC path needs about 0.65 ns at ss,
+   and the mac bench should run the model's pair as well.
