@@ -1062,16 +1062,16 @@ transistors. The timing errors are every vector whose MAC moves, because
 the budget at 400 MHz is negative with the sequencer figures above, so the
 stretch row is missed by construction until launch and capture shrink.
 
-One run at ss takes about 140 CPU s, against an aim of 60 s (the two samples
-of ``signoff sim`` at ss took 4 min 39 s of user time). The stage run takes
-about 75 s and the pair run about 50 s of ngspice, and the search, the error
-count and the measurements under 15 s of Python. The pair run spends most of
-its time in the operating point, because ngspice is several times slower per
-iteration when the weights are held by ``.ic``. A trial that held each
-storage node through 10 kOhm to its level instead took 9 s there. It is not
-used, because the mac bench preloads by ``.ic`` and the model's pair should
-be run the same way. Fewer adders under test would shorten the stage run, at
-the cost of samples for each arc.
+One run at ss takes 134 CPU s, against an aim of 60 s (``signoff sim
+signoff/cim_column.toml model --corner ss --samples 0`` under ``time``: 132 s
+user and 2 s system). The stage run takes 72 s and the pair run 51 s of
+ngspice, and the search, the error count and the measurements about 9 s of
+Python. The pair run spends most of its time in the operating point, because
+ngspice is several times slower per iteration when the weights are held by
+``.ic``. A trial that held each storage node through 10 kOhm to its level
+instead took 9 s there. It is not used, because the mac bench preloads by
+``.ic`` and the model's pair should be run the same way. Fewer adders under
+test would shorten the stage run, at the cost of samples for each arc.
 
 Glitch pair
 ~~~~~~~~~~~
@@ -1141,8 +1141,9 @@ Design failures found by the model
 MAC delay beyond 3 ns at ss under mismatch
    The model's worst pairs at ss settle at 3.14 ns (sample 1) and 3.63 ns
    (sample 2) on the compute path with the extracted array, against the
-   specification's 3 ns. The mac bench's own pair gives 2.88 ns without
-   mismatch. The model's MAC delay at ss is 3.39 to 3.41 ns, so the row
+   specification's 3 ns. Without mismatch (the timing run above) the model's
+   pair settles at 3.09 ns there, while the mac bench's own pair gives
+   2.88 ns, so the mac bench does not time the worst pair. The model's MAC delay at ss is 3.39 to 3.41 ns, so the row
    ``model_mac_delay`` is missed on the design as it stands, and its planted
    fault (a carry pull-up of 0.6 um in place of 1.6 um) moves the figure to
    3.90 to 3.98 ns. Not yet mended: the MAC path needs about 0.65 ns at ss,
