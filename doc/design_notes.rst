@@ -1068,8 +1068,8 @@ user and 2 s system). The stage run takes 72 s and the pair run 51 s of
 ngspice, and the search, the error count and the measurements about 9 s of
 Python. The pair run spends most of its time in the operating point, because
 ngspice is several times slower per iteration when the weights are held by
-``.ic``. A trial that held each storage node through 10 kOhm to its level
-instead took 9 s there. It is not used, because the mac bench preloads by
+``.ic``. A trial deck, run once by hand, that held each storage node through
+10 kOhm to its level instead took 9 s there. It is not used, because the mac bench preloads by
 ``.ic`` and the model's pair should be run the same way. Fewer adders under
 test would shorten the stage run, at the cost of samples for each arc.
 
