@@ -211,12 +211,34 @@ def test_fit_interpolates_and_holds_its_ends():
     assert table.sigma == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("case", ["model_tables_garbled.json", "model_tables_no_arc.json",
-                                  "model_tables_short.json", "absent.json"])
-def test_bad_table_files_fail(case):
-    print(f"checking that {case} is refused")
-    with pytest.raises(timing.TableError):
-        timing.read_tables(CASES / case)
+def test_garbled_and_missing_table_files_fail():
+    print("checking that a cut-off table file and an absent one are refused")
+    with pytest.raises(timing.TableError, match="Expecting|Unterminated"):
+        timing.read_tables(CASES / "model_tables_garbled.json")
+    with pytest.raises(timing.TableError, match="missing"):
+        timing.read_tables(CASES / "absent.json")
+
+
+@pytest.mark.parametrize("fault, reason", [("no_arc", "ci_con, output rise: missing"),
+                                           ("short", "sn_s, output fall: columns"),
+                                           ("text", "a_con, output fall: missing or unreadable"),
+                                           ("negative", "p_pn, output rise: a delay")])
+def test_damaged_table_files_fail(tmp_path, fault, reason):
+    print(f"checking that a table file with a fault ({fault}) is refused")
+    path = tmp_path / "tables.json"
+    timing.write_tables(path, flat_tables(), {"corner": "test"})
+    document = json.loads(path.read_text())
+    if fault == "no_arc":
+        del document["arcs"]["ci_con"]
+    elif fault == "short":
+        document["arcs"]["sn_s"]["fall"]["delay_ps"] = [220.0]
+    elif fault == "text":
+        document["arcs"]["a_con"]["fall"]["sigma_ps"] = "ten"
+    else:
+        document["arcs"]["p_pn"]["rise"]["delay_ps"] = [-95.0, -95.0]
+    path.write_text(json.dumps(document))
+    with pytest.raises(timing.TableError, match=reason):
+        timing.read_tables(path)
 
 
 def test_too_few_samples_fail():
@@ -321,8 +343,3 @@ def test_bench_outside_signoff_prints_failing_figures():
 
 def test_waveform_reader_is_shared():
     assert model_bench.measure is measure
-
-
-def test_table_cases_are_json_or_garbled():
-    # the short case must be valid JSON so that the check of column lengths is reached
-    json.loads((CASES / "model_tables_short.json").read_text())
