@@ -9,10 +9,11 @@ import numpy as np
 
 import tree
 
-# Sequencer figures at the slow corner (design review, finding 15), until the
-# routed flow's own slow figures replace them
-LAUNCH_NS = 1.40
-CAPTURE_NS = 1.53
+# Sequencer's launch (clock to col_in settled) and capture (col_mac to the
+# accumulator's setup) at the slow corner with the 5 % derate, from the routed
+# flow's timing report (flow bench, design notes "Sequencer flow")
+LAUNCH_NS = 1.462
+CAPTURE_NS = 1.513
 CLOCK_NS = 2.5
 
 EDGES = ("rise", "fall")
