@@ -1455,3 +1455,41 @@ MAC delay beyond 3 ns at ss under mismatch
    fault (a carry pull-up of 0.6 um in place of 1.6 um) moves the figure to
    3.90 to 3.98 ns. Not yet mended: the MAC path needs about 0.65 ns at ss,
    and the mac bench should run the model's pair as well.
+
+MAC delay of the model's worst pair
+-----------------------------------
+
+With the carry-out inverter resized, the timing model's search at ss found a
+new worst pair (weights 7 11 8 5 3 15 7 6 6 6 13 13 11 9 7 13, MAC 97 to 63,
+rows 0, 7 and 14 rising and rows 5, 6, 9, 10 and 11 falling). Its last
+transitions come from the top bits of the 7-bit adder: MAC6 settles 3.54 ns
+after the IN edge, and MAC5 pulses from 2.23 to 3.61 ns. The mac bench now
+runs this pair as its run 2 in place of the unit-delay search's pair, which
+sees no hazard. With it the mac bench gives 3.63 ns at ss and -40 C and
+3.59 ns at ss and 125 C (``signoff sim signoff/cim_column.toml mac --corner ss
+--at temp=-40,125``, extracted array), against 3 ns. The MAC delay row, which
+the bench met with the unit-delay pair, stands in ``signoff/pending``
+because its bench now covers this pair for the first time.
+
+The pair ripples a carry through every level and then through the 7-bit
+adder. Closing 0.63 ns at ss is about a fifth of the route, which neither the
+sizings of section "MAC delay sizings at ss, 1.08 V, -40 C" nor the output
+inverters reached. It would need a faster carry in the upper levels (a carry
+bypass or carry select in the 6- and 7-bit adders), which the specification's
+71 identical ripple-carry cells exclude, or a higher supply. The 2 ns stretch
+is further out still.
+
+Model glitch pair on transistors
+--------------------------------
+
+``make glitch-pair`` runs weights 8, 7 and 1 in rows 0 to 2, with IN0 falling
+while IN1 and IN2 rise, on the compute path at ss and -40 C (extracted array,
+carry-out inverter at 0.2/0.4 um). The model has MAC3 falling 1.80 ns after
+the IN0 edge and rising again at 2.45 ns. On the transistors no MAC output
+crosses half the supply at all, so the carry of 7 + 1 reaches bit 3 before
+the loss of the 8 does, and the pulse that the model predicts does not
+exist. The model's arcs are measured with one input moving at a time, and
+it passes every pulse however narrow, so it is pessimistic where two inputs
+of one gate move within a gate delay of each other. The run fails its own
+row (agreement 999 %, because MAC3 never moves on the transistors), and the
+pair stays in ``signoff/pending``.
