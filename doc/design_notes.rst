@@ -1110,7 +1110,10 @@ is taken over 4 to 6 ns and 10 to 12 ns. A trial run with windows at 3 to 5,
 5 to 7 and 10 to 14 ns gave the same column current to all printed digits.
 The operating point takes about 95 of the 100 CPU seconds of a short run, so
 the two input levels share one. The first version, six runs of 14 ns, gave
-the table below.
+the table below. The CI run of 55e6759, with the carry-out inverter of
+section "Carry-out inverter on the longest routes", gave 10.37 uA at worst
+(column 5.00 uA, sequencer 5.38 uA, every weight 15, inputs high) and
+9.40 uA with the inputs low.
 
 .. list-table:: ff, 1.32 V, 125 C, extracted array, schematic column, routed sequencer (``signoff sim signoff/cim_column.toml standby --corner ff``)
    :header-rows: 1

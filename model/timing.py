@@ -404,6 +404,14 @@ class Events:
         return last, mac_before, mac_after, outputs
 
 
+def transition_counts(events, weights, in_before, in_after, reference="rise"):
+    """Return (transitions, needed) over every net; the rest are glitches."""
+    transitions = events.run(weights, in_before, in_after, reference)[0]
+    total = sum(len(moves) for moves in transitions.values())
+    needed = sum(len(moves) % 2 for moves in transitions.values())
+    return total, needed
+
+
 # Frozen delays for the grid
 
 class Frozen(list):

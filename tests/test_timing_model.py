@@ -343,3 +343,38 @@ def test_bench_outside_signoff_prints_failing_figures():
 
 def test_waveform_reader_is_shared():
     assert model_bench.measure is measure
+
+
+def test_transition_counts_split_glitches():
+    print("counting transitions and glitches on the chain and the glitch pair")
+    network = timing.Network(ChainTree())
+    events = timing.Events(timing.Model(network, flat_tables()))
+    weights, low, high = one_row(0, 1)
+
+    # one edge moves P, CON1, SN1, CO1, S1, Y and S2 once each, with no glitch
+    assert timing.transition_counts(events, weights, low, high) == (7, 7)
+    assert timing.transition_counts(events, weights, high, low, "fall") == (7, 7)
+
+
+def test_glitch_pair_counts_the_mac3_pulse(model):
+    weights = [8, 7, 1] + [0] * 13
+    before = [1, 0, 0] + [0] * 13
+    after = [0, 1, 1] + [0] * 13
+    events = timing.Events(model)
+    total, needed = timing.transition_counts(events, weights, before, after, "rise")
+    moves = events.run(weights, before, after, "rise")[0]["mac3"]
+    assert len(moves) == 2
+    assert total - needed >= 2
+
+
+def test_glitch_share_steps_and_bad_vector():
+    sys.path.insert(0, str(ROOT / "model"))
+    import glitch_share
+    steps = glitch_share.mac_steps([9, 12] + [8] * 14)
+    assert [name for name, _, _ in steps][0] == "idle to bit 3"
+    assert steps[0][2][:2] == [1, 1]
+    assert steps[1][2][:2] == [0, 1]
+    assert steps[4][1][:2] == [1, 0]
+    events = timing.Events(timing.load_model(flat_tables()))
+    with pytest.raises(ValueError):
+        timing.transition_counts(events, [1] * 15, [0] * 16, [1] * 16)
