@@ -1518,3 +1518,61 @@ that on the transistors rises only to 0.46 V of 1.32 V, so the bus settles
 at 1.280 ns there. This is the same weakness as the glitch pair, and it
 leaves the model's agreement row unmet. The planted carry fault (a CI pull-up
 of 0.6 um) takes the model's MAC delay at fs from 2.60 to 2.82 ns to 3.24 ns.
+
+MAC delay attempts on the worst pair
+------------------------------------
+
+After the carry-out inverter (attempt 1, section "Carry-out inverter on the
+longest routes"), two more sizings of the full adder were tried against the
+worst pair. Each trial scaled every device of one core (widths, areas and
+perimeters) and ran the model bench's pair deck of the CI run of 55e6759 (ss,
+-40 C, sample 1, extracted array) in ngspice with only the full adder
+changed. The pair took 3.605 ns there as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Full adder
+     - Pair of the CI run (ns)
+     - Model bench's own search, no mismatch (transistors, ns)
+   * - as it stands
+     - 3.605
+     - 3.63 (CI run, sample 1)
+   * - carry core 0.5 times
+     - 3.515
+     -
+   * - carry core 0.7 times
+     - 3.178
+     - 3.746, on a new pair
+   * - carry core 1.5 times
+     - 3.589
+     -
+   * - sum core 1.5 times
+     - 3.219
+     - 3.310, on the same pair
+   * - sum core 2 times
+     - 3.411
+     - 3.046 on the model's new pair (model 3.908 ns), so the pair above, at
+       3.411 ns, is the worse
+   * - sum core pull-ups at 0.13 um length
+     - 3.537
+     -
+   * - carry core 0.7 and sum core 1.5 times
+     - 3.497
+     -
+   * - carry core 0.7 and sum core 2 times
+     - not settled by the 4.1 ns stop
+     -
+   * - carry core 0.5 and sum core 1.5 times
+     - not settled by the 4.1 ns stop
+     -
+
+Attempt 2 (the carry core) and attempt 3 (the sum core) each move the race
+of the glitches on the upper bits, so a sizing that helps one pair gives
+another pair the last word, and the best of them leaves 3.31 ns. No sizing
+reached 3 ns, and the full adder stays as it was. The pair ripples through
+all four levels of identical ripple-carry adders, so the MAC delay at ss and
+-40 C is out of reach without a faster carry in the upper levels, which the
+specification's 71 identical cells exclude. The design trials ran in
+scratch copies (``signoff sim signoff/cim_column.toml model --corner ss
+--samples 0`` for the last column) and were not committed.
