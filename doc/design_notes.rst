@@ -1576,3 +1576,24 @@ all four levels of identical ripple-carry adders, so the MAC delay at ss and
 specification's 71 identical cells exclude. The design trials ran in
 scratch copies (``signoff sim signoff/cim_column.toml model --corner ss
 --samples 0`` for the last column) and were not committed.
+
+Sequencer in the column bench
+-----------------------------
+
+The column bench runs the sequencer's RTL in Icarus through ngspice's
+d_cosim, with bridges to the transistor column. Two failures were met on the
+way to the bench as it stands.
+
+Result one capture short
+   The first run at tt gave 526 in place of 1127. d_cosim delays its outputs
+   by 1 ns unless told otherwise, as the bridges do, so the result of the
+   last capture appeared after the 50 ns stop. The model now sets
+   ``delay=1p``.
+
+Time reversal in the Icarus shim
+   The launch and capture were first transport delays inside the RTL
+   wrapper (``<= #``). At ss ngspice rejected a time step after the Verilog
+   had already run past it, and the run stopped with "time reversal in
+   Icarus Shim VPI". The wrapper now holds no delay. The RTL's clock runs
+   early by the capture time, and col_in leaves through XSPICE buffers of
+   launch plus capture, whose events ngspice can take back.
