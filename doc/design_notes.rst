@@ -732,6 +732,13 @@ both belong with the timing model, which must search pairs this way:
   against the standby leakage and energy rows and with ``make
   mac-mismatch``.
 
+Both were later taken up. The timing model's search found the worst pairs
+and the mac bench now runs the worst of them (sections "MAC delay of the
+model's worst pair" and "MAC delay attempts on the worst pair"). With the
+carry-out inverter resized and the mac bench still on the unit-delay pair,
+``make mac-mismatch JOBS=3`` gave 2.83 to 2.98 ns over the ten samples at ss
+and -40 C (worst in seed 2), against 2.999 ns before.
+
 Preloads and probes on a missing node
 -------------------------------------
 
