@@ -5,8 +5,8 @@ MAC delay of the column's compute path
 * Run 1 holds weight 15 in every row and moves every input 0 -> 1 -> 0 at 2 ns
 * and 8 ns.
 * Run 2 holds the worst pair that the timing model's own search found at ss
-* and -40 C (model bench, before the run of the design notes' section "MAC
-* delay of the model's worst pair"), whose MAC goes from 97 to 63. It took the
+* and -40 C (signoff sim signoff/cim_column.toml model --corner ss, once the
+* carry-out inverter was resized), whose MAC goes from 97 to 63. It took the
 * place of the unit-delay search's pair (64 to 111), which sees no hazard.
 
 .tran 10p 14n
