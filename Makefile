@@ -4,16 +4,20 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair sequencer-bench flow sequencer-netlist clean
 
-all: layout cosim
+all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
 	signoff sim signoff/cim_column.toml mac --corner tt
 	signoff sim signoff/cim_column.toml energy --corner tt
 
-test: pytest signoff
+test: setup pytest signoff
 
-pytest:
+# Install the Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: setup
 	$(PYTHON) -m pytest -v tests
 
 signoff: layout cosim
@@ -22,7 +26,7 @@ signoff: layout cosim
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-layout:
+layout: setup
 	$(PYTHON) layout/cim_layout.py
 
 # Compile the sequencer for the column bench's d_cosim run

@@ -191,11 +191,12 @@ contain, together with ngspice with its d_cosim code model and Icarus shim,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`,
 GNU make, Python 3 and the IHP SG13G2 PDK under `PDK_ROOT`. The Python
 packages that the scripts, tests, layout script and plots import are pinned
-in `requirements.txt`. On a fresh machine, run these two commands from the
-project's root, as CI does:
+in `requirements.txt`, and both commands below install them with pip before
+they use them, so on a fresh machine they do all the set-up. Run them from
+the project's root. CI runs the second one.
 
 ```
-python3 -m pip install -r requirements.txt
+make
 make test
 ```
 
@@ -204,8 +205,8 @@ means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole column (column bench), the mac bench and the energy bench at tt and prints their results |
-| `make test` | runs the project's tests, draws the layout, compiles the sequencer for d_cosim, then runs `signoff run` on each configuration in `signoff/` |
+| `make` | installs the Python packages, then runs the whole column (column bench), the mac bench and the energy bench at tt and prints their results |
+| `make test` | installs the Python packages, runs the project's tests, draws the layout, compiles the sequencer for d_cosim, then runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | writes the bitcell and array GDS to `build/gds/` |
 | `make layout-png` | redraws the layout pictures in `doc/` |
 | `make cosim` | compiles the sequencer and its wrapper for the column bench's d_cosim run |
