@@ -15,7 +15,7 @@ test: setup pytest signoff
 
 # Install the Python packages that the scripts and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 pytest: setup
 	$(PYTHON) -m pytest -v tests
