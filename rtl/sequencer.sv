@@ -13,54 +13,55 @@ module sequencer (
     output logic        done
 );
 
-    // Gray count of the bit on col_in: 00 is bit 3, then 01, 11 and 10 (bit 0)
-    localparam logic [1:0] BIT3 = 2'b00;
-    localparam logic [1:0] BIT2 = 2'b01;
-    localparam logic [1:0] BIT1 = 2'b11;
-    localparam logic [1:0] BIT0 = 2'b10;
-
-    // keep the Gray code as it is written, two flip-flops
-    (* fsm_encoding = "none" *) logic [1:0] step;
+    // edges since start: 0 presents bit 3, 3 bit 0, 5 ends the MAC
+    logic [2:0]  count;
+    logic [7:0]  partial;
     logic [11:0] acc;
 
-    // select bit k of every activation, low while idle
-    // col_in is not registered, so the Gray count keeps it to one change a bit.
-    always_comb begin
-        for (int row = 0; row < 16; row++) begin
-            case (step)
-                BIT3:    col_in[row] = busy & x[4 * row + 3];
-                BIT2:    col_in[row] = busy & x[4 * row + 2];
-                BIT1:    col_in[row] = busy & x[4 * row + 1];
-                default: col_in[row] = busy & x[4 * row];
-            endcase
-        end
-    end
-
-    // step through the bits and shift-accumulate the partial sums
+    // count the edges of a MAC
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step <= BIT3;
-            acc  <= '0;
-            busy <= 1'b0;
-            done <= 1'b0;
+            count <= '0;
+            busy  <= 1'b0;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
             if (busy) begin
-                acc <= (step == BIT3) ? {4'b0, col_mac} : {acc[10:0], 1'b0} + 12'(col_mac);
-                case (step)
-                    BIT3:    step <= BIT2;
-                    BIT2:    step <= BIT1;
-                    BIT1:    step <= BIT0;
-                    default: begin
-                        step <= BIT3;
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                    end
-                endcase
-            end else if (start) begin
+                if (count == 3'd5) begin
+                    count <= '0;
+                    busy  <= 1'b0;
+                    done  <= 1'b1;
+                end else
+                    count <= count + 3'd1;
+            end else if (start)
                 busy <= 1'b1;
-            end
         end
+    end
+
+    // launch bit 3 - count of every activation, low outside the four bits
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            col_in <= '0;
+        else
+            for (int row = 0; row < 16; row++)
+                col_in[row] <= busy && count <= 3'd3 && x[4 * row + 3 - count[1:0]];
+    end
+
+    // capture the column's sum on every edge
+    // No enable, so col_mac reaches the flip-flops without a multiplexer.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            partial <= '0;
+        else
+            partial <= col_mac;
+    end
+
+    // shift-accumulate the captured sums one edge later
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            acc <= '0;
+        else if (busy && count >= 3'd2)
+            acc <= (count == 3'd2) ? 12'(partial) : {acc[10:0], 1'b0} + 12'(partial);
     end
 
     assign result = acc;

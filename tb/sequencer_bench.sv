@@ -3,7 +3,8 @@
 
 module sequencer_bench;
 
-    localparam real PERIOD           = 6.5;
+    localparam real PERIOD           = 4.6;
+    localparam real MAC_DELAY        = 3.68;
     localparam int  MACS             = 200;
     localparam int  START_WRITE_MAC  = 100;
     localparam int  BUSY_WRITE_MAC   = 150;
@@ -45,7 +46,7 @@ module sequencer_bench;
         .clk, .rst_n, .start, .x, .col_in, .col_mac, .result, .busy, .done
     );
 
-    column_model column (
+    column_model #(.MAC_DELAY(MAC_DELAY)) column (
         .IN(col_in), .MAC(col_mac), .CLK(clk), .A(address), .WE(write_enable),
         .D(data), .Q(q), .start, .busy
     );
@@ -100,7 +101,8 @@ module sequencer_bench;
         return slice;
     endfunction
 
-    // follow the reference sequence: 0 idle, 1 to 4 bits 3 to 0 on col_in, 5 done
+    // follow the reference sequence: 0 idle, 1 to 6 busy with bits 3 to 0 on
+    // col_in in phases 2 to 5, 7 done
     int          phase = 0;
     logic [11:0] expected;
     bit          compare_result;
@@ -109,7 +111,7 @@ module sequencer_bench;
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             phase <= 0;
-        else if (phase >= 1 && phase <= 4)
+        else if (phase >= 1 && phase <= 6)
             phase <= phase + 1;
         else if (start === 1'b1) begin
             phase          <= 1;
@@ -127,16 +129,16 @@ module sequencer_bench;
         if (unknown > 0)
             report_unknown($sformatf("phase %0d", phase), unknown);
 
-        if (busy !== (phase >= 1 && phase <= 4))
+        if (busy !== (phase >= 1 && phase <= 6))
             fail($sformatf("busy %b in phase %0d", busy, phase));
-        if (done !== (phase == 5))
+        if (done !== (phase == 7))
             fail($sformatf("done %b in phase %0d", done, phase));
 
-        col_in_expected = (phase >= 1 && phase <= 4) ? bit_slice(x, 4 - phase) : '0;
+        col_in_expected = (phase >= 2 && phase <= 5) ? bit_slice(x, 5 - phase) : '0;
         if (col_in !== col_in_expected)
             fail($sformatf("col_in %h, expected %h in phase %0d", col_in, col_in_expected, phase));
 
-        if (phase == 5 && compare_result) begin
+        if (phase == 7 && compare_result) begin
             results_checked++;
             if (expected == 12'd3600) full_scale++;
             if (result !== expected)
@@ -153,14 +155,11 @@ module sequencer_bench;
             fail($sformatf("%s: col_in %h result %h busy %b done %b", label, col_in, result, busy, done));
     endtask
 
-    // watch col_in and the select between rising edges
-    // The select code is internal. A change of both bits at once is invisible in
-    // RTL but pulses col_in in the netlist, so the bench checks it by name.
+    // watch col_in between rising edges
     bit          watching = 1'b0;
     realtime     last_edge = 0;
     int          changes [16];
     logic [15:0] col_in_seen;
-    logic [1:0]  step_seen;
 
     always @(posedge clk) begin
         last_edge = $realtime;
@@ -180,12 +179,6 @@ module sequencer_bench;
             end
         end
         col_in_seen = col_in;
-    end
-
-    always @(dut.step) begin
-        if (watching && (dut.step ^ step_seen) == 2'b11)
-            fail($sformatf("select went from %b to %b", step_seen, dut.step));
-        step_seen = dut.step;
     end
 
     // drive the host's ports at the falling edge
@@ -245,7 +238,7 @@ module sequencer_bench;
             read_weight(random_below(16));
 
         // hold x while busy
-        for (int step = 0; step < 4; step++) begin
+        for (int step = 0; step < 6; step++) begin
             next_cycle();
             start = 1'b0;
             if (index == BUSY_WRITE_MAC && step == 1) begin
@@ -366,7 +359,6 @@ module sequencer_bench;
         // run the MACs with the column
         $display("mac: %0d MACs from seed %0d", MACS, SEED);
         col_in_seen = col_in;
-        step_seen   = dut.step;
         watching    = 1'b1;
         run_mac(0, 1, {16{4'hf}}, 1'b0);
         run_mac(1, 1, '0, 1'b0);
