@@ -10,7 +10,8 @@ export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCE)/sequencer.sdc
 
-# Map for area, because every gate adds to the standby leakage
+# Map for area, because the column path passes no gate (flip-flop to col_in,
+# col_mac to flip-flop) and speed mapping gave no shorter period
 export ABC_AREA = 1
 
 # Timing corners
@@ -20,8 +21,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Drive the ports from the logic itself, because a buffer on each of the 105
-# ports adds to the standby leakage and to the launch of col_in
+# Drive the ports from the flip-flops themselves, because a port buffer adds
+# its delay to the launch of col_in and to the capture of col_mac
 export DONT_BUFFER_PORTS = 1
 
 # Floorplan
@@ -29,11 +30,13 @@ export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.6
 
-# Clock tree within the Liberty fanout limit of 8, from buf_2 cells, which
-# leak half as much as the buf_4 cells that the tree builder picks otherwise
+# Clock tree within the Liberty fanout limit of 8, from buf_16 cells. The
+# fast corner's capture binds the period together with the slow corner's
+# launch, and the tree's latency adds more to the one than it takes from the
+# other, so the fastest tree gives the shortest period.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_2
+export CTS_BUF_LIST = sg13g2_buf_16
 
 # Tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_SOURCE)/make_tracks.tcl

@@ -3,25 +3,38 @@
 current_design sequencer
 
 # Clock
-set clk_period 6.5
+set clk_period 4.4
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# Derate every cell and net by 5 percent both ways
+# Derates
+# header_slowdown is a budget for the header's drop of VDDS at a clock edge,
+# which slows every cell of the sequencer. Replace it with the slowdown that
+# one MAC's clock edges give on the routed netlist through the header at ss.
+set header_slowdown 0.05
 set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+set_timing_derate -late [expr {1.05 + $header_slowdown}]
 
 # Port drivers and loads
 set inputs [list [get_ports clk] [get_ports rst_n] [get_ports start] [get_ports x*] [get_ports col_mac*]]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]
 
-# Column path: 1.5 ns launch, 3.0 ns column, 2.0 ns capture
-set_output_delay -clock clk -max 5.0 [get_ports col_in*]
+# Column path
+# col_in must settle launch_budget after the clock port's edge, and col_mac
+# then settles the column's MAC delay later (3.63 ns on the worst pair at ss,
+# plus 0.05 ns for the footer on the adder tree's ground). Both slacks
+# non-negative mean launch <= launch_budget and launch_budget + MAC + capture <= period.
+set launch_budget 0.73
+set column_mac 3.68
+set_output_delay -clock clk -max [expr {$clk_period - $launch_budget}] [get_ports col_in*]
 set_output_delay -clock clk -min 0.0 [get_ports col_in*]
-set_input_delay -clock clk -max 4.5 [get_ports col_mac*]
-# col_mac moves only after col_in, whose earliest change is 0.35 ns after the edge
-# at the fast corner, and after a write, which is later still
-set_input_delay -clock clk -min 0.3 [get_ports col_mac*]
+set_input_delay -clock clk -max [expr {$launch_budget + $column_mac}] [get_ports col_mac*]
+# col_mac moves only after col_in, whose earliest change follows the clock
+# tree and so differs between corners by more than the hold window. The flow
+# repairs both corners against this one value, below the earliest col_in
+# change at slow (0.58 ns), and the timing script replaces it with each
+# corner's own.
+set_input_delay -clock clk -min 0.55 [get_ports col_mac*]
 
 # Host registers on clk, which launch no earlier than a fast flip-flop's clock to output
 set_input_delay -clock clk -max 2.0 [list [get_ports start] [get_ports x*]]
@@ -33,8 +46,3 @@ set_output_delay -clock clk -min 0.0 [list [get_ports result*] [get_ports busy] 
 # so only its release is timed, by the recovery and removal checks
 set_input_delay -clock clk -max 2.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.1 [get_ports rst_n]
-
-# x is valid at the edge that samples start and held while busy, and col_in
-# passes it only while busy, so x has two cycles to reach the column.
-set_multicycle_path 2 -setup -from [get_ports x*] -to [get_ports col_in*]
-set_multicycle_path 1 -hold -from [get_ports x*] -to [get_ports col_in*]
