@@ -101,7 +101,7 @@ $(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
 sequencer-netlist: $(FLOW_RESULTS)/6_final.v
 	$(PYTHON) flow/spice_netlist.py --verilog $(FLOW_RESULTS)/6_final.v --def $(FLOW_RESULTS)/6_final.def \
 		--library $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-		--config flow/config.mk --ports "$(SEQUENCER_PORTS)" --command "make sequencer-netlist" \
+		--ports "$(SEQUENCER_PORTS)" --command "make sequencer-netlist" \
 		--tool "OpenROAD $(strip $(shell openroad -version))" --output top/sequencer_netlist.sp
 
 clean:

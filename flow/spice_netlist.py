@@ -3,13 +3,18 @@
 
 import argparse
 import re
+import subprocess
 import sys
+import tempfile
 from collections import Counter
 from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
 
-# Output pins of the kit's cells, which may be left open in the netlist
+# Yosys names an open pin with this prefix and a number
+OPEN_PREFIX = "_NC"
+
+# Output pins of the kit's cells, the only pins that may be left open
 OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "Z", "L_HI", "L_LO", "GCLK"}
 
 
@@ -55,118 +60,52 @@ def read_subcircuits(path):
     return cells
 
 
-def tokens(text):
-    """Tokens of a structural Verilog file, with escaped names unescaped."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    pattern = re.compile(r"\\(\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d+'[bBhHdD][0-9a-fA-FxXzZ_]+)|(\d+)|(\S)")
-    for match in pattern.finditer(text):
-        escaped, name, constant, number, symbol = match.groups()
-        if escaped is not None:
-            yield "name", escaped
-        elif name is not None:
-            yield "name", name
-        elif constant is not None:
-            yield "constant", constant
-        elif number is not None:
-            yield "number", number
-        else:
-            yield "symbol", symbol
+def blackboxes(cells):
+    """Verilog blackboxes in the subcircuits' pin order, with the supplies tied
+    by default values, which Yosys's write_spice then names VDD and VSS."""
+    lines = []
+    for cell, entry in cells.items():
+        pins = []
+        for pin in entry["ports"]:
+            if pin == "VDD":
+                pins.append("input VDD = 1'b1")
+            elif pin == "VSS":
+                pins.append("input VSS = 1'b0")
+            else:
+                pins.append(f"inout {pin}")
+        lines += ["(* blackbox *)", f"module {cell} ({', '.join(pins)});", "endmodule"]
+    return "\n".join(lines) + "\n"
 
 
-class Parser:
-    def __init__(self, text, path):
-        self.items = list(tokens(text))
-        self.position = 0
-        self.path = path
+def run_yosys(verilog, cells, yosys="yosys"):
+    """write_spice's netlist of the routed Verilog, and the script that made it."""
+    empty = [cell for cell, entry in cells.items() if not entry["devices"]]
+    source = read_text(verilog)
+    name = Path(verilog).name
+    script = [
+        "read_verilog -lib -sv cells.v",
+        f"read_verilog {name}",
+        "hierarchy -check",
+        *([f"delete {' '.join('t:' + cell for cell in empty)}"] if empty else []),
+        "splitnets -ports -format _",
+        "opt_clean -purge",
+        f"write_spice -pos VDD -neg VSS -nc_prefix {OPEN_PREFIX} netlist.sp",
+    ]
 
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else ("end", "")
-
-    def take(self, kind=None, value=None):
-        item = self.peek()
-        if item[0] == "end" or (kind and item[0] != kind) or (value and item[1] != value):
-            wanted = value or kind or "a token"
-            raise NetlistError(f"{self.path}: expected {wanted}, found {item[1]!r}")
-        self.position += 1
-        return item[1]
-
-    def net(self):
-        kind, value = self.peek()
-        if kind == "constant":
-            raise NetlistError(f"{self.path}: constant {value} on a pin, where the flow places tie cells")
-        name = self.take("name")
-        if self.peek() == ("symbol", "["):
-            self.take()
-            bit = self.take("number")
-            self.take("symbol", "]")
-            return f"{name}[{bit}]"
-        return name
-
-
-def read_verilog(path):
-    """Ports (name, direction, width or None), instances (cell, name, {pin: net}) and assigns of one module."""
-    parser = Parser(read_text(path), path)
-    parser.take("name", "module")
-    module = parser.take("name")
-    parser.take("symbol", "(")
-    while parser.peek() != ("symbol", ")"):
-        parser.take()
-    parser.take("symbol", ")")
-    parser.take("symbol", ";")
-
-    ports = []
-    instances = []
-    assigns = []
-    while parser.peek() != ("name", "endmodule"):
-        keyword = parser.take("name")
-
-        # Declarations
-        if keyword in ("input", "output", "inout", "wire"):
-            width = None
-            if parser.peek() == ("symbol", "["):
-                parser.take()
-                high = int(parser.take("number"))
-                parser.take("symbol", ":")
-                low = int(parser.take("number"))
-                parser.take("symbol", "]")
-                if low != 0:
-                    raise NetlistError(f"{path}: bus [{high}:{low}] does not start at bit 0")
-                width = high + 1
-            names = [parser.take("name")]
-            while parser.peek() == ("symbol", ","):
-                parser.take()
-                names.append(parser.take("name"))
-            parser.take("symbol", ";")
-            if keyword != "wire":
-                ports += [(name, keyword, width) for name in names]
-            continue
-        if keyword == "assign":
-            target = parser.net()
-            parser.take("symbol", "=")
-            source = parser.net()
-            parser.take("symbol", ";")
-            assigns.append((target, source))
-            continue
-
-        # Cell instance
-        name = parser.take("name")
-        parser.take("symbol", "(")
-        pins = {}
-        while parser.peek() != ("symbol", ")"):
-            parser.take("symbol", ".")
-            pin = parser.take("name")
-            parser.take("symbol", "(")
-            net = None if parser.peek() == ("symbol", ")") else parser.net()
-            parser.take("symbol", ")")
-            if pin in pins:
-                raise NetlistError(f"{path}: pin {pin} of {name} connected twice")
-            pins[pin] = net
-            if parser.peek() == ("symbol", ","):
-                parser.take()
-        parser.take("symbol", ")")
-        parser.take("symbol", ";")
-        instances.append((keyword, name, pins))
-    return module, ports, instances, assigns
+    # Run Yosys in a scratch folder
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / "cells.v").write_text(blackboxes(cells))
+        (folder / name).write_text(source)
+        (folder / "netlist.ys").write_text("\n".join(script) + "\n")
+        try:
+            result = subprocess.run([yosys, "-q", "-s", "netlist.ys"], cwd=folder, capture_output=True, text=True)
+        except OSError as error:
+            raise NetlistError(f"cannot run {yosys}: {error.strerror}")
+        if result.returncode != 0 or not (folder / "netlist.sp").exists():
+            message = (result.stderr or result.stdout).strip().splitlines()
+            raise NetlistError(f"yosys failed on {verilog}: {message[-1] if message else result.returncode}")
+        return (folder / "netlist.sp").read_text(), script
 
 
 def read_def_cells(path):
@@ -178,106 +117,83 @@ def read_def_cells(path):
     return Counter(re.findall(r"^\s*-\s+\S+\s+(\S+)", section.group(1), flags=re.M))
 
 
-def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", ""))
+def port_nodes(ports, order):
+    """The ports in the requested order, buses from bit 0 up."""
+    nodes = list(SUPPLIES)
+    for name in order:
+        bits = sorted((int(match.group(1)), port) for port in ports
+                      if (match := re.fullmatch(re.escape(name) + r"_(\d+)", port)))
+        if name in ports:
+            nodes.append(name)
+        elif bits and [bit for bit, _ in bits] == list(range(len(bits))):
+            nodes += [port for _, port in bits]
+        else:
+            raise NetlistError(f"port {name} is missing or not a bus from bit 0")
+    if sorted(nodes[2:]) != sorted(ports):
+        raise NetlistError(f"ports {sorted(set(ports) - set(nodes))} are not in the requested order")
+    return nodes
 
 
-def convert(verilog, library, layout, port_order, header):
-    """The subcircuit's lines."""
-    cells = read_subcircuits(library)
-    module, ports, instances, assigns = read_verilog(verilog)
+def finish(raw, cells, placed, order, header):
+    """The netlist's lines, with the requested ports and every instance checked
+    against its subcircuit."""
+    lines = raw.splitlines()
+    subcircuits = [index for index, line in enumerate(lines) if line.upper().startswith(".SUBCKT")]
+    if len(subcircuits) != 1:
+        raise NetlistError(f"write_spice gave {len(subcircuits)} subcircuits, expected one")
+    index = subcircuits[0]
+    _, module, *ports = lines[index].split()
+    nodes = port_nodes(ports, order)
 
-    # Expand the ports in the requested order, bit 0 first
-    declared = {name: width for name, _, width in ports}
-    if sorted(declared) != sorted(port_order):
-        raise NetlistError(f"ports {sorted(declared)} differ from the requested {sorted(port_order)}")
-    nodes = {}
-    aliases = {}
-    port_nodes = list(SUPPLIES)
-    for name in port_order:
-        bits = [name] if declared[name] is None else [f"{name}[{bit}]" for bit in range(declared[name])]
-        for bit in bits:
-            nodes[bit] = spice_name(bit)
-            port_nodes.append(nodes[bit])
-
-    # Merge each assigned net into its port, which a SPICE netlist can only do by one node
-    for target, source in assigns:
-        if target not in nodes or source in nodes:
-            raise NetlistError(f"assign {target} = {source} joins two ports or two inner nets")
-        if source in aliases:
-            raise NetlistError(f"net {source} is assigned to {aliases[source]} and {target}")
-        aliases[source] = target
-    for net, target in aliases.items():
-        nodes[net] = nodes[target]
-
-    # Write one line for each instance, in the library's pin order
-    lines = []
-    used = {}
-    for cell, name, pins in instances:
-        if cell not in cells:
-            raise NetlistError(f"cell {cell} of {name} is not in {library}")
-        ports_of_cell = cells[cell]["ports"]
-        unknown = set(pins) - set(ports_of_cell)
-        if unknown:
-            raise NetlistError(f"{name} ({cell}) connects pins {sorted(unknown)} that the subcircuit lacks")
-        if not cells[cell]["devices"]:
+    # Check each instance cell by cell
+    listed = Counter()
+    for line in lines[index + 1:]:
+        fields = line.split()
+        if not fields or line.startswith("*") or fields[0].upper() == ".ENDS":
             continue
-        instance = "X" + spice_name(name)
-        if instance.lower() in used:
-            raise NetlistError(f"instances {name} and {used[instance.lower()]} share the name {instance}")
-        used[instance.lower()] = name
-        connections = []
-        for pin in ports_of_cell:
-            if pin in SUPPLIES:
-                connections.append(pin)
-                continue
-            net = pins.get(pin)
-            if net is None:
-                if pin not in OUTPUT_PINS:
-                    raise NetlistError(f"input {pin} of {name} ({cell}) is not connected")
-                connections.append(f"{spice_name(name)}_{pin}_open")
-                continue
-            connections.append(nodes.setdefault(net, spice_name(net)))
-        lines.append(" ".join([instance] + connections + [cell]))
+        if not fields[0].upper().startswith("X"):
+            raise NetlistError(f"write_spice joined two nets by an ideal source: {line!r}")
+        cell = fields[-1]
+        if cell not in cells:
+            raise NetlistError(f"cell {cell} is not in the library")
+        pins = cells[cell]["ports"]
+        if len(fields) - 2 != len(pins):
+            raise NetlistError(f"{fields[0]} ({cell}) has {len(fields) - 2} nodes for {len(pins)} pins")
+        for node, pin in zip(fields[1:-1], pins):
+            if (pin in SUPPLIES or node in SUPPLIES) and node != pin:
+                raise NetlistError(f"{fields[0]} ({cell}) has {node} on pin {pin}")
+            if node.startswith(OPEN_PREFIX) and pin not in OUTPUT_PINS:
+                raise NetlistError(f"{fields[0]} ({cell}) leaves input {pin} open")
+        listed[cell] += 1
 
     # Check that the layout holds no cell with devices that the netlist lacks
-    placed = read_def_cells(layout)
-    listed = Counter(cell for cell, _, _ in instances)
     for cell, count in sorted(placed.items()):
         if cell not in cells:
-            raise NetlistError(f"{layout}: cell {cell} is not in {library}")
+            raise NetlistError(f"placed cell {cell} is not in the library")
         if cells[cell]["devices"] and listed[cell] != count:
-            raise NetlistError(f"{layout} places {count} of {cell}, the netlist holds {listed[cell]}")
+            raise NetlistError(f"the layout places {count} of {cell}, the netlist holds {listed[cell]}")
 
-    # Refuse two nets on one node
-    owners = {}
-    for net, node in nodes.items():
-        net = aliases.get(net, net)
-        if node.lower() in owners and owners[node.lower()] != net:
-            raise NetlistError(f"nets {net} and {owners[node.lower()]} share the node {node}")
-        owners[node.lower()] = net
-    if {node.lower() for node in SUPPLIES} & set(owners):
-        raise NetlistError("a signal net is named like a supply")
-
-    # Assemble the subcircuit
-    output = [f"* {line}".rstrip() for line in header]
-    output.append("")
-    output.append(f".subckt {module} " + " ".join(port_nodes[:5]))
-    for start in range(5, len(port_nodes), 8):
-        output.append("+ " + " ".join(port_nodes[start:start + 8]))
-    output += lines
-    output.append(f".ends {module}")
-    return output
+    # Put the supplies and ports in the requested order
+    subcircuit = [f".subckt {module} " + " ".join(nodes[:5])]
+    subcircuit += ["+ " + " ".join(nodes[start:start + 8]) for start in range(5, len(nodes), 8)]
+    return [f"* {line}".rstrip() for line in header] + lines[:index] + subcircuit + lines[index + 1:]
 
 
-def settings(config):
-    """The exported settings of a flow configuration."""
-    found = []
-    for line in read_text(config).splitlines():
-        match = re.match(r"\s*export\s+(\w+)\s*\??=\s*(.*)", line)
-        if match:
-            found.append(f"{match.group(1)} = {match.group(2).strip()}")
-    return found
+def convert(verilog, library, layout, order, title, yosys="yosys"):
+    """The whole netlist: title lines, the Yosys commands, then the checked body."""
+    cells = read_subcircuits(library)
+    placed = read_def_cells(layout)
+    raw, script = run_yosys(verilog, cells, yosys)
+    header = list(title) + [
+        "Yosys wrote the body with these commands, the kit's cells read as blackboxes in the pin order",
+        "of its subcircuits; flow/spice_netlist.py put in the supplies and the port order:",
+    ]
+    header += [f"  {line}" for line in script]
+    header += [
+        "Cells without devices (fill) are left out. Open output pins are named _NC and a number.",
+        "Ports: VDD VSS, then " + ", ".join(order) + ", buses as NAME_BIT from bit 0 up.",
+    ]
+    return finish(raw, cells, placed, order, header)
 
 
 def main(argv=None):
@@ -285,27 +201,22 @@ def main(argv=None):
     parser.add_argument("--verilog", required=True, help="routed netlist (6_final.v)")
     parser.add_argument("--def", dest="layout", required=True, help="routed layout (6_final.def)")
     parser.add_argument("--library", required=True, help="the kit's standard-cell SPICE")
-    parser.add_argument("--config", required=True, help="the flow's config.mk")
     parser.add_argument("--ports", required=True, help="port order after VDD and VSS")
     parser.add_argument("--command", required=True, help="command that generates the file")
     parser.add_argument("--tool", default="", help="flow tool and version")
+    parser.add_argument("--yosys", default="yosys")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
-    port_order = args.ports.split()
+    title = [
+        "Routed gate-level netlist of the sequencer",
+        f"Generated by '{args.command}'. Do not edit.",
+        f"Source: {Path(args.verilog).name} of the stock flow{f' ({args.tool})' if args.tool else ''}, "
+        "and the kit's sg13g2_stdcell.spice.",
+    ]
+    print(f"spice_netlist: running write_spice on {args.verilog}")
     try:
-        header = [
-            "Routed gate-level netlist of the sequencer",
-            f"Generated by '{args.command}' with flow/spice_netlist.py. Do not edit.",
-            f"Source: {Path(args.verilog).name} of the stock flow{f' ({args.tool})' if args.tool else ''}, with these settings of flow/config.mk:",
-        ]
-        header += [f"  {line}" for line in settings(args.config)]
-        header += [
-            "Subcircuits are those of the kit's sg13g2_stdcell.spice. Cells without devices (fill) are left out.",
-            "Ports: VDD VSS, then " + ", ".join(port_order) + ", buses as NAME_BIT from bit 0 up.",
-        ]
-        print(f"spice_netlist: converting {args.verilog}")
-        lines = convert(args.verilog, args.library, args.layout, port_order, header)
+        lines = convert(args.verilog, args.library, args.layout, args.ports.split(), title, args.yosys)
     except NetlistError as error:
         print(f"spice_netlist: {error}")
         return 1
