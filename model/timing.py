@@ -9,11 +9,13 @@ import numpy as np
 
 import tree
 
-# Sequencer's launch (clock to col_in settled) and capture (col_mac to the
-# accumulator's setup) at the slow corner with the 5 % derate, from the routed
-# flow's timing report (flow bench, design notes "Sequencer flow")
-LAUNCH_NS = 1.462
-CAPTURE_NS = 1.513
+# Sequencer's launch (clock port to col_in settled) and capture (col_mac to
+# the capture flip-flops' setup) at the slow corner with the derate, from the
+# routed flow's timing report (flow bench, design notes "Registered
+# sequencer"). Capture is negative because the capture clock arrives through
+# the clock tree after the port's edge.
+LAUNCH_NS = 0.686
+CAPTURE_NS = -0.100
 CLOCK_NS = 2.5
 
 EDGES = ("rise", "fall")

@@ -148,8 +148,8 @@ def test_grid_agrees_with_events(seed):
 
 def test_error_budget_subtracts_launch_and_capture():
     print("checking the error budget at 400 MHz")
-    assert timing.budget_ns() == pytest.approx(2.5 - 1.462 - 1.513)
-    assert timing.budget_ns(6.5) == pytest.approx(3.525)
+    assert timing.budget_ns() == pytest.approx(2.5 - 0.686 + 0.100)
+    assert timing.budget_ns(4.4) == pytest.approx(3.814)
 
 
 def test_slower_arcs_give_more_errors():
