@@ -3,7 +3,7 @@
 
 module sequencer_bench;
 
-    localparam real PERIOD           = 4.6;
+    localparam real PERIOD           = 4.4;
     localparam real MAC_DELAY        = 3.68;
     localparam int  MACS             = 200;
     localparam int  START_WRITE_MAC  = 100;
