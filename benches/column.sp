@@ -25,26 +25,27 @@ v_d1 s_d1 0 pwl(0n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 
 v_d2 s_d2 0 pwl(0n 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
 v_d3 s_d3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
 
-* run the sequencer at 6.5 ns, start sampled at 23 ns, done at 49 ns
-v_seq_clk seq_clk 0 pulse(0 {vdd} 16.5n 50p 50p 3.2n 6.5n)
+* run the sequencer at 4.4 ns, start sampled at 23 ns, done at 49.4 ns
+v_seq_clk seq_clk 0 pulse(0 {vdd} 18.6n 50p 50p 2.15n 4.4n)
 v_seq_rst seq_rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 
 * bridge the sequencer's pins
 * Bridges and d_cosim default to 1 ns, so each delay is set. The RTL's clock
-* runs early by the routed sequencer's capture time at slow (col_mac to the
-* accumulator's setup, 1.513 ns), and col_in leaves through buffers that add the
-* capture and the launch time at slow (clock to col_in, 1.462 ns). Each MAC so has
-* exactly the period less launch and capture to settle. No delay sits inside
-* the RTL, because d_cosim cannot take back a Verilog event when ngspice
-* rejects a time step. Activation r is nibble r of x.
+* edge stands for the time by which col_mac must be stable, the clock port's
+* edge less the routed sequencer's capture time at slow (-0.100 ns, so the RTL
+* edge comes 0.1 ns after the port's). col_in leaves through buffers of the
+* launch time at slow (clock port to col_in, 0.686 ns) plus the capture time.
+* Each MAC so has exactly the period less launch and capture to settle. No
+* delay sits inside the RTL, because d_cosim cannot take back a Verilog event
+* when ngspice rejects a time step. Activation r is nibble r of x.
 .model to_digital adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .model sequencer_rtl d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/column_cosim.vvp"
 + "+x=898dc8998c9899c9"]
 a_inputs [seq_clk seq_rst_n seq_start mac7 mac6 mac5 mac4 mac3 mac2 mac1 mac0] [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] to_digital
 a_sequencer [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] [d_in15 d_in14 d_in13 d_in12 d_in11 d_in10 d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_result11 d_result10 d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0 d_busy d_done] sequencer_rtl
-.model launch_capture d_buffer(rise_delay=2.975n fall_delay=2.975n)
+.model launch_capture d_buffer(rise_delay=0.586n fall_delay=0.586n)
 a_launch0 d_in0 d_late0 launch_capture
 a_launch1 d_in1 d_late1 launch_capture
 a_launch2 d_in2 d_late2 launch_capture
@@ -82,10 +83,10 @@ echo "sample column.txt q 2.67e-08 3" >> checks.txt
 echo "sample column.txt q 3.17e-08 5" >> checks.txt
 echo "sample column.txt q 3.67e-08 11" >> checks.txt
 echo "sample column.txt q 4.17e-08 4" >> checks.txt
-echo "sample column.txt mac 29.45e-9 120" >> checks.txt
-echo "sample column.txt mac 35.95e-9 23" >> checks.txt
-echo "sample column.txt mac 42.45e-9 0" >> checks.txt
-echo "sample column.txt mac 48.95e-9 75" >> checks.txt
+echo "sample column.txt mac 31.75e-9 120" >> checks.txt
+echo "sample column.txt mac 36.15e-9 23" >> checks.txt
+echo "sample column.txt mac 40.55e-9 0" >> checks.txt
+echo "sample column.txt mac 44.95e-9 75" >> checks.txt
 echo "sample column.txt result 49.9e-9 1127" >> checks.txt
 .endc
 .end

@@ -1604,3 +1604,287 @@ Time reversal in the Icarus shim
    Icarus Shim VPI". The wrapper now holds no delay. The RTL's clock runs
    early by the capture time, and col_in leaves through XSPICE buffers of
    launch plus capture, whose events ngspice can take back.
+
+Registered sequencer
+--------------------
+
+The sequencer now launches col_in from sixteen flip-flops and captures
+col_mac in eight (``partial``), and the 12-bit accumulate takes the captured
+sum one edge later, so each MAC has a whole clock period less the launch and
+the capture to settle. It holds 41 flip-flops: col_in (16), partial (8),
+acc (12), a 3-bit edge count, busy and done. Every one is cleared by rst_n.
+partial takes col_mac on every edge, without an enable, so that col_mac
+reaches the flip-flops' D pins through no gate. The ports are unchanged, so
+the column bench's d_cosim wrapper and the netlist's port list stay as they
+were.
+
+E0 is the rising edge that samples start. Bit 3 of every activation goes
+first, and acc = 2 acc + partial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - col_in after the edge
+     - partial after the edge
+     - acc after the edge
+     - busy, done
+   * - E0
+     - low
+     - 
+     - 
+     - busy rises
+   * - E1
+     - bit 3
+     - 
+     - 
+     - 
+   * - E2
+     - bit 2
+     - sum of bit 3
+     - 
+     - 
+   * - E3
+     - bit 1
+     - sum of bit 2
+     - sum of bit 3
+     - 
+   * - E4
+     - bit 0
+     - sum of bit 1
+     - 2 acc + partial
+     - 
+   * - E5
+     - low
+     - sum of bit 0
+     - 2 acc + partial
+     - 
+   * - E6
+     - low
+     - 
+     - 2 acc + partial, result valid
+     - busy falls, done high for one cycle
+
+result is valid six cycles after start and holds until E3 of the next MAC.
+start is ignored while busy is high, so the next MAC can start at E7. The
+column model still flags a write at E0, although the first partial sum now
+begins at E1, so the write rule of the architecture is kept as it stands.
+The sequencer bench (``make sequencer-bench``, 4.4 ns clock, column model
+with a 3.68 ns MAC delay) gives 0 failures and 0 unknown outputs over its
+200 MACs, and 197 failures with the planted accumulator fault.
+
+The column bench runs the RTL at 4.4 ns with start sampled at 23 ns and the
+result at 49.4 ns. Its col_in buffers carry the launch plus the capture at
+slow (0.686 - 0.100 = 0.586 ns), and the partial sums are checked 50 ps
+before each capture edge. ``signoff sim signoff/cim_column.toml column
+--corner tt --out build/seq/column_tt`` and the same at ss gave 0 errors and
+the result 1127, in 700 and 674 s of ngspice time.
+
+Registered sequencer flow
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The period is 4.4 ns. The SDC budgets the column path around a launch budget
+L of 0.73 ns: col_in has an output delay of T - L and col_mac an input delay
+of L + 3.68 ns, the column's MAC delay at ss (3.63 ns on the model's worst
+pair plus 0.05 ns for the footer on the tree's ground). Both slacks
+non-negative then mean launch <= L and L + 3.68 + capture <= T. The late
+derate is 1.10, the 5 % of the specification plus a 5 % budget for the
+header's drop of VDDS at a clock edge (``header_slowdown`` in the SDC), which
+the slowdown measured on the routed netlist through the header will replace.
+The early derate is 0.95.
+
+These figures come from ``NUM_CORES=2 signoff sim signoff/cim_column.toml flow
+--out build/seq/flow_3`` on the routed layout with the flow's extracted
+parasitics. The run took 100 s of wall time (ORFS on one core under
+``signoff sim``). The route has 0 violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Launch (ns)
+     - Capture (ns)
+   * - slow, 1.08 V, 125 C
+     - 0.044
+     - 0.281
+     - 0.686
+     - -0.100
+   * - fast, 1.32 V, -40 C
+     - 0.044
+     - 0.117
+     - 0.297
+     - -0.054
+
+Launch is the time from the clock port's edge to the last col_in bit
+settled, through the clock tree. Capture is the time before the clock port's
+edge by which col_mac must be stable. It is negative because the capture
+flip-flops' clock arrives 0.30 to 0.35 ns after the port's edge at slow (0.13
+to 0.16 ns at fast), later than the setup time. The setup slack at slow is
+that of col_in (L - launch), and at fast that of col_mac.
+
+The MAC delay is one figure at both corners, while the clock tree is faster
+at fast, so the fast corner's capture binds together with the slow corner's
+launch: T >= 0.686 + 3.68 - 0.054 = 4.312 ns. L is set in the middle of the
+window that this leaves at 4.4 ns (0.686 to 0.774 ns). The same flow at
+4.3 ns with L = 0.69 ns (``flow_4``, the SDC edited for that run only) gave
+a setup slack of 0.004 ns at slow and -0.020 ns at fast, with launch 0.686 ns
+at slow and capture -0.050 ns at fast. Their sum with the MAC delay is
+4.316 ns, so no launch budget passes at 4.3 ns, and 4.4 ns is the shortest
+period in steps of 0.1 ns.
+
+The sum of launch and capture at slow is 0.59 ns, against the 1.0 ns that the
+architecture expects (about 0.5 ns each). The split between them is set by
+the clock tree's latency, which counts in launch and is taken off capture.
+
+The col_mac minimum delay is not one figure either. col_mac can move only
+after col_in, whose earliest change follows the clock tree: 0.580 ns after
+the port's edge at slow and 0.251 ns at fast in the run above. The SDC gives
+the flow 0.55 ns, below the slow figure, and ``flow/timing.tcl`` replaces it at
+each corner with that corner's earliest col_in change, taking the column's
+own minimum delay as zero. The hold slack above is from that check.
+
+Leakage no longer steers the flow's settings, because the sequencer will sit
+behind the header. Scratch copies of the flow with one setting changed (run
+by ``flow/run_flow.sh`` with ``NUM_CORES=2``, not committed) gave these
+figures. The last column is the bound on the period that the settings leave
+at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Launch at slow (ns)
+     - Capture at fast (ns)
+     - Launch + 3.68 + capture (ns)
+   * - buf_2 clock tree, as before
+     - 0.868
+     - -0.098
+     - 4.450
+   * - clock tree of the tree builder's own choice (buf_4)
+     - 0.805
+     - -0.084
+     - 4.401
+   * - the same, with a buffer on every port
+     - 0.933
+     - -0.045
+     - 4.568
+   * - buf_8 clock tree
+     - 0.697
+     - -0.054
+     - 4.323
+   * - buf_16 clock tree (kept)
+     - 0.687
+     - -0.052
+     - 4.315
+   * - buf_16 clock tree, speed mapping
+     - 0.688
+     - -0.054
+     - 4.314
+
+The ports stay without buffers (``DONT_BUFFER_PORTS``), because a buffer adds
+its delay to both launch and capture. Area mapping stays, because the column
+path passes no gate and speed mapping gave the same bound.
+
+Registered sequencer netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed sequencer holds 310 kit cells (design area 4,913 um2, 52 % of the
+core), with fill left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Count
+   * - flip-flops (dfrbpq_1 25, dfrbpq_2 16 on col_in)
+     - 41
+   * - clock tree (buf_16)
+     - 9
+   * - hold delay cells (dlygate4sd3_1) on x, start and rst_n
+     - 34
+   * - buffers from placement and repair (buf_1)
+     - 22
+   * - gates of the count, the col_in selects and the adder
+     - 204
+   * - total
+     - 310
+
+The hold delay cells sit on the host's inputs, whose minimum input delay of
+0.1 ns is shorter than the clock tree's latency at slow.
+
+``make sequencer-netlist`` now writes ``top/sequencer_netlist.sp`` with
+Yosys's ``write_spice``. ``flow/spice_netlist.py`` reads the kit's
+``sg13g2_stdcell.spice``, writes a blackbox for every subcircuit in its own
+pin order, runs Yosys on ``6_final.v`` and checks the result. The commands
+that Yosys ran are listed in the netlist's header. The kit's Verilog models
+cannot serve as the blackboxes, because they have no supply pins and
+sg13g2_slgcp_1 lists CLK and GATE the other way round.
+
+write_spice lacks these, which the script adds:
+
+- Supply pins. The blackboxes give VDD and VSS default values (1 and 0), and
+  ``-pos VDD -neg VSS`` names them, so every instance reaches the supplies.
+  The subcircuit line gets VDD and VSS first and the ports in the order of
+  the former netlist.
+- A check on open pins. write_spice writes a pin connected to nothing
+  (``.A()``) as the constant 0, that is VSS. The script fails when a supply
+  sits on any pin but the cell's own VDD and VSS, which also catches a
+  constant in the netlist, and when an open pin is not an output.
+- Joins without sources. An assign becomes an ideal voltage source. ``opt_clean
+  -purge`` merges an inner net into the port that it is assigned to, and the
+  script fails on any source that is left, such as one port assigned to
+  another.
+- A check of the layout. The script fails when the DEF places a cell with
+  devices that the netlist lacks, such as an antenna diode. Fill cells have no
+  devices and are deleted before write_spice.
+
+Instances are named X0 onwards, because write_spice keeps no instance names,
+and a bus bit of an inner net is named like acc_3_. On the same
+``6_final.v``, the former converter's netlist and this one hold the same 310
+instances with the same connections once the net names are matched.
+
+The netlist was run once in plain ngspice at tt (1.2 V, 27 C) and at ff
+(1.32 V, 125 C), in a deck of its own under ``build/seq/idle/`` with the kit's
+cell netlists, 10 fF on every output, the clock stopped low and rst_n low
+until 2 ns. x and col_mac were held low until 15 ns and high after. Every
+output stayed below 0.3 mV. The supply current is the mean over 10 to 15 ns
+and over 25 to 30 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle current, inputs low (uA)
+     - Idle current, x and col_mac high (uA)
+   * - tt, 1.2 V, 27 C
+     - 0.060
+     - 0.165
+   * - ff, 1.32 V, 125 C
+     - 10.35
+     - 11.06
+
+At ff this is more than twice the 4.47 and 5.24 uA of the former sequencer,
+from 25 more flip-flops, nine buf_16 clock buffers and the hold delay cells.
+The header is to cut it in sleep.
+
+Registered sequencer failures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold of col_mac at slow
+   The first flow run kept the 0.3 ns minimum input delay on col_mac. The
+   capture flip-flops' clock arrived 0.49 ns after the port's edge at slow
+   (buf_2 tree), so hold failed by 0.15 ns, and the flow put delay cells in
+   front of them. A port's delay counts from the clock port at both corners,
+   while col_mac follows the col_in flip-flops' clock. OpenSTA keeps one input
+   delay for each port and clock edge, so a ``-reference_pin`` on the minimum
+   moves the maximum too. The timing script now sets each corner's minimum to
+   that corner's earliest col_in change, and the SDC gives the flow 0.55 ns.
+
+Fast corner short of setup
+   At 4.4 ns with L = 0.85 ns and the tree builder's buf_4 tree, slow passed
+   and fast missed by 0.046 ns on col_mac. The fixed MAC delay meets a capture
+   at fast that is 0.10 ns larger than at slow. L now sits between the slow
+   launch and the fast capture's bound, and the clock tree is of buf_16
+   cells.
