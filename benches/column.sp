@@ -65,7 +65,13 @@ a_launch15 d_in15 d_late15 launch_capture
 a_col_in [d_late0 d_late1 d_late2 d_late3 d_late4 d_late5 d_late6 d_late7 d_late8 d_late9 d_late10 d_late11 d_late12 d_late13 d_late14 d_late15] [s_in0 s_in1 s_in2 s_in3 s_in4 s_in5 s_in6 s_in7 s_in8 s_in9 s_in10 s_in11 s_in12 s_in13 s_in14 s_in15] to_analog
 a_result [d_result0 d_result1 d_result2 d_result3 d_result4 d_result5 d_result6 d_result7 d_result8 d_result9 d_result10 d_result11] [result0 result1 result2 result3 result4 result5 result6 result7 result8 result9 result10 result11] to_analog
 
+* Run at the simulator's default reltol and trtol. The bridges lower trtol to 1
+* for the whole circuit, and with reltol at 1e-4 the run took three times as
+* long for the same sampled levels, which are all that this deck checks.
+.option reltol=1e-3
+
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 echo "vdd $&vsup" > checks.txt
