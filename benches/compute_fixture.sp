@@ -90,6 +90,13 @@ rs15 s15 t15 1k
 xs15 t15 u15 vbench vss bench_inv
 xi15 u15 in15 vbench vss bench_inv
 
+* hold SLEEP low through a driver, so the tree's ground runs through its footer
+vsleep s_sleep 0 0
+rs_sleep s_sleep t_sleep 1k
+xs_sleep t_sleep u_sleep vbench vss bench_inv
+xi_sleep u_sleep sleep vbench vss bench_inv
+xfooter sleep vsst vcc vss tree_footer
+
 * drive the activation rows
 xin0 in0 inb0 vcc vss input_driver
 xin1 in1 inb1 vcc vss input_driver
@@ -112,7 +119,7 @@ xin15 in15 inb15 vcc vss input_driver
 xarray vcc vss bl bl bl bl bl bl bl bl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl inb0 inb1 inb2 inb3 inb4 inb5 inb6 inb7 inb8 inb9 inb10 inb11 inb12 inb13 inb14 inb15 p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 p2_0 p2_1 p2_2 p2_3 p3_0 p3_1 p3_2 p3_3 p4_0 p4_1 p4_2 p4_3 p5_0 p5_1 p5_2 p5_3 p6_0 p6_1 p6_2 p6_3 p7_0 p7_1 p7_2 p7_3 p8_0 p8_1 p8_2 p8_3 p9_0 p9_1 p9_2 p9_3 p10_0 p10_1 p10_2 p10_3 p11_0 p11_1 p11_2 p11_3 p12_0 p12_1 p12_2 p12_3 p13_0 p13_1 p13_2 p13_3 p14_0 p14_1 p14_2 p14_3 p15_0 p15_1 p15_2 p15_3 bitcell_array
 
 * sum the products
-xtree p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 p2_0 p2_1 p2_2 p2_3 p3_0 p3_1 p3_2 p3_3 p4_0 p4_1 p4_2 p4_3 p5_0 p5_1 p5_2 p5_3 p6_0 p6_1 p6_2 p6_3 p7_0 p7_1 p7_2 p7_3 p8_0 p8_1 p8_2 p8_3 p9_0 p9_1 p9_2 p9_3 p10_0 p10_1 p10_2 p10_3 p11_0 p11_1 p11_2 p11_3 p12_0 p12_1 p12_2 p12_3 p13_0 p13_1 p13_2 p13_3 p14_0 p14_1 p14_2 p14_3 p15_0 p15_1 p15_2 p15_3 mac0 mac1 mac2 mac3 mac4 mac5 mac6 mac7 vcc vss adder_tree
+xtree p0_0 p0_1 p0_2 p0_3 p1_0 p1_1 p1_2 p1_3 p2_0 p2_1 p2_2 p2_3 p3_0 p3_1 p3_2 p3_3 p4_0 p4_1 p4_2 p4_3 p5_0 p5_1 p5_2 p5_3 p6_0 p6_1 p6_2 p6_3 p7_0 p7_1 p7_2 p7_3 p8_0 p8_1 p8_2 p8_3 p9_0 p9_1 p9_2 p9_3 p10_0 p10_1 p10_2 p10_3 p11_0 p11_1 p11_2 p11_3 p12_0 p12_1 p12_2 p12_3 p13_0 p13_1 p13_2 p13_3 p14_0 p14_1 p14_2 p14_3 p15_0 p15_1 p15_2 p15_3 mac0 mac1 mac2 mac3 mac4 mac5 mac6 mac7 vcc vss vsst adder_tree
 
 * load each output as the sequencer's flip-flop input and its wire
 xload0 mac0 sink0 vbench vss bench_inv

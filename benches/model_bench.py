@@ -104,7 +104,9 @@ def pair_deck(settings, model, pair, reference_row):
     lines = ["Compute path, one vector pair", f".include {header}", f".include {netlist}"]
     lines += [f".include {root}/top/{name}.sp" for name in ("adder4", "adder5", "adder6", "adder7", "adder_tree")]
     lines += [f".include {root}/benches/bench_inv.sp", "",
-              "vdd vcc 0 {vdd}", "vss vss 0 0", "vbench vbench 0 {vdd}", "vbl bl vcc 0", "vwl wl vss 0", ""]
+              "vdd vcc 0 {vdd}", "vss vss 0 0", "vbench vbench 0 {vdd}", "vbl bl vcc 0", "vwl wl vss 0", "",
+              "vsleep s_sleep 0 0", "rs_sleep s_sleep t_sleep 1k", "xs_sleep t_sleep u_sleep vbench vss bench_inv",
+              "xi_sleep u_sleep sleep vbench vss bench_inv", "xfooter sleep vsst vcc vss tree_footer", ""]
     start = PAIR_EDGE_NS
     for row in range(tree.ROWS):
         lines += [f"vs{row} s{row} 0 pwl(0 {{vdd*{before[row]}}} {start}n {{vdd*{before[row]}}} "
@@ -114,7 +116,7 @@ def pair_deck(settings, model, pair, reference_row):
     products = " ".join(f"p{row}_{bit}" for row in range(tree.ROWS) for bit in range(tree.BITS))
     lines.append("xarray vcc vss " + " ".join(["bl"] * 8) + " " + " ".join(["wl"] * 16) + " "
                  + " ".join(f"inb{row}" for row in range(tree.ROWS)) + " " + products + " bitcell_array")
-    lines.append("xtree " + products + " " + " ".join(f"mac{bit}" for bit in range(8)) + " vcc vss adder_tree")
+    lines.append("xtree " + products + " " + " ".join(f"mac{bit}" for bit in range(8)) + " vcc vss vsst adder_tree")
     for bit in range(8):
         lines += [f"xload{bit} mac{bit} sink{bit} vbench vss bench_inv", f"cmac{bit} mac{bit} vss 3f"]
     lines.append("")
@@ -132,7 +134,7 @@ def pair_deck(settings, model, pair, reference_row):
         lines.append(f".ic v(t{row})={{vdd*{level}}} v(u{row})={{vdd*{1 - level}}} "
                      f"v(in{row})={{vdd*{level}}} v(inb{row})={{vdd*{1 - level}}}")
     for net, value in sorted(values.items()):
-        if net in ("vdd", "vss"):
+        if net in ("vdd", "vss", "vsst"):
             continue
         node = net if net in model.network.products or net in model.network.outputs else f"xtree.{net}"
         lines.append(f".ic v({node})={{vdd*{value}}}")

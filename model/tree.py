@@ -20,7 +20,8 @@ LEAF_PORTS = {
     "full_adder": ["A", "B", "CI", "S", "SN", "CO", "CON", "VDD", "VSS"],
     "product_driver": ["P", "PN", "VDD", "VSS"],
 }
-SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
+# Leaf grounds sit on VSST, the footer's switched ground, and logic 0 is VSS
+SUPPLY_PINS = {"VDD": "vdd", "VSS": "vsst"}
 
 # Arc delays in ns as (output rise, output fall), from the slow-corner budget.
 # The input path covers the input driver and the NOR gate, IN edge to product.
@@ -150,7 +151,7 @@ def read_tree(root=ROOT):
 
 def tree_ports():
     ports = [f"p{row}_{bit}" for row in range(ROWS) for bit in range(BITS)]
-    return ports + [f"mac{bit}" for bit in range(MAC_BITS)] + ["vdd", "vss"]
+    return ports + [f"mac{bit}" for bit in range(MAC_BITS)] + ["vdd", "vss", "vsst"]
 
 
 # Flattening and checks
@@ -215,7 +216,7 @@ class Tree:
                 self._flatten(library, cell, pins, path + ".", stack + [cell])
 
     def _check_drivers(self):
-        drivers = {"vdd": ["supply"], "vss": ["supply"]}
+        drivers = {"vdd": ["supply"], "vss": ["supply"], "vsst": ["supply"]}
         for name in self.inputs:
             drivers.setdefault(name, []).append("tree input")
         for stage in self.stages:
@@ -234,7 +235,7 @@ class Tree:
     def _order(self):
         """Sort the stages so that every stage follows the drivers of its inputs."""
         by_output = {stage["output"]: stage for stage in self.stages}
-        done = set(["vdd", "vss"] + self.inputs)
+        done = set(["vdd", "vss", "vsst"] + self.inputs)
         ordered = []
         state = {}
         for first in self.stages:

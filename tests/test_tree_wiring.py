@@ -114,8 +114,20 @@ def test_swapped_pins_fail(tmp_path, name, old, new):
 
 def test_swapped_supply_pins_fail(tmp_path):
     folder = copy_tree(tmp_path)
-    edit(folder, "adder4.sp", "co1 con1 VDD VSS", "co1 con1 VSS VDD")
+    edit(folder, "adder4.sp", "co1 con1 VDD VSST", "co1 con1 VSST VDD")
     with pytest.raises(tree.TreeNetlistError, match="pin VDD"):
+        tree.load_tree(folder)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("adder4.sp", "co1 con1 VDD VSST full_adder", "co1 con1 VDD VSS full_adder"),
+    ("adder_tree.sp", "xdriver7_1 P7_1 pn7_1 VDD VSST", "xdriver7_1 P7_1 pn7_1 VDD VSS"),
+])
+def test_ground_off_the_footer_fails(tmp_path, name, old, new):
+    print(f"checking that a cell grounded on VSS in place of VSST is refused ({name})")
+    folder = copy_tree(tmp_path)
+    edit(folder, name, old, new)
+    with pytest.raises(tree.TreeNetlistError, match="pin VSS on vss, not vsst"):
         tree.load_tree(folder)
 
 
@@ -127,7 +139,7 @@ def test_missing_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("adder_tree.sp", "level2_1_co level2_1_con VDD VSS adder5", "level2_1_co level2_1_con VDD VSS adder9",
+    ("adder_tree.sp", "level2_1_co level2_1_con VDD VSS VSST adder5", "level2_1_co level2_1_con VDD VSS VSST adder9",
      "unknown subcircuit adder9"),
     ("adder_tree.sp", "xlevel2_1 level1_2_sn0", "xlevel2_1 level1_2_sn9", "level1_2_sn9.*no driver"),
     ("adder_tree.sp", "clevel3_1_co level3_1_co VSS", "clevel3_1_co level3_1_cx VSS", "no driver"),

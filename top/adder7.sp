@@ -1,15 +1,15 @@
 * 7-bit ripple adder
-.subckt adder7 A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6 CI S0 SN0 S1 SN1 S2 SN2 S3 SN3 S4 SN4 S5 SN5 S6 SN6 CO CON VDD VSS
+.subckt adder7 A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6 CI S0 SN0 S1 SN1 S2 SN2 S3 SN3 S4 SN4 S5 SN5 S6 SN6 CO CON VDD VSS VSST
 
 * Bits alternate polarity (bit 0 inverted, bit 1 true, ...), so every carry
 * is taken from CON and no output inverter sits on the ripple.
-xb0 A0 B0 CI S0 SN0 co0 con0 VDD VSS full_adder
-xb1 A1 B1 con0 S1 SN1 co1 con1 VDD VSS full_adder
-xb2 A2 B2 con1 S2 SN2 co2 con2 VDD VSS full_adder
-xb3 A3 B3 con2 S3 SN3 co3 con3 VDD VSS full_adder
-xb4 A4 B4 con3 S4 SN4 co4 con4 VDD VSS full_adder
-xb5 A5 B5 con4 S5 SN5 co5 con5 VDD VSS full_adder
-xb6 A6 B6 con5 S6 SN6 CO CON VDD VSS full_adder
+xb0 A0 B0 CI S0 SN0 co0 con0 VDD VSST full_adder
+xb1 A1 B1 con0 S1 SN1 co1 con1 VDD VSST full_adder
+xb2 A2 B2 con1 S2 SN2 co2 con2 VDD VSST full_adder
+xb3 A3 B3 con2 S3 SN3 co3 con3 VDD VSST full_adder
+xb4 A4 B4 con3 S4 SN4 co4 con4 VDD VSST full_adder
+xb5 A5 B5 con4 S5 SN5 co5 con5 VDD VSST full_adder
+xb6 A6 B6 con5 S6 SN6 CO CON VDD VSST full_adder
 
 * ripple links
 cwire0 con0 VSS 0.5f

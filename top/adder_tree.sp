@@ -5,13 +5,16 @@
 + P9_0 P9_1 P9_2 P9_3 P10_0 P10_1 P10_2 P10_3 P11_0 P11_1 P11_2 P11_3
 + P12_0 P12_1 P12_2 P12_3 P13_0 P13_1 P13_2 P13_3 P14_0 P14_1 P14_2 P14_3
 + P15_0 P15_1 P15_2 P15_3
-+ MAC0 MAC1 MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 VDD VSS
++ MAC0 MAC1 MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 VDD VSS VSST
 
 * Wire loads assume about 0.2 fF/um for a minimum metal2 route between
 * neighbours, with each level placed beside the one it feeds and the level-1
 * adders at the pitch of two array rows. Links are then about 10, 15 and
 * 25 um long from levels 1, 2 and 3, 2.5 um from a product driver and 5 um
 * from the array's edge.
+
+* Every full adder and product driver returns to VSST, the ground that the
+* footer switches off in sleep. The wire loads stay on VSS.
 
 * product runs from the array's east edge to the first gate
 * Only the part outside the array is here, because the array's extraction gives the rest.
@@ -81,38 +84,38 @@ cp15_2 P15_2 VSS 1f
 cp15_3 P15_3 VSS 1f
 
 * product drivers, bits 1 and 3
-xdriver0_1 P0_1 pn0_1 VDD VSS product_driver
-xdriver0_3 P0_3 pn0_3 VDD VSS product_driver
-xdriver1_1 P1_1 pn1_1 VDD VSS product_driver
-xdriver1_3 P1_3 pn1_3 VDD VSS product_driver
-xdriver2_1 P2_1 pn2_1 VDD VSS product_driver
-xdriver2_3 P2_3 pn2_3 VDD VSS product_driver
-xdriver3_1 P3_1 pn3_1 VDD VSS product_driver
-xdriver3_3 P3_3 pn3_3 VDD VSS product_driver
-xdriver4_1 P4_1 pn4_1 VDD VSS product_driver
-xdriver4_3 P4_3 pn4_3 VDD VSS product_driver
-xdriver5_1 P5_1 pn5_1 VDD VSS product_driver
-xdriver5_3 P5_3 pn5_3 VDD VSS product_driver
-xdriver6_1 P6_1 pn6_1 VDD VSS product_driver
-xdriver6_3 P6_3 pn6_3 VDD VSS product_driver
-xdriver7_1 P7_1 pn7_1 VDD VSS product_driver
-xdriver7_3 P7_3 pn7_3 VDD VSS product_driver
-xdriver8_1 P8_1 pn8_1 VDD VSS product_driver
-xdriver8_3 P8_3 pn8_3 VDD VSS product_driver
-xdriver9_1 P9_1 pn9_1 VDD VSS product_driver
-xdriver9_3 P9_3 pn9_3 VDD VSS product_driver
-xdriver10_1 P10_1 pn10_1 VDD VSS product_driver
-xdriver10_3 P10_3 pn10_3 VDD VSS product_driver
-xdriver11_1 P11_1 pn11_1 VDD VSS product_driver
-xdriver11_3 P11_3 pn11_3 VDD VSS product_driver
-xdriver12_1 P12_1 pn12_1 VDD VSS product_driver
-xdriver12_3 P12_3 pn12_3 VDD VSS product_driver
-xdriver13_1 P13_1 pn13_1 VDD VSS product_driver
-xdriver13_3 P13_3 pn13_3 VDD VSS product_driver
-xdriver14_1 P14_1 pn14_1 VDD VSS product_driver
-xdriver14_3 P14_3 pn14_3 VDD VSS product_driver
-xdriver15_1 P15_1 pn15_1 VDD VSS product_driver
-xdriver15_3 P15_3 pn15_3 VDD VSS product_driver
+xdriver0_1 P0_1 pn0_1 VDD VSST product_driver
+xdriver0_3 P0_3 pn0_3 VDD VSST product_driver
+xdriver1_1 P1_1 pn1_1 VDD VSST product_driver
+xdriver1_3 P1_3 pn1_3 VDD VSST product_driver
+xdriver2_1 P2_1 pn2_1 VDD VSST product_driver
+xdriver2_3 P2_3 pn2_3 VDD VSST product_driver
+xdriver3_1 P3_1 pn3_1 VDD VSST product_driver
+xdriver3_3 P3_3 pn3_3 VDD VSST product_driver
+xdriver4_1 P4_1 pn4_1 VDD VSST product_driver
+xdriver4_3 P4_3 pn4_3 VDD VSST product_driver
+xdriver5_1 P5_1 pn5_1 VDD VSST product_driver
+xdriver5_3 P5_3 pn5_3 VDD VSST product_driver
+xdriver6_1 P6_1 pn6_1 VDD VSST product_driver
+xdriver6_3 P6_3 pn6_3 VDD VSST product_driver
+xdriver7_1 P7_1 pn7_1 VDD VSST product_driver
+xdriver7_3 P7_3 pn7_3 VDD VSST product_driver
+xdriver8_1 P8_1 pn8_1 VDD VSST product_driver
+xdriver8_3 P8_3 pn8_3 VDD VSST product_driver
+xdriver9_1 P9_1 pn9_1 VDD VSST product_driver
+xdriver9_3 P9_3 pn9_3 VDD VSST product_driver
+xdriver10_1 P10_1 pn10_1 VDD VSST product_driver
+xdriver10_3 P10_3 pn10_3 VDD VSST product_driver
+xdriver11_1 P11_1 pn11_1 VDD VSST product_driver
+xdriver11_3 P11_3 pn11_3 VDD VSST product_driver
+xdriver12_1 P12_1 pn12_1 VDD VSST product_driver
+xdriver12_3 P12_3 pn12_3 VDD VSST product_driver
+xdriver13_1 P13_1 pn13_1 VDD VSST product_driver
+xdriver13_3 P13_3 pn13_3 VDD VSST product_driver
+xdriver14_1 P14_1 pn14_1 VDD VSST product_driver
+xdriver14_3 P14_3 pn14_3 VDD VSST product_driver
+xdriver15_1 P15_1 pn15_1 VDD VSST product_driver
+xdriver15_3 P15_3 pn15_3 VDD VSST product_driver
 
 * product driver outputs
 cpn0_1 pn0_1 VSS 0.5f
@@ -151,28 +154,28 @@ cpn15_3 pn15_3 VSS 0.5f
 * level 1, rows 2k and 2k+1
 xlevel1_0 P0_0 pn0_1 P0_2 pn0_3 P1_0 pn1_1 P1_2 pn1_3 VSS
 + level1_0_s0 level1_0_sn0 level1_0_s1 level1_0_sn1 level1_0_s2 level1_0_sn2 level1_0_s3 level1_0_sn3
-+ level1_0_co level1_0_con VDD VSS adder4
++ level1_0_co level1_0_con VDD VSS VSST adder4
 xlevel1_1 P2_0 pn2_1 P2_2 pn2_3 P3_0 pn3_1 P3_2 pn3_3 VSS
 + level1_1_s0 level1_1_sn0 level1_1_s1 level1_1_sn1 level1_1_s2 level1_1_sn2 level1_1_s3 level1_1_sn3
-+ level1_1_co level1_1_con VDD VSS adder4
++ level1_1_co level1_1_con VDD VSS VSST adder4
 xlevel1_2 P4_0 pn4_1 P4_2 pn4_3 P5_0 pn5_1 P5_2 pn5_3 VSS
 + level1_2_s0 level1_2_sn0 level1_2_s1 level1_2_sn1 level1_2_s2 level1_2_sn2 level1_2_s3 level1_2_sn3
-+ level1_2_co level1_2_con VDD VSS adder4
++ level1_2_co level1_2_con VDD VSS VSST adder4
 xlevel1_3 P6_0 pn6_1 P6_2 pn6_3 P7_0 pn7_1 P7_2 pn7_3 VSS
 + level1_3_s0 level1_3_sn0 level1_3_s1 level1_3_sn1 level1_3_s2 level1_3_sn2 level1_3_s3 level1_3_sn3
-+ level1_3_co level1_3_con VDD VSS adder4
++ level1_3_co level1_3_con VDD VSS VSST adder4
 xlevel1_4 P8_0 pn8_1 P8_2 pn8_3 P9_0 pn9_1 P9_2 pn9_3 VSS
 + level1_4_s0 level1_4_sn0 level1_4_s1 level1_4_sn1 level1_4_s2 level1_4_sn2 level1_4_s3 level1_4_sn3
-+ level1_4_co level1_4_con VDD VSS adder4
++ level1_4_co level1_4_con VDD VSS VSST adder4
 xlevel1_5 P10_0 pn10_1 P10_2 pn10_3 P11_0 pn11_1 P11_2 pn11_3 VSS
 + level1_5_s0 level1_5_sn0 level1_5_s1 level1_5_sn1 level1_5_s2 level1_5_sn2 level1_5_s3 level1_5_sn3
-+ level1_5_co level1_5_con VDD VSS adder4
++ level1_5_co level1_5_con VDD VSS VSST adder4
 xlevel1_6 P12_0 pn12_1 P12_2 pn12_3 P13_0 pn13_1 P13_2 pn13_3 VSS
 + level1_6_s0 level1_6_sn0 level1_6_s1 level1_6_sn1 level1_6_s2 level1_6_sn2 level1_6_s3 level1_6_sn3
-+ level1_6_co level1_6_con VDD VSS adder4
++ level1_6_co level1_6_con VDD VSS VSST adder4
 xlevel1_7 P14_0 pn14_1 P14_2 pn14_3 P15_0 pn15_1 P15_2 pn15_3 VSS
 + level1_7_s0 level1_7_sn0 level1_7_s1 level1_7_sn1 level1_7_s2 level1_7_sn2 level1_7_s3 level1_7_sn3
-+ level1_7_co level1_7_con VDD VSS adder4
++ level1_7_co level1_7_con VDD VSS VSST adder4
 
 * links from level 1
 clevel1_0_sn0 level1_0_sn0 VSS 2f
@@ -220,19 +223,19 @@ clevel1_7_co level1_7_co VSS 2f
 xlevel2_0 level1_0_sn0 level1_0_sn1 level1_0_sn2 level1_0_sn3 level1_0_co
 + level1_1_sn0 level1_1_sn1 level1_1_sn2 level1_1_sn3 level1_1_co VDD
 + level2_0_s0 level2_0_sn0 level2_0_s1 level2_0_sn1 level2_0_s2 level2_0_sn2
-+ level2_0_s3 level2_0_sn3 level2_0_s4 level2_0_sn4 level2_0_co level2_0_con VDD VSS adder5
++ level2_0_s3 level2_0_sn3 level2_0_s4 level2_0_sn4 level2_0_co level2_0_con VDD VSS VSST adder5
 xlevel2_1 level1_2_sn0 level1_2_sn1 level1_2_sn2 level1_2_sn3 level1_2_co
 + level1_3_sn0 level1_3_sn1 level1_3_sn2 level1_3_sn3 level1_3_co VDD
 + level2_1_s0 level2_1_sn0 level2_1_s1 level2_1_sn1 level2_1_s2 level2_1_sn2
-+ level2_1_s3 level2_1_sn3 level2_1_s4 level2_1_sn4 level2_1_co level2_1_con VDD VSS adder5
++ level2_1_s3 level2_1_sn3 level2_1_s4 level2_1_sn4 level2_1_co level2_1_con VDD VSS VSST adder5
 xlevel2_2 level1_4_sn0 level1_4_sn1 level1_4_sn2 level1_4_sn3 level1_4_co
 + level1_5_sn0 level1_5_sn1 level1_5_sn2 level1_5_sn3 level1_5_co VDD
 + level2_2_s0 level2_2_sn0 level2_2_s1 level2_2_sn1 level2_2_s2 level2_2_sn2
-+ level2_2_s3 level2_2_sn3 level2_2_s4 level2_2_sn4 level2_2_co level2_2_con VDD VSS adder5
++ level2_2_s3 level2_2_sn3 level2_2_s4 level2_2_sn4 level2_2_co level2_2_con VDD VSS VSST adder5
 xlevel2_3 level1_6_sn0 level1_6_sn1 level1_6_sn2 level1_6_sn3 level1_6_co
 + level1_7_sn0 level1_7_sn1 level1_7_sn2 level1_7_sn3 level1_7_co VDD
 + level2_3_s0 level2_3_sn0 level2_3_s1 level2_3_sn1 level2_3_s2 level2_3_sn2
-+ level2_3_s3 level2_3_sn3 level2_3_s4 level2_3_sn4 level2_3_co level2_3_con VDD VSS adder5
++ level2_3_s3 level2_3_sn3 level2_3_s4 level2_3_sn4 level2_3_co level2_3_con VDD VSS VSST adder5
 
 * links from level 2
 clevel2_0_sn0 level2_0_sn0 VSS 3f
@@ -265,12 +268,12 @@ xlevel3_0 level2_0_sn0 level2_0_sn1 level2_0_sn2 level2_0_sn3 level2_0_sn4 level
 + level2_1_sn0 level2_1_sn1 level2_1_sn2 level2_1_sn3 level2_1_sn4 level2_1_co VSS
 + level3_0_s0 level3_0_sn0 level3_0_s1 level3_0_sn1 level3_0_s2 level3_0_sn2
 + level3_0_s3 level3_0_sn3 level3_0_s4 level3_0_sn4 level3_0_s5 level3_0_sn5
-+ level3_0_co level3_0_con VDD VSS adder6
++ level3_0_co level3_0_con VDD VSS VSST adder6
 xlevel3_1 level2_2_sn0 level2_2_sn1 level2_2_sn2 level2_2_sn3 level2_2_sn4 level2_2_co
 + level2_3_sn0 level2_3_sn1 level2_3_sn2 level2_3_sn3 level2_3_sn4 level2_3_co VSS
 + level3_1_s0 level3_1_sn0 level3_1_s1 level3_1_sn1 level3_1_s2 level3_1_sn2
 + level3_1_s3 level3_1_sn3 level3_1_s4 level3_1_sn4 level3_1_s5 level3_1_sn5
-+ level3_1_co level3_1_con VDD VSS adder6
++ level3_1_co level3_1_con VDD VSS VSST adder6
 
 * links from level 3
 clevel3_0_sn0 level3_0_sn0 VSS 5f
@@ -293,5 +296,5 @@ clevel3_1_co level3_1_co VSS 5f
 xlevel4 level3_0_sn0 level3_0_sn1 level3_0_sn2 level3_0_sn3 level3_0_sn4 level3_0_sn5 level3_0_co
 + level3_1_sn0 level3_1_sn1 level3_1_sn2 level3_1_sn3 level3_1_sn4 level3_1_sn5 level3_1_co VDD
 + level4_s0 MAC0 MAC1 level4_sn1 level4_s2 MAC2 MAC3 level4_sn3
-+ level4_s4 MAC4 MAC5 level4_sn5 level4_s6 MAC6 level4_co MAC7 VDD VSS adder7
++ level4_s4 MAC4 MAC5 level4_sn5 level4_s6 MAC6 level4_co MAC7 VDD VSS VSST adder7
 .ends adder_tree

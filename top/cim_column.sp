@@ -1,6 +1,24 @@
 * CIM column
-.subckt cim_column VDD VSS IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15
+.subckt cim_column VDD VSS SLEEP IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15
 + MAC0 MAC1 MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 CLK A0 A1 A2 A3 WE D0 D1 D2 D3 Q0 Q1 Q2 Q3
+
+* hold the activation rows low in sleep
+xclamp0 SLEEP IN0 VSS clamp
+xclamp1 SLEEP IN1 VSS clamp
+xclamp2 SLEEP IN2 VSS clamp
+xclamp3 SLEEP IN3 VSS clamp
+xclamp4 SLEEP IN4 VSS clamp
+xclamp5 SLEEP IN5 VSS clamp
+xclamp6 SLEEP IN6 VSS clamp
+xclamp7 SLEEP IN7 VSS clamp
+xclamp8 SLEEP IN8 VSS clamp
+xclamp9 SLEEP IN9 VSS clamp
+xclamp10 SLEEP IN10 VSS clamp
+xclamp11 SLEEP IN11 VSS clamp
+xclamp12 SLEEP IN12 VSS clamp
+xclamp13 SLEEP IN13 VSS clamp
+xclamp14 SLEEP IN14 VSS clamp
+xclamp15 SLEEP IN15 VSS clamp
 
 * drive the activation rows
 xin0 IN0 INB0 VDD VSS input_driver
@@ -32,8 +50,11 @@ xarray VDD VSS BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 W
 xtree P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 P2_0 P2_1 P2_2 P2_3 P3_0 P3_1 P3_2 P3_3 P4_0 P4_1 P4_2
 + P4_3 P5_0 P5_1 P5_2 P5_3 P6_0 P6_1 P6_2 P6_3 P7_0 P7_1 P7_2 P7_3 P8_0 P8_1 P8_2 P8_3 P9_0 P9_1 P9_2
 + P9_3 P10_0 P10_1 P10_2 P10_3 P11_0 P11_1 P11_2 P11_3 P12_0 P12_1 P12_2 P12_3 P13_0 P13_1 P13_2 P13_3
-+ P14_0 P14_1 P14_2 P14_3 P15_0 P15_1 P15_2 P15_3 MAC0 MAC1 MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 VDD VSS
++ P14_0 P14_1 P14_2 P14_3 P15_0 P15_1 P15_2 P15_3 MAC0 MAC1 MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 VDD VSS VSST
 + adder_tree
+
+* switch off the tree's ground in sleep
+xfooter SLEEP VSST VDD VSS tree_footer
 
 * write and read the weights
 xport CLK A0 A1 A2 A3 WE D0 D1 D2 D3 Q0 Q1 Q2 Q3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
