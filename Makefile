@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair sequencer-bench flow sequencer-netlist clean
+.PHONY: all test pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop sequencer-bench flow sequencer-netlist clean
 
 all: layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -67,6 +67,10 @@ mac4-energy:
 # Run the 8/7/1 glitch pair on the compute path against the timing model, outside CI
 glitch-pair: layout
 	signoff sim sweeps/model_glitch.toml glitch --corner ss --at temp=-40 --out build/glitch_pair
+
+# Run one MAC's clock edges on the routed sequencer through its header at ss, outside CI
+header-drop:
+	signoff sim signoff/cim_column.toml header_drop --corner ss --out build/header_drop
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 FAIL_NS = 99.0
+FAIL_PCT = 999.0
 
 
 class MeasureError(Exception):
@@ -95,6 +96,43 @@ def settle_time(columns, bus, start, stop, threshold):
     return max(crossings) - start if crossings else 0.0
 
 
+def first_rise(times, signal, start, stop, threshold):
+    """Time of the first rising crossing inside (start, stop], or None."""
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 > stop:
+            continue
+        v0, v1 = signal[index - 1], signal[index]
+        if v0 < threshold <= v1:
+            crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+            if start < crossing <= stop:
+                return crossing
+    return None
+
+
+def launch_time(columns, clock, bus, start, stop, threshold):
+    """From the clock's first rising crossing after start to the last crossing of any bus bit.
+
+    Returns (clock edge, delay), with the delay None when no bit moves after the edge.
+    """
+    times = columns["time"]
+    signal = columns.get(f"v({clock})", columns.get(clock))
+    if signal is None:
+        raise MeasureError(f"clock {clock} is not in the waveform file")
+    edge = first_rise(times, signal, start, stop, threshold)
+    if edge is None:
+        raise MeasureError(f"clock {clock} does not rise between {start:g} and {stop:g}")
+    crossings = [last_crossing(times, bit, edge, stop, threshold) for bit in bus_bits(columns, bus)]
+    crossings = [c for c in crossings if c is not None]
+    return edge, (max(crossings) - edge if crossings else None)
+
+
+def slowdown_pct(value, reference):
+    if value >= FAIL_NS or reference >= FAIL_NS or reference <= 0:
+        return FAIL_PCT
+    return 100.0 * (value / reference - 1.0)
+
+
 def run_checks(folder):
     """Read checks.txt in folder and return the figures it asks for."""
     folder = Path(folder)
@@ -106,6 +144,8 @@ def run_checks(folder):
     errors = 0
     delays = []
     worst = {}
+    launches = {}
+    slowdowns = []
     for number, line in enumerate(check_file.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -121,6 +161,9 @@ def run_checks(folder):
                 figure, value = fields[1], float(fields[2])
                 print(f"{figure}: {value:g}")
                 worst[figure] = max(worst.get(figure, value), value)
+                continue
+            if kind == "slowdown" and len(fields) == 4:
+                slowdowns.append((fields[1], fields[2], fields[3]))
                 continue
             threshold = vdd / 2
             name = fields[1]
@@ -139,6 +182,12 @@ def run_checks(folder):
                 print(f"settle {bus} from {start * 1e9:.2f} ns: {got}, expected {expected}, {delay * 1e9:.3f} ns")
                 delays.append(delay * 1e9 if got == expected else FAIL_NS)
                 errors += wrong_bits(got, expected)
+            elif kind == "launch" and len(fields) == 7:
+                clock, bus, start, stop, figure = fields[2], fields[3], float(fields[4]), float(fields[5]), fields[6]
+                edge, delay = launch_time(columns, clock, bus, start, stop, threshold)
+                delay_ns = FAIL_NS if delay is None else delay * 1e9
+                print(f"launch {bus} from the {clock} edge at {edge * 1e9:.3f} ns: {delay_ns:.3f} ns")
+                launches[figure] = max(launches.get(figure, delay_ns), delay_ns)
             else:
                 raise MeasureError(f"cannot read the line {line!r}")
         except (IndexError, ValueError) as error:
@@ -146,6 +195,12 @@ def run_checks(folder):
     if vdd is None:
         raise MeasureError(f"{check_file} has no checks")
     figures = dict(worst)
+    figures.update(launches)
+    for figure, reference, name in slowdowns:
+        for needed in (figure, reference):
+            if needed not in launches:
+                raise MeasureError(f"slowdown {name} needs the launch figure {needed}")
+        figures[name] = slowdown_pct(launches[figure], launches[reference])
     if waveforms:
         figures["errors"] = errors
     if delays:

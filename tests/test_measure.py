@@ -94,3 +94,66 @@ def test_script_exits_nonzero_with_failing_figures(tmp_path):
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "errors = 999" in result.stdout
+
+
+def launch_folder(tmp_path, checks):
+    shutil.copy(CASES / "launch.txt", tmp_path / "launch.txt")
+    (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
+    return tmp_path
+
+
+def test_launch_runs_to_the_last_bit(tmp_path):
+    print("checking the clock-to-bus time of two buses and their slowdown")
+    folder = launch_folder(tmp_path, "launch launch.txt clk fast 0.5e-9 2.5e-9 direct_ns\n"
+                           "launch launch.txt clk slow 0.5e-9 2.5e-9 switched_ns\n"
+                           "slowdown switched_ns direct_ns slowdown_pct\n")
+    figures = measure.run_checks(folder)
+    # the clock crosses at 1.0 ns, the fast bus's last bit at 1.3 ns and the slow one's at 1.5 ns
+    assert figures["direct_ns"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["switched_ns"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["slowdown_pct"] == pytest.approx(100 * (0.5 / 0.3 - 1), abs=1e-4)
+
+
+def test_slowdown_keeps_its_sign(tmp_path):
+    print("checking that a faster bus gives a negative slowdown")
+    folder = launch_folder(tmp_path, "launch launch.txt clk fast 0.5e-9 2.5e-9 fast_ns\n"
+                           "launch launch.txt clk slow 0.5e-9 2.5e-9 slow_ns\n"
+                           "slowdown fast_ns slow_ns slowdown_pct\n")
+    assert measure.run_checks(folder)["slowdown_pct"] == pytest.approx(-40.0, abs=1e-4)
+
+
+def test_launch_takes_the_rising_clock_edge(tmp_path):
+    print("checking that the falling clock edge at 3 ns is passed over")
+    folder = launch_folder(tmp_path, "launch launch.txt clk fast 2e-9 6e-9 direct_ns\n")
+    # the next rising edge is at 5.0 ns, and bit 0 falls at 5.1 ns
+    assert measure.run_checks(folder)["direct_ns"] == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("windows", [("0.5e-9 2.5e-9", "4e-9 6e-9"), ("4e-9 6e-9", "0.5e-9 2.5e-9")])
+def test_launch_is_the_longest_edge_in_either_order(tmp_path, windows):
+    print(f"checking the longest of two launches {windows}")
+    lines = "".join(f"launch launch.txt clk slow {window} switched_ns\n" for window in windows)
+    assert measure.run_checks(launch_folder(tmp_path, lines))["switched_ns"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_quiet_bus_fails_the_launch_and_the_slowdown(tmp_path):
+    print("checking that a bus that never moves fails its figures")
+    folder = launch_folder(tmp_path, "launch launch.txt clk quiet 0.5e-9 2.5e-9 switched_ns\n"
+                           "launch launch.txt clk fast 0.5e-9 2.5e-9 direct_ns\n"
+                           "slowdown switched_ns direct_ns slowdown_pct\n")
+    figures = measure.run_checks(folder)
+    assert figures["switched_ns"] == measure.FAIL_NS
+    assert figures["slowdown_pct"] == measure.FAIL_PCT
+
+
+@pytest.mark.parametrize("checks, message", [
+    ("launch launch.txt clock fast 0.5e-9 2.5e-9 direct_ns\n", "clock clock is not"),
+    ("launch launch.txt clk fast 1.5e-9 2.5e-9 direct_ns\n", "does not rise"),
+    ("launch launch.txt clk fast 0.5e-9 2.5e-9\n", "cannot read"),
+    ("launch launch.txt clk fast 0.5e-9 2.5e-9 direct_ns\nslowdown switched_ns direct_ns pct\n",
+     "needs the launch figure switched_ns"),
+])
+def test_garbled_launch_fails(tmp_path, checks, message):
+    print(f"checking that a garbled launch check fails: {message}")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.run_checks(launch_folder(tmp_path, checks))
