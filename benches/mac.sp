@@ -10,7 +10,7 @@ MAC delay of the column's compute path
 * place of the unit-delay search's pair (64 to 111), which sees no hazard.
 
 .tran 10p 14n
-.save v(in0) v(in1) v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
+.save v(in0) v(in1) v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(vsst)
 
 .control
 set wr_singlescale
@@ -27,6 +27,11 @@ wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
 echo "sample full.txt mac 1.9e-9 0" >> checks.txt
 echo "settle full.txt mac $&rise_edge 7.9e-9 240" >> checks.txt
 echo "settle full.txt mac $&fall_edge 14e-9 0" >> checks.txt
+
+* peak bounce of the tree's switched ground
+meas tran vsst_peak max v(vsst) from=1.5n to=14n
+let vsst_mv = vsst_peak * 1e3
+echo "vsst_mv = $&vsst_mv"
 
 * run 2: the longest sensitised pair
 alterparam weight0=7
@@ -103,5 +108,8 @@ meas tran pair_edge when v(in0)=$&half rise=1 td=1.5n
 wrdata pair.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
 echo "sample pair.txt mac 1.9e-9 97" >> checks.txt
 echo "settle pair.txt mac $&pair_edge 7.9e-9 63" >> checks.txt
+meas tran vsst_peak max v(vsst) from=1.5n to=8n
+let vsst_mv = vsst_peak * 1e3
+echo "vsst_mv = $&vsst_mv"
 .endc
 .end
