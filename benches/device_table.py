@@ -14,6 +14,8 @@ OUT = Path(__file__).resolve().parent.parent / "doc" / "device_table.txt"
 VGS_POINTS = [0.3, 0.4, 0.5, 0.6, 0.8]
 SWITCH_LENGTHS = [0.13, 0.2, 0.3]
 SWITCH_VDS = 0.05
+# NMOS leaks least per um in fingers near 1 um, PMOS in wide ones
+SWITCH_FINGERS = {"sg13_lv_nmos": 10, "sg13_lv_pmos": 2}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -47,15 +49,16 @@ echo "cg = $&cg"
 .end
 """
 
-# One 10 um device at length L: off current at VDS = VDD, on current at VDS = VDD
-# and the on resistance at a small VDS, all with VGS = VDD when on
+# One 10 um device at length L in fingers of the switches' width: off current at
+# VDS = VDD, on current at VDS = VDD and the on resistance at a small VDS, all with
+# VGS = VDD when on
 SWITCH_DECK = """
 vd d 0 {vds}
 vg g 0 0
-XM d g 0 0 {model} w=10u l={length}u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM d g 0 0 {model} w=10u l={length}u ng={fingers} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 vdl dl 0 {vlinear}
 vgl gl 0 {von}
-XML dl gl 0 0 {model} w=10u l={length}u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XML dl gl 0 0 {model} w=10u l={length}u ng={fingers} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 .control
 op
 let ioff = abs(i(vd))
@@ -150,7 +153,8 @@ def inverter_delay(corner, vdd, temp, folder):
 def switch_row(corner, vdd, temp, model, length, folder):
     sign = -1 if "pmos" in model else 1
     deck = HEADER.format(pdk=PDK, corner=corner, temp=temp, vdd=vdd) + SWITCH_DECK.format(
-        model=model, length=length, vds=sign * vdd, von=sign * vdd, vlinear=sign * SWITCH_VDS)
+        model=model, length=length, fingers=SWITCH_FINGERS[model], vds=sign * vdd, von=sign * vdd,
+        vlinear=sign * SWITCH_VDS)
     text = run(deck, folder)
     values = dict(re.findall(r"^(ioff|ion|ilin) = ([-+0-9.eE]+)\s*$", text, re.M))
     if set(values) != {"ioff", "ion", "ilin"}:
@@ -197,8 +201,8 @@ def main():
                     lines.append(f"{corner:6s}  {vdd:4.2f}  {temp:4d}  {model:12s}  {length:4.2f}  {on * 1e6:9.1f}  "
                                  f"{off * 1e12:10.1f}  {resistance:10.0f}")
     lines += ["", "gm/ID in 1/V at the VGS given (V), |VDS| = VDD.",
-              f"Switch devices: 10 um wide, Ion and Ioff at |VDS| = VDD, Ron at |VDS| = {SWITCH_VDS * 1e3:.0f} mV",
-              "with |VGS| = VDD, as resistance times width."]
+              "Switch devices: 10 um wide in fingers of 1 um (NMOS) and 5 um (PMOS). Ion and Ioff at |VDS| = VDD,",
+              f"Ron at |VDS| = {SWITCH_VDS * 1e3:.0f} mV with |VGS| = VDD, as resistance times width."]
     OUT.write_text("\n".join(lines) + "\n")
     print(OUT.read_text())
     return 0

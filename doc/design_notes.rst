@@ -1604,3 +1604,244 @@ Time reversal in the Icarus shim
    Icarus Shim VPI". The wrapper now holds no delay. The RTL's clock runs
    early by the capture time, and col_in leaves through XSPICE buffers of
    launch plus capture, whose events ngspice can take back.
+
+Sleep switches
+--------------
+
+In sleep the header cuts the sequencer's supply VDDS, the footer cuts the
+ground VSST of the adder tree and the product drivers, and clamps hold
+IN0..IN15, result, busy and done low. The bitcells, precharge, wordline and
+input drivers and the SRAM port stay on VDD and VSS. Every figure below comes
+from ``signoff sim`` on the extracted array, with the tree, the switches and
+the periphery schematic and the sequencer routed, unless a one-off deck is
+named. One-off decks were run by hand in plain ngspice with the kit's models
+at the corner named.
+
+.. list-table:: Switch devices (``make tables``, and one-off decks for the wide fingers and the capacitors)
+   :header-rows: 1
+
+   * - Device
+     - Figure
+   * - NMOS, 0.13 um, fingers of 1 um
+     - 924 ohm um at ss, -40 C; 7.1 nA/um off at ff, 125 C
+   * - NMOS, 0.13 um, fingers of 10 um
+     - 13.4 nA/um off at ff, 125 C (the off current per um grows with the finger width)
+   * - PMOS, 0.2 um, fingers of 5 um
+     - 3725 ohm um at ss, -40 C; 3.3 nA/um off at ff, 125 C
+   * - PMOS, 0.13 um, fingers of 5 um
+     - 2643 ohm um at ss, -40 C; 12.5 nA/um off at ff, 125 C
+   * - MOS capacitor, L 1 um
+     - about 12.5 fF/um2; gate leakage at 1.32 V, ff, 125 C of 5.9 nA/um2 (NMOS) and 0.5 nA/um2 (PMOS)
+
+The sizes that were kept are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Size
+     - Reason
+   * - sleep_header
+     - switch
+     - PMOS 70 um x 0.2 um, 14 fingers
+     - 53 ohm at ss, -40 C and 0.22 uA off in sleep against the 0.3 uA budget
+   * - sleep_header
+     - VDDS decoupling
+     - PMOS 1600 um2 (about 20 pF)
+     - holds the drop at a clock edge to 21.5 mV against 30 mV
+   * - tree_footer
+     - switch
+     - NMOS 70 um x 0.13 um, 70 fingers
+     - 0.036 ns on the pair against 0.05 ns, and 0.48 uA off in sleep against 0.5 uA
+   * - tree_footer
+     - gate driver
+     - PMOS 1.2 um x 0.3 um, NMOS 0.3 um
+     - switch gate 10 to 90 % in 1.19, 1.28 and 1.15 ns at tt, ss and ff (one-off deck, VSST held at VSS)
+   * - tree_footer
+     - VSST decoupling
+     - PMOS 400 um2 (about 5 pF)
+     - trims the peak bounce of the all-ones MAC from 40 to 35 mV
+   * - clamp
+     - pull-down
+     - NMOS 0.2 um x 0.13 um
+     - the least leaky width when off with its pin high (1.7 nA at ff, 125 C)
+
+Both capacitors are PMOS, because an NMOS capacitor leaks twelve times more
+through its gate, and 2000 um2 of it would add about 12 uA to the leakage
+awake. In sleep neither capacitor holds a voltage (VDDS falls to 15 mV and
+VSST rises to 1.26 V), so they cost nothing there.
+
+MAC delay and bounce of the footer
+   The mac bench at ss, -40 C gave the figures below
+   (``signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40``).
+   The run without a footer used a scratch copy of the compute fixture with
+   VSST tied to VSS, run once through ``signoff sim`` with a throwaway
+   configuration. The decoupling variants were run with the cell edited and
+   then restored. The bounce is the peak of VSST over each run.
+
+.. list-table:: mac bench, ss, 1.08 V, -40 C
+   :header-rows: 1
+
+   * - Footer
+     - Pair 97 to 63 (ns)
+     - 0 to 240 (ns)
+     - 240 to 0 (ns)
+     - VSST peak, pair / all-ones (mV)
+   * - none
+     - 3.627
+     - 2.885
+     - 2.107
+     -
+   * - 70 um, no decoupling
+     - 3.663
+     - 2.924
+     - 2.149
+     - 9.9 / 40.1
+   * - 70 um, 5 pF (kept)
+     - 3.663
+     - 2.937
+     - 2.152
+     - 8.4 / 34.6
+   * - 70 um, 15 pF
+     - 3.664
+     - 2.951
+     - 2.156
+     - 7.2 / 25.6
+
+The footer costs 0.036 ns on the pair, within its 0.05 ns, and 0.052 ns on
+the all-ones MAC. The decoupling lowers the peak bounce but not the delay,
+since the tree draws its current over about 2 ns, longer than the capacitor
+can carry it. The delay therefore follows the footer's width. The
+architecture's trial gave 0.02 ns for 100 um, which would leak about 0.7 uA
+in sleep, so 70 um sits at both budgets. The MAC delay row was already missed
+at 3.63 ns, and the footer takes it to 3.66 ns.
+
+Energy with the footer
+   The energy bench at tt gave 3.49 pJ with the footer in place, against
+   3.54 pJ without it and a limit of 6 pJ
+   (``signoff sim signoff/cim_column.toml energy --corner tt``). The reverse
+   transition took 3.20 pJ.
+
+Drop of VDDS at a clock edge
+   ``make header-drop`` runs one MAC of the routed sequencer at 6.5 ns through
+   the header at ss, -40 C, beside a second copy of the same netlist on a
+   direct supply with the same inputs and loads. The worst drop of VDDS was
+   21.5 mV, 1.2 ns after the edge that ends the MAC, when col_in returns low
+   and done rises. The direct copy drew 1.46 mA at its peak and 0.76 pC a
+   cycle. The launch, from the clock port to the last col_in bit at half the
+   supply, was 1.192 ns through the header against 1.165 ns direct, a
+   slowdown of 2.4 %, which must be added to the flow's derate. The run took
+   362 CPU seconds. A sequencer with more flip-flops draws more charge a
+   cycle, and the drop grows in proportion, so the bench must be rerun when
+   the netlist changes.
+
+Switched domains in sleep
+   The standby bench starts every run from its operating point with SLEEP
+   high, where the capacitors are open, so VDDS and VSST begin at the levels
+   that leakage alone sets after microseconds. At ff, 1.32 V, 125 C VDDS
+   settles at 14.6 to 14.9 mV and VSST at 1.262 V. The header then carries
+   0.221 uA and the footer 0.482 uA, in every weight pattern and at both
+   input levels. Over the following 6 ns of transient VDDS moved by less than
+   2 nV and VSST by less than 0.5 uV, so the operating point is the settled
+   state.
+
+Standby with the sleep mode
+---------------------------
+
+``signoff sim signoff/cim_column.toml standby --corner ff`` (run
+``build/sleep/standby_2``) gave these figures. Each line is one run with its
+own operating point, and the shares are taken from the device currents of
+the header and the footer. The rest of the supply current is what stays on
+VDD (array, SRAM port, input drivers, clamps and the footer's gate driver).
+The input current is what the host's sources drive into the pins.
+
+.. list-table:: ff, 1.32 V, 125 C, extracted array, routed sequencer
+   :header-rows: 1
+
+   * - Weights, inputs
+     - VDD share (uA)
+     - Tree (uA)
+     - Sequencer (uA)
+     - Inputs (uA)
+     - IP (uA)
+   * - all 15, low
+     - 2.086
+     - 0.482
+     - 0.221
+     - 0
+     - 2.789
+   * - all 15, high
+     - 2.149
+     - 0.482
+     - 0.221
+     - 0.018
+     - 2.871
+   * - all 0, high
+     - 1.478
+     - 0.482
+     - 0.221
+     - 0.018
+     - 2.200
+   * - all 0, low
+     - 1.414
+     - 0.482
+     - 0.221
+     - 0
+     - 2.118
+   * - random, low
+     - 1.750
+     - 0.482
+     - 0.221
+     - 0
+     - 2.454
+   * - random, high
+     - 1.814
+     - 0.482
+     - 0.221
+     - 0.018
+     - 2.536
+
+The standby row is met at 2.87 uA against 5 uA, from 10.37 uA without the
+sleep mode. The IP awake and idle, with both clocks stopped, every weight 15
+and the inputs high, leaks 13.06 uA, against 10.37 uA before the sleep mode.
+The gate leakage of the 2000 um2 of decoupling accounts for about 1 uA of
+the difference, and the rest was not broken down. The bench took 379 CPU seconds (seven runs of 43 to 68 s,
+``benches/cpu_report.py``), against 370 s for the bench before the sleep
+mode.
+
+Sleep design failures
+---------------------
+
+Both clocks on one node
+   The top level first named the sequencer's clock clk and the SRAM clock
+   CLK. ngspice folds case, so both ports became one node. The SRAM clock is
+   now sram_clk inside ``top/cim_ip.sp``, and the port order is unchanged.
+
+Wide switch fingers
+   A 10 um finger of minimum-length NMOS leaks 13.4 nA/um at ff, 125 C, against
+   7.1 nA/um for 1 um fingers. The footer is drawn as 70 fingers of 1 um and
+   the header, whose PMOS leaks less in wide fingers, as 14 fingers of 5 um.
+
+NMOS decoupling leaks awake
+   An NMOS gate capacitor leaks 5.9 nA/um2 through its gate at ff, 1.32 V,
+   125 C. Both capacitors are PMOS (0.5 nA/um2).
+
+Operating point of the floating domains
+   The first standby bench took 1,146 CPU seconds. With both switched domains
+   afloat, the default solver needed 250 to 450 s for each operating point,
+   against 95 s before. With ``.option klu`` in the deck the same operating
+   point took 55 s and gave the same VDDS, VSST and supply current to five
+   digits (one-off runs of the same deck).
+
+Device currents lost at reset
+   After ``reset`` the saved device currents of the header and the footer
+   were gone, and their means read exactly 0, which the sign-off command
+   refused. The bench saves them again after each reset.
+
+Inputs that move in sleep
+   The first standby bench switched the host inputs from low to high in the
+   middle of a run. The pins then drove displacement current into the
+   collapsed sequencer for many ns (1.6 uA 1 ns after the edge and still
+   0.28 uA 6 ns after), against 0.018 uA in the settled state. Each input
+   level now has a run and an operating point of its own.
