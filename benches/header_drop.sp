@@ -3,9 +3,10 @@ Drop of the sequencer's switched supply at a clock edge
 .include $ROOT/top/sequencer_netlist.sp
 .include $ROOT/benches/bench_inv.sp
 
-* One MAC of the routed sequencer, clocked at 6.5 ns, runs through the sleep header and, in a
+* One MAC of the routed sequencer, clocked at 4.4 ns, runs through the sleep header and, in a
 * second copy with the same inputs and loads, straight from VDD. Reset is released at 2 ns,
-* start is sampled at the edge at 11.5 ns, and col_in then moves at the next four edges.
+* start is sampled at the edge at 9.4 ns (E0), col_in moves at the next five edges and done
+* rises at E6 (35.8 ns). col_mac is held at 181, so the capture and the accumulator switch.
 * The activations are fixed random values (Python random, seed 1): 4 2 8 3 15 14 15 12 6 3 15 0 12 13 0 14.
 
 vdd vdd 0 {vdd}
@@ -27,10 +28,13 @@ xi_sleep u_sleep sleep vbench vss bench_inv
 xheader sleep vdd vdds vss sleep_header
 
 * clock, reset and start through source resistors and two inverters
-vclk s_clk 0 pwl( 0 0 4.975n 0 5.025n {vdd} 8.225n {vdd} 8.275n 0 11.475n 0 11.525n {vdd}
-+ 14.725n {vdd} 14.775n 0 17.975n 0 18.025n {vdd} 21.225n {vdd} 21.275n 0 24.475n 0 24.525n {vdd}
-+ 27.725n {vdd} 27.775n 0 30.975n 0 31.025n {vdd} 34.225n {vdd} 34.275n 0 37.475n 0 37.525n {vdd}
-+ 40.725n {vdd} 40.775n 0 43.975n 0 44.025n {vdd} 47.225n {vdd} 47.275n 0)
+vclk s_clk 0 pwl( 0 0 4.975n 0 5.025n {vdd} 7.175n {vdd} 7.225n 0 9.375n 0 9.425n {vdd}
++ 11.575n {vdd} 11.625n 0 13.775n 0 13.825n {vdd} 15.975n {vdd} 16.025n 0
++ 18.175n 0 18.225n {vdd} 20.375n {vdd} 20.425n 0 22.575n 0 22.625n {vdd}
++ 24.775n {vdd} 24.825n 0 26.975n 0 27.025n {vdd} 29.175n {vdd} 29.225n 0
++ 31.375n 0 31.425n {vdd} 33.575n {vdd} 33.625n 0 35.775n 0 35.825n {vdd}
++ 37.975n {vdd} 38.025n 0 40.175n 0 40.225n {vdd} 42.375n {vdd} 42.425n 0
++ 44.575n 0 44.625n {vdd} 46.775n {vdd} 46.825n 0)
 rs_clk s_clk t_clk 1k
 xs_clk t_clk u_clk vbench vss bench_inv
 xi_clk u_clk clk vbench vss bench_inv
@@ -38,13 +42,13 @@ vrst s_rst 0 pwl(0 0 2n 0 2.05n {vdd})
 rs_rst s_rst t_rst 1k
 xs_rst t_rst u_rst vbench vss bench_inv
 xi_rst u_rst rst_n vbench vss bench_inv
-vstart s_start 0 pwl(0 0 8.25n 0 8.3n {vdd} 14.75n {vdd} 14.8n 0)
+vstart s_start 0 pwl(0 0 7.3n 0 7.35n {vdd} 11.5n {vdd} 11.55n 0)
 rs_start s_start t_start 1k
 xs_start t_start u_start vbench vss bench_inv
 xi_start u_start start vbench vss bench_inv
 
 * hold the activations and col_mac
-* x_{4r+k} is bit k of activation r. col_mac is held at 0, since only the launch is timed.
+* x_{4r+k} is bit k of activation r. col_mac is 181 (10110101) from bit 0 up.
 
 * sequencer behind the header
 xswitched vdds vss clk rst_n start vss vss vbench vss vss vbench vss vss vss vss vss vbench vbench
@@ -52,7 +56,7 @@ xswitched vdds vss clk rst_n start vss vss vbench vss vss vbench vss vss vss vss
 + vss vss vbench vbench vss vbench vbench vss vbench vbench vss vss vbench vbench vbench vbench vss
 + vss vss vss vss vss vbench vbench vbench vss vbench vbench vss vss vss vss vss vbench vbench
 + vbench s_in0 s_in1 s_in2 s_in3 s_in4 s_in5 s_in6 s_in7 s_in8 s_in9 s_in10 s_in11 s_in12 s_in13
-+ s_in14 s_in15 vss vss vss vss vss vss vss vss s_result0 s_result1 s_result2 s_result3 s_result4
++ s_in14 s_in15 vbench vss vbench vss vbench vbench vss vbench s_result0 s_result1 s_result2 s_result3 s_result4
 + s_result5 s_result6 s_result7 s_result8 s_result9 s_result10 s_result11 s_busy s_done sequencer
 
 * load col_in with the column's row drivers and clamps, the outputs with a clamp and a host input
@@ -153,7 +157,7 @@ xdirect vdirect vss clk rst_n start vss vss vbench vss vss vbench vss vss vss vs
 + vss vss vbench vbench vss vbench vbench vss vbench vbench vss vss vbench vbench vbench vbench vss
 + vss vss vss vss vss vbench vbench vbench vss vbench vbench vss vss vss vss vss vbench vbench
 + vbench d_in0 d_in1 d_in2 d_in3 d_in4 d_in5 d_in6 d_in7 d_in8 d_in9 d_in10 d_in11 d_in12 d_in13
-+ d_in14 d_in15 vss vss vss vss vss vss vss vss d_result0 d_result1 d_result2 d_result3 d_result4
++ d_in14 d_in15 vbench vss vbench vss vbench vbench vss vbench d_result0 d_result1 d_result2 d_result3 d_result4
 + d_result5 d_result6 d_result7 d_result8 d_result9 d_result10 d_result11 d_busy d_done sequencer
 
 * load col_in with the column's row drivers and clamps, the outputs with a clamp and a host input
@@ -248,7 +252,7 @@ xclamp_d_done sleep d_done vss clamp
 xhost_d_done d_done sink_d_done vbench vss bench_inv
 cwire_d_done d_done vss 3f
 
-.tran 10p 47n
+.tran 10p 40n
 .save v(clk) v(vdds) v(s_in0) v(s_in1) v(s_in2) v(s_in3) v(s_in4) v(s_in5) v(s_in6) v(s_in7)
 + v(s_in8) v(s_in9) v(s_in10) v(s_in11) v(s_in12) v(s_in13) v(s_in14) v(s_in15) v(d_in0) v(d_in1)
 + v(d_in2) v(d_in3) v(d_in4) v(d_in5) v(d_in6) v(d_in7) v(d_in8) v(d_in9) v(d_in10) v(d_in11)
@@ -262,33 +266,33 @@ rusage time
 echo "vdd $&vsup" > checks.txt
 
 * worst drop of VDDS once the clock runs
-meas tran vdds_min min v(vdds) from=4n to=47n
+meas tran vdds_min min v(vdds) from=4n to=40n
 let drop_mv = (vsup - vdds_min) * 1e3
 echo "drop_mv = $&drop_mv"
 
 * peak current and charge of the direct copy over the MAC's cycles
-meas tran peak min i(vdirect) from=10.5n to=43n
-meas tran charge integ i(vdirect) from=10.5n to=43n
+meas tran peak min i(vdirect) from=8.9n to=39.7n
+meas tran charge integ i(vdirect) from=8.9n to=39.7n
 let peak_ma = -peak * 1e3
-let cycle_pc = -charge * 1e12 / 5
+let cycle_pc = -charge * 1e12 / 7
 echo "peak_ma = $&peak_ma"
 echo "cycle_pc = $&cycle_pc"
 
-* time the launch of col_in at the start edge and the four edges that follow
+* time the launch of col_in at the five edges after the start edge
 wrdata launch.txt v(clk) v(vdds) v(s_in0) v(s_in1) v(s_in2) v(s_in3) v(s_in4) v(s_in5) v(s_in6)
 + v(s_in7) v(s_in8) v(s_in9) v(s_in10) v(s_in11) v(s_in12) v(s_in13) v(s_in14) v(s_in15) v(d_in0)
 + v(d_in1) v(d_in2) v(d_in3) v(d_in4) v(d_in5) v(d_in6) v(d_in7) v(d_in8) v(d_in9) v(d_in10)
 + v(d_in11) v(d_in12) v(d_in13) v(d_in14) v(d_in15)
-echo "launch launch.txt clk s_in 1.05e-08 1.45e-08 switched_launch_ns" >> checks.txt
-echo "launch launch.txt clk d_in 1.05e-08 1.45e-08 direct_launch_ns" >> checks.txt
-echo "launch launch.txt clk s_in 1.7e-08 2.1e-08 switched_launch_ns" >> checks.txt
-echo "launch launch.txt clk d_in 1.7e-08 2.1e-08 direct_launch_ns" >> checks.txt
-echo "launch launch.txt clk s_in 2.35e-08 2.75e-08 switched_launch_ns" >> checks.txt
-echo "launch launch.txt clk d_in 2.35e-08 2.75e-08 direct_launch_ns" >> checks.txt
-echo "launch launch.txt clk s_in 3e-08 3.4e-08 switched_launch_ns" >> checks.txt
-echo "launch launch.txt clk d_in 3e-08 3.4e-08 direct_launch_ns" >> checks.txt
-echo "launch launch.txt clk s_in 3.65e-08 4.05e-08 switched_launch_ns" >> checks.txt
-echo "launch launch.txt clk d_in 3.65e-08 4.05e-08 direct_launch_ns" >> checks.txt
+echo "launch launch.txt clk s_in 1.28e-08 1.68e-08 switched_launch_ns" >> checks.txt
+echo "launch launch.txt clk d_in 1.28e-08 1.68e-08 direct_launch_ns" >> checks.txt
+echo "launch launch.txt clk s_in 1.72e-08 2.12e-08 switched_launch_ns" >> checks.txt
+echo "launch launch.txt clk d_in 1.72e-08 2.12e-08 direct_launch_ns" >> checks.txt
+echo "launch launch.txt clk s_in 2.16e-08 2.56e-08 switched_launch_ns" >> checks.txt
+echo "launch launch.txt clk d_in 2.16e-08 2.56e-08 direct_launch_ns" >> checks.txt
+echo "launch launch.txt clk s_in 2.6e-08 3e-08 switched_launch_ns" >> checks.txt
+echo "launch launch.txt clk d_in 2.6e-08 3e-08 direct_launch_ns" >> checks.txt
+echo "launch launch.txt clk s_in 3.04e-08 3.44e-08 switched_launch_ns" >> checks.txt
+echo "launch launch.txt clk d_in 3.04e-08 3.44e-08 direct_launch_ns" >> checks.txt
 echo "slowdown switched_launch_ns direct_launch_ns slowdown_pct" >> checks.txt
 .endc
 .end

@@ -6,8 +6,10 @@ hand calculation. Each row below is one fault that the review showed with a fail
 case, then the fix taken and the test or run that covers it. Rows 15 to 19
 came from a second review after the first complete sign-off run, with the
 schematic's measured figures and the kit's Liberty and standard-cell netlists
-as data. Rows 20 to 22 came from a reading of the architecture and the
-specification while the column was first assembled.
+as data. Rows A1 to A3 came from a reading of the architecture and the
+specification while the column was first assembled. Rows 20 to 22 came from a
+third review, of the sleep mode, the registered sequencer and the four-column
+macro, after the fourth complete sign-off run.
 Status says what has been run, at which corners, and what has not.
 
 .. list-table::
@@ -203,7 +205,7 @@ Status says what has been run, at which corners, and what has not.
      - CPU report that CI prints.
      - ``make test`` took 7,402 CPU seconds over all its processes and
        1,216 s on 8 cores (CI run of 78b9e75), before the model and the flow join it.
-   * - 20
+   * - A1
      - Predecoders swapped at the wordline drivers pass benches that write
        only rows whose address halves are equal.
      - Serious
@@ -212,7 +214,7 @@ Status says what has been run, at which corners, and what has not.
        all 16 addresses.
      - column bench; ``tests/test_decoder.py``.
      - Column bench met at every corner (CI run of 78b9e75). Test passes.
-   * - 21
+   * - A2
      - A net that glitches and returns to its old value has no arrival in a
        one-arrival timing model (weights 8, 7, 1, MAC 8 before and after).
      - Serious
@@ -221,7 +223,7 @@ Status says what has been run, at which corners, and what has not.
      - ``tests/test_tree_timing.py`` (the 8 to 8 pair settles at 2.12 ns in
        unit delays).
      - Test passes. The transistor run of this pair waits for the model.
-   * - 22
+   * - A3
      - WE asserted with start launches activation bit 3 while a wordline
        rises, and the first partial sum (weight 8) is captured wrong at ss.
      - Serious
@@ -229,6 +231,48 @@ Status says what has been run, at which corners, and what has not.
        is high. The rule goes into the port table and the datasheet.
      - sequencer bench case.
      - Not built.
+   * - 20
+     - A wake bench that never sleeps. At ss and -40 C the switched domains
+       leak about 70,000 times less than at ff and 125 C, so after a short
+       simulated sleep VDDS and VSST have hardly moved and the wake time
+       measures nothing, while a sequencer that is still powered and in
+       reset holds its outputs low, so a missing clamp passes. Waking from
+       a real sleep discharges the VSST decoupling through the footer into
+       the VSS that the bitcells share, and the footer's gate needs a driver
+       that the block's pins cannot power.
+     - Serious
+     - The wake bench starts asleep with VDDS and VSST set by ``.ic`` to the
+       levels that the standby bench settles to at ff, 1.32 V and 125 C, and
+       the sequencer unpowered. tree_footer has a VDD pin and a gate driver
+       that turns the footer on over about 1 ns.
+     - wake bench at every corner (rows wake_function and wake_time), and
+       the planted sleep fault.
+     - @WAKE_STATUS@
+   * - 21
+     - The header's drop. A header of about 70 um of 0.2 um PMOS is about
+       50 ohm at ss and -40 C, and 40 flip-flops switching on a clock edge
+       draw 1 to 1.5 pC in a few hundred ps, so VDDS sags by 0.1 to 0.3 V
+       as col_in launches and col_mac is captured, while the flow times the
+       sequencer from the 1.08 V Liberty.
+     - Serious
+     - A budget of 30 mV for the drop at ss, met by PMOS decoupling of about
+       20 pF on VDDS and a 70 um header. One MAC's clock edges run on the
+       routed netlist through the header and beside a copy on a direct
+       supply, and the measured slowdown goes into the flow's derate.
+     - ``make header-drop`` (ss, -40 C), recorded in the design notes.
+     - @DROP_STATUS@
+   * - 22
+     - CPU of the macro and its self-test. The run held 10,227 of its
+       11,000 CPU seconds, a four-column function run costs about 1,600 s a
+       corner, and a full March C- on transistors 8,000 to 15,000 s, twice
+       with its planted fault.
+     - Serious
+     - Every new deck is timed once at ss before it lands and goes into the
+       CPU table. The macro's deck uses the column deck's short pattern, the
+       fault classes run in Icarus, and the full March on transistors is a
+       make target whose result is recorded.
+     - CPU report that CI prints.
+     - @CPU_STATUS@
 
 Rows that do not apply
 ----------------------
