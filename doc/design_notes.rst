@@ -2008,17 +2008,44 @@ Energy with the footer
    transition took 3.20 pJ.
 
 Drop of VDDS at a clock edge
-   ``make header-drop`` runs one MAC of the routed sequencer at 6.5 ns through
+   ``make header-drop`` runs one MAC of the routed sequencer at 4.4 ns through
    the header at ss, -40 C, beside a second copy of the same netlist on a
-   direct supply with the same inputs and loads. The worst drop of VDDS was
-   21.5 mV, 1.2 ns after the edge that ends the MAC, when col_in returns low
-   and done rises. The direct copy drew 1.46 mA at its peak and 0.76 pC a
-   cycle. The launch, from the clock port to the last col_in bit at half the
-   supply, was 1.192 ns through the header against 1.165 ns direct, a
-   slowdown of 2.4 %, which must be added to the flow's derate. The run took
-   362 CPU seconds. A sequencer with more flip-flops draws more charge a
-   cycle, and the drop grows in proportion, so the bench must be rerun when
-   the netlist changes.
+   direct supply with the same inputs and loads (start sampled at E0, col_in
+   moving at E1 to E5, col_mac held at 181 so that the capture and the
+   accumulator switch). The launch is the time from the clock port to the last
+   col_in bit at half the supply, the worst of the five edges. Each line below
+   is one run of the bench (``signoff sim signoff/cim_column.toml header_drop
+   --corner ss``, about 630 CPU seconds), with the header cell edited in a
+   scratch copy for the second and third.
+
+   .. list-table:: header_drop, ss, 1.08 V, -40 C, routed sequencer
+      :header-rows: 1
+
+      * - Header, decoupling
+        - Drop (mV)
+        - Launch through the header / direct (ns)
+        - Slowdown
+      * - 70 um, 20 pF (first cut, sized on the unregistered netlist)
+        - 50.6
+        - 0.670 / 0.629
+        - 6.6 %
+      * - 105 um, 40 pF
+        - 31.3
+        - 0.654 / 0.629
+        - 4.0 %
+      * - 140 um, 40 pF (kept)
+        - 26.0
+        - 0.649 / 0.629
+        - 3.2 %
+
+   The direct copy drew 6.8 mA at its peak and 2.45 pC a cycle, three times
+   the 0.76 pC of the unregistered sequencer, because the registered one
+   holds 41 flip-flops and a clock tree of buf_16 cells. At 4.4 ns that is
+   0.56 mA on average, which the 53 ohm of the first header turned into a
+   steady drop of about 30 mV before any clock edge, so the header was
+   widened as well as the decoupling. The kept sizing meets the 30 mV budget,
+   and its 3.2 % slowdown lies within the 5 % that the flow's SDC adds to the
+   derate. The header's off current in sleep doubles to about 0.45 uA.
 
 Switched domains in sleep
    The standby bench starts every run from its operating point with SLEEP
