@@ -25,8 +25,11 @@ v_d1 s_d1 0 pwl(0n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 
 v_d2 s_d2 0 pwl(0n 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
 v_d3 s_d3 0 pwl(0n 0 6n 0 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n 0 26n 0 26.05n 0 31n 0 31.05n 0 36n 0 36.05n 0)
 
-* run the sequencer at 6.5 ns, start sampled at 23 ns, done at 49 ns
-v_seq_clk seq_clk 0 pulse(0 {vdd} 16.5n 50p 50p 3.2n 6.5n)
+* run the sequencer at 6.5 ns, start sampled at 22.9 ns, done at 48.9 ns
+* Its edges sit 0.15 ns clear of the SRAM clock's. d_cosim takes a clock edge again when
+* ngspice rejects the time step after it, and an edge at 29.55 ns, on the SRAM clock's
+* falling edge, was once taken twice, which skipped a bit of the MAC.
+v_seq_clk seq_clk 0 pulse(0 {vdd} 16.3n 50p 50p 3.2n 6.5n)
 v_seq_rst seq_rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 
@@ -82,10 +85,10 @@ echo "sample column.txt q 2.67e-08 3" >> checks.txt
 echo "sample column.txt q 3.17e-08 5" >> checks.txt
 echo "sample column.txt q 3.67e-08 11" >> checks.txt
 echo "sample column.txt q 4.17e-08 4" >> checks.txt
-echo "sample column.txt mac 29.45e-9 120" >> checks.txt
-echo "sample column.txt mac 35.95e-9 23" >> checks.txt
-echo "sample column.txt mac 42.45e-9 0" >> checks.txt
-echo "sample column.txt mac 48.95e-9 75" >> checks.txt
+echo "sample column.txt mac 29.25e-9 120" >> checks.txt
+echo "sample column.txt mac 35.75e-9 23" >> checks.txt
+echo "sample column.txt mac 42.25e-9 0" >> checks.txt
+echo "sample column.txt mac 48.75e-9 75" >> checks.txt
 echo "sample column.txt result 49.9e-9 1127" >> checks.txt
 .endc
 .end

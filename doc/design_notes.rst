@@ -1845,3 +1845,13 @@ Inputs that move in sleep
    collapsed sequencer for many ns (1.6 uA 1 ns after the edge and still
    0.28 uA 6 ns after), against 0.018 uA in the settled state. Each input
    level now has a run and an operating point of its own.
+
+Sequencer clock taken twice in the column bench
+   With the clamps and the footer in the column, the column bench at tt
+   returned 1515 in place of 1127. The result went from 0 to 360 in one step
+   at the sequencer's clock edge at 29.55 ns, so the RTL captured the first
+   partial sum twice and skipped bit 2. That edge fell on the SRAM clock's
+   falling edge, and d_cosim cannot take back a Verilog event when ngspice
+   rejects the time step that follows it. The sequencer's clock now runs
+   0.2 ns earlier, 0.15 ns clear of every SRAM clock edge, with the samples
+   moved with it, and the bench gives 0 wrong bits at tt and ss.
