@@ -1715,7 +1715,9 @@ since the tree draws its current over about 2 ns, longer than the capacitor
 can carry it. The delay therefore follows the footer's width. The
 architecture's trial gave 0.02 ns for 100 um, which would leak about 0.7 uA
 in sleep, so 70 um sits at both budgets. The MAC delay row was already missed
-at 3.63 ns, and the footer takes it to 3.66 ns.
+at 3.63 ns, and the footer takes it to 3.66 ns. At ss and 125 C the pair takes
+3.628 ns with the footer against 3.59 ns before it, with a peak bounce of
+9.8 mV on the pair and 40.7 mV on the all-ones MAC.
 
 Energy with the footer
    The energy bench at tt gave 3.49 pJ with the footer in place, against
@@ -1854,4 +1856,6 @@ Sequencer clock taken twice in the column bench
    falling edge, and d_cosim cannot take back a Verilog event when ngspice
    rejects the time step that follows it. The sequencer's clock now runs
    0.2 ns earlier, 0.15 ns clear of every SRAM clock edge, with the samples
-   moved with it, and the bench gives 0 wrong bits at tt and ss.
+   moved with it, and the bench gives 0 wrong bits at all five corners
+   (``signoff sim signoff/cim_column.toml column --corner tt``, and ss, ff, sf
+   and fs).
