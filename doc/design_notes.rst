@@ -1716,7 +1716,7 @@ can carry it. The delay therefore follows the footer's width. The
 architecture's trial gave 0.02 ns for 100 um, which would leak about 0.7 uA
 in sleep, so 70 um sits at both budgets. The MAC delay row was already missed
 at 3.63 ns, and the footer takes it to 3.66 ns. At ss and 125 C the pair takes
-3.628 ns with the footer against 3.59 ns before it, with a peak bounce of
+3.628 ns with the footer against 3.59 ns in the CI run of 55e6759, with a peak bounce of
 9.8 mV on the pair and 40.7 mV on the all-ones MAC.
 
 Energy with the footer
