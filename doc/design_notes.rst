@@ -2165,8 +2165,9 @@ Sequencer clock taken twice in the column bench
    at the sequencer's clock edge at 29.55 ns, so the RTL captured the first
    partial sum twice and skipped bit 2. That edge fell on the SRAM clock's
    falling edge, and d_cosim cannot take back a Verilog event when ngspice
-   rejects the time step that follows it. The sequencer's clock now runs
-   0.2 ns earlier, 0.15 ns clear of every SRAM clock edge, with the samples
-   moved with it, and the bench gives 0 wrong bits at all five corners
-   (``signoff sim signoff/cim_column.toml column --corner tt``, and ss, ff, sf
-   and fs).
+   rejects the time step that follows it. The sequencer's clock was moved
+   0.2 ns earlier, 0.15 ns clear of every SRAM clock edge, and the bench then
+   gave 0 wrong bits at all five corners. That was the unregistered sequencer
+   at 6.5 ns. With the registered one at 4.4 ns the sequencer's edges (18.6 ns
+   and every 4.4 ns after) lie at least 0.2 ns clear of every SRAM clock
+   edge.
