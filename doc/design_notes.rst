@@ -2049,6 +2049,14 @@ Drop of VDDS at a clock edge
    and its 3.2 % slowdown lies within the 5 % that the flow's SDC adds to the
    derate. The header's off current in sleep doubles to about 0.45 uA.
 
+   The flow was run once more at 4.3 ns with the derate's header share set to
+   3.5 % in place of the 5 % budget (``NUM_CORES=2 flow/run_flow.sh`` in a
+   scratch copy, launch budget 0.69 ns). It routed with no violation, and
+   setup slack was 0.015 ns at slow and -0.020 ns at fast, where the capture
+   of col_mac against the fixed 3.68 ns of the column binds and the derate
+   moves little. 4.4 ns therefore stays the shortest period with the measured
+   slowdown too.
+
 Switched domains in sleep
    The standby bench starts every run from its operating point with SLEEP
    high, where the capacitors are open, so VDDS and VSST begin at the levels
