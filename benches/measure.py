@@ -62,6 +62,14 @@ def value_at(times, signal, when):
     return signal[-1]
 
 
+def named_signal(columns, name):
+    """Return one signal by its node or vector name."""
+    signal = columns.get(f"v({name})", columns.get(name))
+    if signal is None:
+        raise MeasureError(f"signal {name} is not in the waveform file")
+    return signal
+
+
 def wrong_bits(got, expected):
     return bin(got ^ expected).count("1")
 
@@ -93,6 +101,55 @@ def settle_time(columns, bus, start, stop, threshold):
     crossings = [last_crossing(times, signal, start, stop, threshold) for signal in bus_bits(columns, bus)]
     crossings = [c for c in crossings if c is not None]
     return max(crossings) - start if crossings else 0.0
+
+
+def high_bits(columns, bus, when, level):
+    """Number of bus bits above level at one time."""
+    times = columns["time"]
+    return sum(1 for signal in bus_bits(columns, bus) if value_at(times, signal, when) > level)
+
+
+def first_fall(times, signal, threshold):
+    """Time of the first falling crossing of threshold, or None."""
+    for index in range(1, len(times)):
+        v0, v1 = signal[index - 1], signal[index]
+        if v0 > threshold >= v1:
+            t0, t1 = times[index - 1], times[index]
+            return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
+    return None
+
+
+def entry_time(times, signal, start, stop, level, above):
+    """Time after start from which the signal stays on its side of level up to stop, or None."""
+    inside = value_at(times, signal, stop) > level if above else value_at(times, signal, stop) < level
+    if not inside:
+        return None
+    crossing = last_crossing(times, signal, start, stop, level)
+    return start if crossing is None else crossing
+
+
+def wake_time(columns, sleep, supply, ground, stop, vdd):
+    """Time from the falling SLEEP edge until the switched supply is above 95 % of vdd
+    and the switched ground below 5 %, both up to stop; None if either is not."""
+    times = columns["time"]
+    edge = first_fall(times, named_signal(columns, sleep), vdd / 2)
+    if edge is None or edge >= stop:
+        raise MeasureError(f"{sleep} does not fall before {stop:g}")
+    supply_in = entry_time(times, named_signal(columns, supply), edge, stop, 0.95 * vdd, True)
+    ground_in = entry_time(times, named_signal(columns, ground), edge, stop, 0.05 * vdd, False)
+    if supply_in is None or ground_in is None:
+        return None
+    return max(supply_in, ground_in) - edge
+
+
+def peak_value(columns, name, start, stop):
+    """Largest value of a signal inside [start, stop]."""
+    times = columns["time"]
+    signal = named_signal(columns, name)
+    if start >= stop:
+        raise MeasureError(f"the window of {name} from {start:g} to {stop:g} is empty")
+    inside = [value for time, value in zip(times, signal) if start < time < stop]
+    return max(inside + [value_at(times, signal, start), value_at(times, signal, stop)])
 
 
 def run_checks(folder):
@@ -132,6 +189,24 @@ def run_checks(folder):
                 got = bus_value(columns, bus, when, threshold)
                 print(f"sample {bus} at {when * 1e9:.2f} ns: {got}, expected {expected}")
                 errors += wrong_bits(got, expected)
+            elif kind == "low" and len(fields) == 5:
+                bus, when, fraction = fields[2], float(fields[3]), float(fields[4])
+                level = fraction * vdd
+                got = high_bits(columns, bus, when, level)
+                print(f"low {bus} at {when * 1e9:.2f} ns: {got} bits above {level * 1e3:.0f} mV")
+                errors += got
+            elif kind == "wake" and len(fields) == 6:
+                sleep, supply, ground, stop = fields[2], fields[3], fields[4], float(fields[5])
+                delay = wake_time(columns, sleep, supply, ground, stop, vdd)
+                shown = "not settled" if delay is None else f"{delay * 1e9:.3f} ns"
+                print(f"wake from {sleep} until {stop * 1e9:.2f} ns: {shown}")
+                figure = FAIL_NS if delay is None else delay * 1e9
+                worst["wake_ns"] = max(worst.get("wake_ns", figure), figure)
+            elif kind == "peak" and len(fields) == 6:
+                signal, start, stop, figure = fields[2], float(fields[3]), float(fields[4]), fields[5]
+                value = peak_value(columns, signal, start, stop)
+                print(f"peak {signal} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns: {value:g}")
+                worst[figure] = max(worst.get(figure, value), value)
             elif kind == "settle" and len(fields) == 6:
                 bus, start, stop, expected = fields[2], float(fields[3]), float(fields[4]), int(fields[5])
                 got = bus_value(columns, bus, stop, threshold)
@@ -153,6 +228,14 @@ def run_checks(folder):
     return figures
 
 
+def asks_for_wake(folder):
+    """True when the checks file holds a wake line, read leniently."""
+    check_file = Path(folder) / "checks.txt"
+    if not check_file.is_file():
+        return False
+    return any(line.split()[:1] == ["wake"] for line in check_file.read_text(errors="replace").splitlines())
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", argv[1] if len(argv) > 1 else ".")
     try:
@@ -161,6 +244,8 @@ def main(argv):
         print(f"measure: {error}")
         print("errors = 999")
         print(f"delay_ns = {FAIL_NS}")
+        if asks_for_wake(folder):
+            print(f"wake_ns = {FAIL_NS}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

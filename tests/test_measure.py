@@ -94,3 +94,92 @@ def test_script_exits_nonzero_with_failing_figures(tmp_path):
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "errors = 999" in result.stdout
+
+
+def wake_folder(tmp_path, checks):
+    shutil.copy(CASES / "wake.txt", tmp_path / "wake.txt")
+    shutil.copy(CASES / "glitch.txt", tmp_path / "glitch.txt")
+    (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
+    return tmp_path
+
+
+@pytest.mark.parametrize("fraction, expected", [("0.6", 0), ("0.3", 1), ("0.2", 2)])
+def test_low_counts_bits_above_the_level(tmp_path, fraction, expected):
+    print(f"checking the bits above {fraction} of the supply at 1.5 ns")
+    # at 1.5 ns mac0 is at 0.25 and mac1 at 0.5 of the supply
+    folder = wake_folder(tmp_path, f"low glitch.txt mac 1.5e-9 {fraction}\n")
+    assert measure.run_checks(folder)["errors"] == expected
+
+
+def test_wake_waits_for_the_ground_to_stay_low(tmp_path):
+    print("checking a wake whose ground bounces out of its band once")
+    # SLEEP falls through half supply at 1.1 ns, the supply stays above 95 % from
+    # 3.5 ns and the ground below 5 % from 5.5 ns, after a bounce at 4.5 to 5.5 ns
+    folder = wake_folder(tmp_path, "wake wake.txt sleep vdds vsst 7e-9\n")
+    assert measure.run_checks(folder)["wake_ns"] == pytest.approx(4.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("lines", [
+    ["wake wake.txt sleep vdds vsst 7e-9\n", "wake wake.txt sleep vdds_slow vsst_fast 7e-9\n"],
+    ["wake wake.txt sleep vdds_slow vsst_fast 7e-9\n", "wake wake.txt sleep vdds vsst 7e-9\n"],
+])
+def test_wake_takes_the_later_rail_and_the_worst_line(tmp_path, lines):
+    print("checking the later rail of each wake and the worst of two wakes")
+    # the slow supply enters its band at 6.5 ns, after the fast ground at 2.5 ns
+    folder = wake_folder(tmp_path, "".join(lines))
+    assert measure.run_checks(folder)["wake_ns"] == pytest.approx(5.4, abs=1e-6)
+
+
+def test_wake_counts_a_dip_before_its_stop(tmp_path):
+    print("checking that a supply dip before the stop time moves the wake")
+    # the supply dips below 95 % from 7.5 to 8.5 ns
+    folder = wake_folder(tmp_path, "wake wake.txt sleep vdds vsst 9.5e-9\n")
+    assert measure.run_checks(folder)["wake_ns"] == pytest.approx(7.4, abs=1e-6)
+
+
+def test_wake_unsettled_at_its_stop_fails(tmp_path):
+    print("checking that a ground still out of its band at the stop time fails")
+    folder = wake_folder(tmp_path, "wake wake.txt sleep vdds vsst 5e-9\n")
+    assert measure.run_checks(folder)["wake_ns"] == measure.FAIL_NS
+
+
+def test_peak_of_one_window(tmp_path):
+    print("checking the peak current before 4 ns")
+    # the current peaks at 20 mA at 2 ns and at 30 mA at 5 ns
+    folder = wake_folder(tmp_path, "peak wake.txt supply_ma 0 4e-9 peak_ma\n")
+    assert measure.run_checks(folder)["peak_ma"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("windows", [("0 4e-9", "1e-9 7e-9"), ("1e-9 7e-9", "0 4e-9")])
+def test_peak_takes_the_worst_window_in_either_order(tmp_path, windows):
+    print(f"checking the worst peak of the windows {windows}")
+    lines = "".join(f"peak wake.txt supply_ma {window} peak_ma\n" for window in windows)
+    folder = wake_folder(tmp_path, lines)
+    assert measure.run_checks(folder)["peak_ma"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("checks, message", [
+    ("wake wake.txt sleep vdds ground 7e-9\n", "not in the waveform"),
+    ("wake wake.txt vdds vdds vsst 7e-9\n", "does not fall"),
+    ("wake wake.txt sleep vdds vsst 1e-9\n", "does not fall"),
+    ("wake wake.txt sleep vdds vsst\n", "cannot read"),
+    ("wake wake.txt sleep vdds vsst 12e-9\n", "outside the waveform"),
+    ("peak wake.txt supply_ma 4e-9 2e-9 peak_ma\n", "empty"),
+    ("peak wake.txt current 0 4e-9 peak_ma\n", "not in the waveform"),
+    ("low glitch.txt mac 1e-9 low\n", "could not convert"),
+])
+def test_garbled_wake_checks_fail(tmp_path, checks, message):
+    print(f"checking that a garbled wake check fails: {message}")
+    folder = wake_folder(tmp_path, checks)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.run_checks(folder)
+
+
+def test_script_fails_the_wake_time_when_it_cannot_measure(tmp_path):
+    print("checking the script's failing figures for a wake with no waveform")
+    (tmp_path / "checks.txt").write_text("vdd 1.08\nwake missing.txt sleep vdds vsst 7e-9\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), str(tmp_path)],
+                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "errors = 999" in result.stdout
+    assert f"wake_ns = {measure.FAIL_NS}" in result.stdout
