@@ -48,7 +48,8 @@ v_d s_d 0 0
 * At ss, -40 C the operating point of a domain held at a partial level by leakage
 * alone did not converge within 17 CPU minutes. A 100 MOhm shunt on every node
 * (10 nA at 1 V, below 0.5 % of the wake current) gives each node a path, and the
-* operating point then takes about 150 CPU s there. KLU halves the solve time.
+* operating point then takes about 150 CPU s there. KLU solves the IP about
+* twice as fast as the default solver.
 .ic v(xip.vdds)={vdds_sleep} v(xip.xcol.vsst)={vsst_sleep}
 
 .option klu rshunt=1e8

@@ -1845,3 +1845,200 @@ Inputs that move in sleep
    collapsed sequencer for many ns (1.6 uA 1 ns after the edge and still
    0.28 uA 6 ns after), against 0.018 uA in the settled state. Each input
    level now has a run and an operating point of its own.
+
+Wake bench
+----------
+
+The wake bench (``benches/wake.sp`` on ``benches/ip_fixture.sp``) runs the
+whole IP, ``cim_ip``, at every corner: the extracted array, the schematic
+column with its footer and clamps, the header and the routed sequencer on the
+kit's standard-cell transistor netlists. Every host input comes through a
+1 kOhm source and two bench inverters, and every output of the IP carries a
+bench inverter and 3 fF. The bench supplies have their own sources, so the
+``vdd`` and ``vss`` sources carry only the IP's current.
+
+The run starts asleep, with SLEEP high, both clocks and rst_n low, and the
+pattern 9 3 14 7 0 12 5 10 15 6 1 11 4 13 8 2 in rows 0 to 15 by ``.ic``.
+VDDS and VSST start at 1.11 % and 95.59 % of the corner's supply, the share
+that the operating point of the ``sleep_rails`` bench gives at ff, 1.32 V,
+125 C (14.69 mV and 1.2618 V, ``signoff sim signoff/cim_column.toml
+sleep_rails --corner ff``, 2.79 uA drawn by the IP). The levels are scaled
+because at the corners with 1.08 V a VSST of 1.26 V would sit above VDD.
+Leakage at ss is about 70,000 times lower than at ff, so the rails hold these
+levels through the run, and the wake is timed from a real sleep.
+
+.. list-table:: Steps and checks of the wake bench (sequencer of 6.5 ns)
+   :header-rows: 1
+
+   * - Time (ns)
+     - Step
+     - Check
+   * - 1.8
+     - asleep
+     - IN0..IN15 at the column's pins, result, busy and done below 5 % of VDD
+   * - 2.0
+     - SLEEP falls through its driver
+     - ``wake_ns`` from SLEEP at 50 % until VDDS stays above 95 % and VSST
+       below 5 % of VDD, up to E0; ``peak_ma`` and ``ground_peak_ma``, the
+       peak currents in ``vdd`` and ``vss`` over the same window
+   * - 22.5
+     - rst_n rises, 20.5 ns after the edge of SLEEP's source
+     -
+   * - 23 and 28
+     - SRAM reads of rows 3 and 14 (weights 7 and 8, so every Q bit moves)
+     - Q 4.7 ns after each edge
+   * - 24
+     - E0 samples start, busy rises, col_in takes bit 3 of x
+     - MAC 0 just before the launch edge, busy high half a period after E0
+   * - 30.5
+     - E1 captures the MAC of bit 3
+     - MAC of bit 3 (60) at the capture time at slow before E1
+
+The checks go through ``benches/measure.py``, whose ``low``, ``wake`` and
+``peak`` lines were added for this bench. A rail that has not settled by E0
+gives ``wake_ns = 99``, and a waveform that cannot be read fails both
+rows (``errors = 999``, ``wake_ns = 99``). The registered sequencer needs only the parameters ``period``,
+``launch_edge`` and ``capture`` of the deck (4.4 ns, 1 and -0.1 ns), which
+move the start, the MAC check and the stop time with it. The result of the
+whole 4-bit MAC is not checked, because its four more cycles would add about
+a third to a run that is already above its CPU aim. The column bench checks
+the result.
+
+Results
+~~~~~~~
+
+One run of ``signoff sim signoff/cim_column.toml wake --corner X --out
+build/wake/wake_X`` at each corner, extracted array and schematic periphery.
+The CPU time is the ``Total analysis time`` that the run's ``rusage``
+printed.
+
+.. list-table:: wake bench, the IP from a settled sleep
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns (ns)
+     - peak_ma, vdd (mA)
+     - ground_peak_ma, vss (mA)
+     - errors
+     - CPU (s)
+   * - tt
+     - 4.20
+     - 14.30
+     - 14.20
+     - 0
+     - 171
+   * - ss
+     - 5.00
+     - 9.20
+     - 9.12
+     - 0
+     - 298
+   * - ff
+     - 3.81
+     - 19.71
+     - 19.58
+     - 0
+     - 206
+   * - sf
+     - 4.39
+     - 11.40
+     - 11.32
+     - 0
+     - 341
+   * - fs
+     - 5.57
+     - 9.40
+     - 9.33
+     - 0
+     - 187
+
+Both rows are met at every corner, with at least 14 ns to spare on the 20 ns
+of the wake. VDDS is the later rail at every corner (3.8 to 5.6 ns after
+SLEEP, slowest at fs, where the header's PMOS is slow and hot), while VSST is
+below 5 % of VDD 1.5 to 2.5 ns after SLEEP. The peak current is highest at ff (19.7 mA), where the
+header charges the 20 pF on VDDS through its lowest resistance. It is drawn
+from ``vdd`` and returns through ``vss`` almost whole, because the VSST
+decoupling sits between VDD and VSST and the footer empties it into VSS.
+
+CPU
+~~~
+
+A run takes 171 to 341 CPU seconds, against an aim of about 100 s, and the
+five corners take 1,203 s. At ss about half of it is the operating point
+(152 s in a run of the same deck stopped at 0.2 ns), which does not come down
+further with KLU and the node shunt below. The bench runs once a corner for
+both of its rows, and its planted fault reruns it at every corner, so it adds
+about 2,400 CPU seconds to a sign-off run.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/footer_driver_input.patch`` wires the input of the footer's
+gate driver to VSST in place of SLEEP. In sleep VSST is high, so the driver
+keeps the footer off, and lowering SLEEP changes nothing: VSST stays near VDD,
+``wake_ns`` prints 99 and every MAC bit reads 1. The fault is entered against
+``wake_time``. On a patched copy of the project (``patch -p1``, then the same
+``signoff sim`` command) the rows gave these figures:
+
+.. list-table:: wake bench with the footer driver on VSST
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns (ns)
+     - errors
+     - CPU (s)
+   * - tt
+     - 99
+     - 12
+     - 164
+   * - ss
+     - 99
+     - 12
+     - 298
+   * - ff
+     - 99
+     - 12
+     - 174
+   * - sf
+     - 99
+     - 12
+     - 307
+   * - fs
+     - 99
+     - 12
+     - 176
+
+A clamp fault was not chosen, because the bench cannot see a missing clamp.
+Asleep, VDDS sits at 12 to 15 mV, so every output of the sequencer is low
+with or without its clamp. A clamp with its gate on a net that is high when
+awake would fight an output stage several times its width, and was not tried.
+
+Wake bench failures
+~~~~~~~~~~~~~~~~~~~
+
+Operating point of the sleeping IP at ss
+   With VDDS and VSST held by ``.ic`` at their sleep levels, the operating
+   point at ss, -40 C had not converged after 14 CPU minutes with the default
+   solver, and a run with the weights by ``.nodeset`` gave up after 17 minutes.
+   With KLU it failed in about 100 s, with a singular matrix at a noise node of
+   an array device once dynamic gmin stepping had failed. The same deck with
+   the rails held at VDD and VSS converged in 36 s, and VDDS held at 0.1 V
+   failed as well, so the domains held at a partial level are the cause. The
+   deck now sets ``.option klu rshunt=1e8``: 10 nA at 1 V on every node, which
+   gives each floating node a path and adds about 40 uA to the supply current,
+   under 0.5 % of the peak of the wake. The operating point then converges in
+   about 150 s at ss. ``gmin=1e-10`` alone did not help.
+
+No operating point with uic
+   Starting the transient from ``.ic`` alone (``uic``), with SLEEP, the
+   wordlines, their enable and the bitlines set as well, stopped at the first
+   time point with "Timestep too small" after a singular matrix at the gate
+   node of an array device, with either solver. The bench keeps the operating
+   point.
+
+First run over its CPU aim
+   The first run at ss, with three reads and the whole 4-bit MAC to done over
+   54 ns, took 468 CPU seconds with the default solver on a stand-in IP without
+   switches. Two reads, the MAC of bit 3 alone, a stop at 33 ns, a maximum
+   step of 0.5 ns while the IP is quiet and KLU took the run with the switches
+   to 298 s at ss.
