@@ -12,12 +12,11 @@ Wake of the IP from a settled sleep
 
 * host timing
 * SLEEP falls at 2 ns, and rst_n rises once the 20 ns wake budget has passed.
-* The first clock edge E0 samples start. The routed sequencer of today drives
-* col_in from E0, so the MAC of bit 3 is captured on E1, and col_mac must be
-* stable by the capture time at slow before that edge. The registered sequencer
-* takes period=4.4n launch_edge=1 capture=-0.1n.
+* The first clock edge E0 samples start. The sequencer launches col_in from E1,
+* so the MAC of bit 3 is captured on E2, and col_mac must be stable by the
+* capture time at slow before that edge (-0.1 ns, after it).
 .param sleep_fall=2n wake_budget=20n first_edge=24n
-.param period=6.5n launch_edge=0 capture=1.513n
+.param period=4.4n launch_edge=1 capture=-0.1n
 .csparam sleep_fall={sleep_fall} first_edge={first_edge}
 .csparam period={period} launch_edge={launch_edge} capture={capture}
 
