@@ -2201,7 +2201,7 @@ because at the corners with 1.08 V a VSST of 1.26 V would sit above VDD.
 Leakage at ss is about 70,000 times lower than at ff, so the rails hold these
 levels through the run, and the wake is timed from a real sleep.
 
-.. list-table:: Steps and checks of the wake bench (sequencer of 6.5 ns)
+.. list-table:: Steps and checks of the wake bench (registered sequencer at 4.4 ns)
    :header-rows: 1
 
    * - Time (ns)
@@ -2222,18 +2222,22 @@ levels through the run, and the wake is timed from a real sleep.
      - SRAM reads of rows 3 and 14 (weights 7 and 8, so every Q bit moves)
      - Q 4.7 ns after each edge
    * - 24
-     - E0 samples start, busy rises, col_in takes bit 3 of x
-     - MAC 0 just before the launch edge, busy high half a period after E0
-   * - 30.5
-     - E1 captures the MAC of bit 3
-     - MAC of bit 3 (60) at the capture time at slow before E1
+     - E0 samples start, busy rises
+     - busy high half a period after E0
+   * - 28.4
+     - E1, col_in takes bit 3 of x
+     - MAC 0 just before E1
+   * - 32.8
+     - E2 captures the MAC of bit 3
+     - MAC of bit 3 (60) at the capture time at slow (0.1 ns after E2)
 
 The checks go through ``benches/measure.py``, whose ``low``, ``wake`` and
 ``peak`` lines were added for this bench. A rail that has not settled by E0
 gives ``wake_ns = 99``, and a waveform that cannot be read fails both
-rows (``errors = 999``, ``wake_ns = 99``). The registered sequencer needs only the parameters ``period``,
-``launch_edge`` and ``capture`` of the deck (4.4 ns, 1 and -0.1 ns), which
-move the start, the MAC check and the stop time with it. The result of the
+rows (``errors = 999``, ``wake_ns = 99``). The bench was first written for the
+unregistered sequencer at 6.5 ns. The parameters ``period``, ``launch_edge``
+and ``capture`` of the deck (now 4.4 ns, 1 and -0.1 ns) move the start, the
+MAC check and the stop time with the sequencer. The result of the
 whole 4-bit MAC is not checked, because its four more cycles would add about
 a third to a run that is already above its CPU aim. The column bench checks
 the result.
@@ -2241,10 +2245,12 @@ the result.
 Results
 ~~~~~~~
 
-One run of ``signoff sim signoff/cim_column.toml wake --corner X --out
-build/wake/wake_X`` at each corner, extracted array and schematic periphery.
-The CPU time is the ``Total analysis time`` that the run's ``rusage``
-printed.
+One run of ``signoff sim signoff/cim_column.toml wake --corner X`` at each
+corner, extracted array and schematic periphery, with the registered
+sequencer, the 140 um header and its 40 pF (section "Drop of VDDS at a clock
+edge"). The CPU time is the user time of the whole command. The first runs,
+with the unregistered sequencer and the 70 um header with 20 pF, gave 3.8 to
+5.6 ns, 9.2 to 19.7 mA and 171 to 341 s.
 
 .. list-table:: wake bench, the IP from a settled sleep
    :header-rows: 1
@@ -2256,53 +2262,55 @@ printed.
      - errors
      - CPU (s)
    * - tt
-     - 4.20
-     - 14.30
-     - 14.20
+     - 4.63
+     - 19.33
+     - 19.20
      - 0
-     - 171
+     - 213
    * - ss
-     - 5.00
-     - 9.20
-     - 9.12
+     - 5.72
+     - 12.48
+     - 12.38
      - 0
-     - 298
+     - 300
    * - ff
-     - 3.81
-     - 19.71
-     - 19.58
+     - 4.09
+     - 26.29
+     - 26.11
      - 0
-     - 206
+     - 219
    * - sf
-     - 4.39
-     - 11.40
-     - 11.32
+     - 5.03
+     - 15.38
+     - 15.27
      - 0
-     - 341
+     - 413
    * - fs
-     - 5.57
-     - 9.40
-     - 9.33
+     - 6.07
+     - 12.67
+     - 12.58
      - 0
-     - 187
+     - 226
 
-Both rows are met at every corner, with at least 14 ns to spare on the 20 ns
-of the wake. VDDS is the later rail at every corner (3.8 to 5.6 ns after
-SLEEP, slowest at fs, where the header's PMOS is slow and hot), while VSST is
-below 5 % of VDD 1.5 to 2.5 ns after SLEEP. The peak current is highest at ff (19.7 mA), where the
-header charges the 20 pF on VDDS through its lowest resistance. It is drawn
-from ``vdd`` and returns through ``vss`` almost whole, because the VSST
-decoupling sits between VDD and VSST and the footer empties it into VSS.
+Both rows are met at every corner, with at least 13 ns to spare on the 20 ns
+of the wake. VDDS is the later rail at every corner (slowest at fs, where the
+header's PMOS is slow and hot), while VSST is below 5 % of VDD about 2 ns
+after SLEEP. The peak current is highest at ff (26.3 mA), where the header
+charges the 40 pF on VDDS through its lowest resistance. It is drawn from
+``vdd`` and returns through ``vss`` almost whole, because the VSST decoupling
+sits between VDD and VSST and the footer empties it into VSS.
 
 CPU
 ~~~
 
-A run takes 171 to 341 CPU seconds, against an aim of about 100 s, and the
-five corners take 1,203 s. At ss about half of it is the operating point
+A run takes 213 to 413 CPU seconds, against an aim of about 100 s, and the
+five corners take about 1,370 s. At ss about half of it is the operating point
 (152 s in a run of the same deck stopped at 0.2 ns), which does not come down
 further with KLU and the node shunt below. The bench runs once a corner for
-both of its rows, and its planted fault reruns it at every corner, so it adds
-about 2,400 CPU seconds to a sign-off run.
+its rows, and its planted fault reruns it at ff alone (row
+wake_from_settled_sleep), so it adds about 1,600 CPU seconds to a sign-off
+run. Aimed at wake_time, the fault would have rerun all five corners for
+another 1,400 s.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -2311,8 +2319,11 @@ Planted fault
 gate driver to VSST in place of SLEEP. In sleep VSST is high, so the driver
 keeps the footer off, and lowering SLEEP changes nothing: VSST stays near VDD,
 ``wake_ns`` prints 99 and every MAC bit reads 1. The fault is entered against
-``wake_time``. On a patched copy of the project (``patch -p1``, then the same
-``signoff sim`` command) the rows gave these figures:
+``wake_from_settled_sleep``, the wake row at ff, where the bench starts from
+that corner's own settled rails. On a patched copy of the project (``patch
+-p1``, then the same ``signoff sim`` command) the first cut of the bench gave
+the figures below. With the registered sequencer and the kept header the
+patched copy gave ``wake_ns = 99`` and 10 wrong bits at ss.
 
 .. list-table:: wake bench with the footer driver on VSST
    :header-rows: 1
