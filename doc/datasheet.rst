@@ -9,9 +9,12 @@ forms the sum and restores the logic level at every stage. An SRAM port
 writes and reads the weights one row at a time. A bit-serial sequencer feeds
 sixteen 4-bit activations to the column, most significant bit first, and
 shift-accumulates the four partial sums into a 12-bit result, 0 to 3600.
+A sleep mode switches off the sequencer and the adder tree and keeps every
+weight.
 
 ::
 
+    SLEEP --> header (sequencer), footer (adder tree), clamps on IN and the outputs
     x[63:0] start clk rst_n       A0..A3 WE D0..D3 CLK
         |     |    |    |             |    |    |     |
     +-----------------------+    +---------------------+
@@ -33,7 +36,7 @@ drivers, the adder tree and the SRAM periphery stay schematic (hand-written
 SPICE with estimated wire loads and junction areas). "Routed" means the
 sequencer's routed gate-level netlist on the kit's standard-cell transistor
 netlists. "Model" means the Python timing model. Unless another run is named,
-the figures come from the CI run of commit 55e6759 (2026-12-22), that is
+the figures come from the CI run of commit 063b858 (2026-12-22), that is
 ``signoff run signoff/cim_column.toml`` on a fresh clone. The per-corner
 figures are in that run's ``build/signoff/cim_column/spec/values.csv``.
 
@@ -56,7 +59,7 @@ Operating conditions
      - 27 C
      - 125 C
    * - Sequencer clock period (clk)
-     - 6.5 ns
+     - 4.4 ns
      -
      -
    * - SRAM clock period (CLK), 50 % duty cycle
@@ -83,6 +86,10 @@ The column
    * - VDD, VSS
      - supply
      - core supply and ground
+   * - SLEEP
+     - input
+     - high in sleep: the sequencer and the adder tree lose their supply,
+       IN0 to IN15, result, busy and done are held low, the weights are kept
    * - IN0 to IN15
      - input
      - activation bit of row r
@@ -141,19 +148,18 @@ The sequencer
      - from MAC0 to MAC7
    * - result[11:0]
      - output
-     - sum over r of x_r times W_r, 0 to 3600, valid while done is high and
-       held until the first capture of the next MAC
+     - sum over r of x_r times W_r, 0 to 3600, valid from the edge that
+       raises done and held until E3 of the next MAC
    * - busy
      - output
-     - high from the edge that samples start until the edge of the last
-       capture
+     - high from the edge that samples start (E0) until E6
    * - done
      - output
      - high for one cycle when result is valid
 
 WE must be low at the clk edge that samples start as well as while busy is
-high. A write changes a weight, and with it MAC, during the CLK high phase, so
-a write on the start edge would change the first partial sum.
+high, because a write changes a weight, and with it MAC, during the CLK high
+phase. The sequencer's testbench flags a write on the start edge.
 
 Operation
 ---------
@@ -167,34 +173,35 @@ last IN edge, or after the write that changed a weight, whichever is later.
 The NOR of each bitcell senses only the complementary storage node, so neither
 computing nor an SRAM read disturbs a stored weight or the MAC.
 
-A MAC of 4-bit activations takes five clk cycles. The edge that samples start
-(E0) raises busy, and col_in then presents bit 3 of every activation. Each of
-the next four edges captures col_mac into the accumulator (acc = 2 acc + MAC)
-and moves col_in to the next bit. The bit is selected by a Gray-coded 2-bit
-count, so only one select line changes at a step. After the capture of bit 0
-at E4, busy falls, col_in returns low and done is high for one cycle with the
-result. A new start may be sampled on the edge where done is high.
+A MAC of 4-bit activations takes six clk cycles. The edge that samples start
+(E0) raises busy. col_in leaves sixteen flip-flops, takes bit 3 of every
+activation at E1 and the next bit at each of the three edges after, and
+returns low at E5. col_mac is captured in eight flip-flops at E2 to E5, one
+edge after each bit was launched, and the accumulator adds each captured sum
+one edge later (acc = 2 acc + sum). At E6 busy falls, done is high for one
+cycle and result holds the sum. A new start may be sampled on the edge where
+done is high.
 
 ::
 
-    clk      _/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__
-              E0    E1    E2    E3    E4
-    start    /~~~~\________________________________
-    busy     ___/~~~~~~~~~~~~~~~~~~~~~~~~~\________
-    col_in   ___<bit 3 ><bit 2 ><bit 1 ><bit 0 >___
-    col_mac  ______<MAC3 ><MAC2 ><MAC1 ><MAC0 >____
-    done     _____________________________/~~~~\___
-    result   -------------------------------<sum>--
-    WE       _______________________________________  low from E0 to E4
+    clk      _/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__
+              E0    E1    E2    E3    E4    E5    E6
+    start    /~~~~\__________________________________________
+    busy     ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
+    col_in   _________<bit 3 ><bit 2 ><bit 1 ><bit 0 >________
+    col_mac  ____________<MAC3 ><MAC2 ><MAC1 ><MAC0 >_________
+    done     _________________________________________/~~~~\_
+    result   -----------------------------------------<sum >-
+    WE       ___________________________________________________  low from E0 to E6
 
 Each bit has one clk period less the sequencer's launch (clk to col_in
-settled) and capture (col_mac to the accumulator's setup) for the column to
-settle. At the slow corner of the routed sequencer these are 1.462 ns and
-1.513 ns, so the column has 3.525 ns. The worst MAC delay at ss, 3.63 ns,
-does not fit, so the 6.5 ns period is not enough at the slow corner for the
-worst vector pair. Note that the column bench's own 4-bit MAC passes at every
-corner with these delays, because its activations do not hit that pair. At
-every other corner the worst MAC delay (2.95 ns at fs) fits.
+settled) and capture (col_mac before the capture edge) for the column to
+settle. At the slow corner of the routed sequencer these are 0.686 ns and
+-0.100 ns (the capture flip-flops' clock arrives after the clock port's
+edge), so at 4.4 ns the column has 3.81 ns. The flow holds that against
+3.68 ns, the worst MAC delay at ss with the footer's budget, with a derate
+of 0.95 early and 1.10 late. The late derate carries 5 % for the header's
+drop at a clock edge, which slows the sequencer by 3.2 % at ss.
 
 SRAM access
 ~~~~~~~~~~~
@@ -215,13 +222,46 @@ returns. Change A, WE and D while CLK is low.
     WL0      ______________________/~~~~~~\_________
     Q        ===========================X  row 0  ==  access time after CLK
 
-Standby
-~~~~~~~
+Sleep
+~~~~~
 
-In standby you stop both clocks low. The sequencer then holds col_in, and so
-every IN, low whatever x is. The bitlines stay precharged and the weights are
-kept. The standby figure below holds the SRAM port's inputs and x all low and
-all high.
+Standby is sleep. SLEEP high switches off the sequencer's supply (VDDS, through
+a PMOS header) and the ground of the adder tree and the product drivers (VSST,
+through an NMOS footer), and NMOS clamps hold IN0 to IN15, result, busy and
+done low, so that no floating node of a switched domain reaches a gate that
+stays powered. The bitcells, the precharge devices, the wordline drivers, the
+input drivers and the SRAM port stay on VDD, so the wordlines stay low, the
+bitlines stay precharged and every weight is kept.
+
+To enter sleep:
+
+#. Wait for done, or for busy low.
+#. Stop clk and CLK low.
+#. Hold rst_n low.
+#. Raise SLEEP.
+
+To leave it:
+
+#. Lower SLEEP, with rst_n still low and both clocks stopped.
+#. Wait the wake time, 6.1 ns (fs) at the slowest corner (budget 20 ns).
+#. Release rst_n. A MAC may start on the next clk edge, and an SRAM access on
+   the next CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Kept
+     - Lost
+   * - Sleep
+     - every weight (the bitcell array and its wordlines stay on VDD)
+     - the accumulator, result, busy and done (the sequencer is off and its
+       outputs are clamped low), MAC0 to MAC7, Q0 to Q3
+
+The wake time runs from SLEEP's fall until VDDS is above 95 % and VSST below
+5 % of VDD. VSST settles in about 2 ns, and VDDS, which recharges the header's
+40 pF, sets the wake time. While waking, the IP draws up to 26.3 mA from VDD
+(ff), almost all of which returns through VSS.
 
 Characteristics
 ---------------
@@ -252,15 +292,15 @@ or the statistic that the row names.
      - extracted array, RTL sequencer through d_cosim
    * - MAC delay, worst of 0 to 240, 240 to 0 and the model's worst pair, -40 / 125 C (ns)
      - 3
-     - 2.22 / 2.33
-     - 3.63 / 3.59
-     - 1.51 / 1.66
-     - 2.85 / 2.80
-     - 2.95 / 2.93
+     - 2.25 / 2.36
+     - 3.66 / 3.63
+     - 1.52 / 1.68
+     - 2.88 / 2.84
+     - 2.98 / 2.96
      - extracted array
    * - MAC energy, all-ones after all-zeros (pJ)
      - 6
-     - 3.54
+     - 3.49
      - 
      - 
      - 
@@ -306,11 +346,11 @@ or the statistic that the row names.
      - 1.67
      - 1.79
      - extracted array
-   * - Standby leakage of the IP (uA)
+   * - Standby leakage of the IP asleep (uA)
      - 5
      - 
      - 
-     - 10.37
+     - 3.10
      - 
      - 
      - extracted array, routed sequencer
@@ -322,82 +362,126 @@ or the statistic that the row names.
      - 0
      - 0
      - extracted array
+   * - Wake from sleep, wrong bits (project row: clamps asleep, two read-backs, first partial sum)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array, routed sequencer
+   * - Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (ns, project row)
+     - 20
+     - 4.63
+     - 5.72
+     - 4.09
+     - 5.03
+     - 6.07
+     - extracted array, routed sequencer
+   * - Peak supply current while waking (mA, printed)
+     - 
+     - 19.3
+     - 12.5
+     - 26.3
+     - 15.4
+     - 12.7
+     - extracted array, routed sequencer
    * - Model against transistors, worse of two samples (%)
      - 15
-     - 3.8
-     - 6.3
-     - 26.3
-     - 11.3
-     - 11.3
+     - 4.6
+     - 5.9
+     - 26.8
+     - 12.1
+     - 12.0
      - model and extracted array
    * - Model MAC delay of its worst pair, two samples (ns)
      - 3 (fs only)
-     - 2.17, 2.18
+     - 2.18, 2.17
      - 3.43, 3.43
      - 1.62, 1.62
-     - 2.71, 2.72
+     - 2.72, 2.71
      - 2.60, 2.82
      - model
 
-The rows that miss their limit are the MAC delay at ss, the standby leakage
-and the model's agreement at ff. They are listed in ``signoff/pending`` and in
+The rows that miss their limit are the MAC delay at ss and the model's
+agreement at ff. They are listed in ``signoff/pending`` and in
 the design notes with their attempts. The stretch rows (MAC delay of 2 ns at
 ss and -40 C, no timing error over 100,000 vectors at 400 MHz) are missed
-(3.63 ns and 99,996 errors).
+(3.66 ns and 99,986 errors).
 
 Leakage
 ~~~~~~~
 
-Standby leakage at ff, 1.32 V and 125 C, with both clocks stopped low, the
-sequencer reset and idle and every IN low. "Low" and "high" are the levels
-at which A, WE, D and x are held. The column is the extracted array with the
-schematic periphery and tree, the sequencer its routed netlist on the kit's
-standard-cell transistor netlists.
+Leakage asleep at ff, 1.32 V and 125 C, with SLEEP high, both clocks stopped
+low and rst_n low. "Low" and "high" are the levels at which A, WE, D, x and
+start are held. VDDS and VSST start from the levels at which leakage settles
+them (14.5 to 14.8 mV and 1.262 V). "VDD" is what stays powered (array, SRAM
+port, input drivers, clamps and the footer's gate driver), "tree" the current
+through the footer and "sequencer" the current through the header. The column
+is the extracted array with the schematic periphery, tree and switches, the
+sequencer its routed netlist on the kit's standard-cell transistor netlists
+(the standby bench of the CI run named above, whose log gives each run).
 
 .. list-table::
    :header-rows: 1
 
    * - Weights, inputs of the IP
-     - Column (uA)
+     - VDD (uA)
+     - Tree (uA)
      - Sequencer (uA)
+     - Inputs (uA)
      - IP (uA)
    * - all 15, low
-     - 4.93
-     - 4.47
-     - 9.40
+     - 2.09
+     - 0.48
+     - 0.44
+     - 0
+     - 3.02
    * - all 15, high
-     - 5.00
-     - 5.38
-     - 10.37
+     - 2.15
+     - 0.48
+     - 0.44
+     - 0.02
+     - 3.10
    * - all 0, low
-     - 4.26
-     - 4.47
-     - 8.73
+     - 1.42
+     - 0.48
+     - 0.44
+     - 0
+     - 2.34
    * - all 0, high
-     - 4.32
-     - 5.38
-     - 9.70
+     - 1.48
+     - 0.48
+     - 0.44
+     - 0.02
+     - 2.43
    * - random, low
-     - 4.60
-     - 4.47
-     - 9.07
+     - 1.76
+     - 0.48
+     - 0.44
+     - 0
+     - 2.68
    * - random, high
-     - 4.66
-     - 5.38
-     - 10.04
+     - 1.82
+     - 0.48
+     - 0.44
+     - 0.02
+     - 2.76
 
-The IP misses the specification's 5 uA by a factor of two. The sequencer's
-16 flip-flops alone leak about 1.2 uA, and its multiplexers, select decode
-and adder about 2 uA.
+Awake and idle, with SLEEP low, both clocks stopped, every weight 15 and the
+inputs high, the IP leaks 21.5 uA in the same run. The registered sequencer
+alone leaks 10.3 to 11.1 uA there, and the gate leakage of the 3600 um2 of
+PMOS decoupling adds about 2 uA.
 
 Sequencer timing
 ~~~~~~~~~~~~~~~~
 
 The sequencer is synthesised and routed by the kit's stock OpenROAD flow
-(``flow/run_flow.sh``) at a 6.5 ns clock, and timed in OpenSTA with the
-routed parasitics, one corner at a time, with a 5 % derate. Launch is the
-clk edge to the last col_in bit settled, and capture is how long before the
-capture edge col_mac must be stable.
+(``flow/run_flow.sh``) at a 4.4 ns clock, and timed in OpenSTA with the
+routed parasitics, one corner at a time, with a derate of 0.95 early and
+1.10 late (5 %, and 5 % for the header's drop). Launch is the clk edge to the
+last col_in bit settled, and capture is how long before the capture edge
+col_mac must be stable. At 4.3 ns the flow misses setup at fast.
 
 .. list-table::
    :header-rows: 1
@@ -408,23 +492,19 @@ capture edge col_mac must be stable.
      - Launch (ns)
      - Capture (ns)
    * - slow, 1.08 V, 125 C
-     - 0.038
-     - 0.138
-     - 1.462
-     - 1.513
+     - 0.044
+     - 0.281
+     - 0.686
+     - -0.100
    * - fast, 1.32 V, -40 C
-     - 0.890
-     - 0.186
-     - 0.610
-     - 0.630
+     - 0.044
+     - 0.117
+     - 0.297
+     - -0.054
 
-The routed design has no violation and holds 207 cells. The testbench
-(200 MACs) and the reset test report no failure and no unknown output.
-
-Note that synthesis maps the Gray-coded select into AOI gates on four decoded
-selects, so a col_in whose two bits are both 1 can pulse low between bits in
-the routed netlist. The pulse ends before the launch time above, so the
-capture is not affected, but the column switches for it.
+The routed design has no violation and holds 310 cells, 41 of them
+flip-flops. The testbench (200 MACs) and the reset test report no failure and
+no unknown output. col_in leaves flip-flops, so it changes once a bit.
 
 Timing model
 ~~~~~~~~~~~~
@@ -445,30 +525,30 @@ IN0 falling while IN1 and IN2 rise) that the transistors do not show.
      - Agreement (%)
    * - tt, 1 / 2
      - 2.179 / 2.173
-     - 2.265 / 2.212
-     - 3.8 / 1.8
+     - 2.284 / 2.186
+     - 4.6 / 0.6
    * - ss, 1 / 2
      - 3.433 / 3.426
-     - 3.607 / 3.655
-     - 4.8 / 6.3
+     - 3.648 / 3.624
+     - 5.9 / 5.5
    * - ff, 1 / 2
      - 1.619 / 1.616
-     - 1.599 / 1.280
-     - 1.2 / 26.3
+     - 1.630 / 1.274
+     - 0.7 / 26.8
    * - sf, 1 / 2
      - 2.719 / 2.707
-     - 2.738 / 2.433
-     - 0.7 / 11.3
+     - 2.424 / 2.717
+     - 12.1 / 0.4
    * - fs, 1 / 2
      - 2.597 / 2.819
-     - 2.926 / 2.935
-     - 11.3 / 4.0
+     - 2.951 / 2.927
+     - 12.0 / 3.7
 
-At 400 MHz the clock less the launch and capture above leaves the column
--0.475 ns, so the model counts 99,996 of 100,000 random vectors as errors at
-ss (every vector whose MAC moves). The column needs a period of at least
-6.6 ns at ss (3.63 ns of MAC delay plus launch and capture) for the worst
-vector pair.
+At 400 MHz the clock less the launch (0.686 ns) and capture (-0.100 ns) at
+slow leaves the column 1.91 ns, so the model counts 99,986 of 100,000 random
+vectors as errors at ss. The column needs a period of at least 4.25 ns at ss
+(3.66 ns of MAC delay with the footer, plus launch and capture) for the worst
+vector pair, and the sequencer is signed off at 4.4 ns.
 
 Energy
 ~~~~~~
@@ -484,10 +564,10 @@ extracted array.
      - Energy (pJ)
      - Run
    * - all-zeros to all-ones, weight 15 in every row
-     - 3.54
+     - 3.49
      - energy bench, CI run
    * - all-ones to all-zeros
-     - 3.22
+     - 3.20
      - energy bench, CI run
    * - 4-bit MAC of the column bench: idle to bit 3 (all rows)
      - 2.51

@@ -143,11 +143,14 @@ Status says what has been run, at which corners, and what has not.
        misses its 1.0 ns too, and a binary counter pulses every col_in
        between bits 2 and 1.
      - Serious
-     - A 6.5 ns period from the kit's slow Liberty (launch 1.5, column 3.0,
-       capture 2.0 ns), a Gray-coded bit counter, and col_in not registered.
+     - First a 6.5 ns period with a Gray-coded bit counter and col_in not
+       registered. Since the sleep mode, col_in leaves sixteen flip-flops
+       and col_mac is captured in eight before the accumulate, at 4.4 ns.
      - flow rows at slow and fast with the 5 % derate; sequencer bench case
        that checks col_in changes once per bit.
-     - Not built.
+     - Met at 4.4 ns: launch 0.686 ns and capture -0.100 ns at slow, no
+       violation and no negative slack at slow and fast (flow bench), and
+       the sequencer bench passes.
    * - 16
      - The standby row is the IP's, the column and the sequencer together.
        The column leaks 4.93 uA and a sequencer of 16 kit flip-flops with its
@@ -163,8 +166,9 @@ Status says what has been run, at which corners, and what has not.
      - standby bench at ff, 1.32 V, 125 C.
      - Attempt 1 (bitcell pull-downs and access devices) brought the column
        alone from 4.93 to 4.82 uA on the schematic (design notes), and the
-       extracted array gives 4.81 uA. The sequencer and the inputs-high
-       state are not in the bench yet.
+       extracted array gives 4.81 uA. With the sequencer and the inputs-high
+       state in the bench the IP leaked 10.37 uA. The sleep mode (header,
+       footer and clamps) took the IP to 3.10 uA at ff (CI run of 063b858) at ff.
    * - 17
      - A gdstk reference carries no instance name, so the extraction names
        the cells in file order and unlabelled Q and QB get names from their
@@ -230,7 +234,8 @@ Status says what has been run, at which corners, and what has not.
      - WE must be low at the edge that samples start, as well as while busy
        is high. The rule goes into the port table and the datasheet.
      - sequencer bench case.
-     - Not built.
+     - Built. The sequencer bench drives a write on the start edge, which
+       the column model flags, and passes.
    * - 20
      - A wake bench that never sleeps. At ss and -40 C the switched domains
        leak about 70,000 times less than at ff and 125 C, so after a short
@@ -247,7 +252,12 @@ Status says what has been run, at which corners, and what has not.
        that turns the footer on over about 1 ns.
      - wake bench at every corner (rows wake_function and wake_time), and
        the planted sleep fault.
-     - @WAKE_STATUS@
+     - Met. The wake bench gave 4.09 to 6.07 ns and 0 wrong bits at every
+       corner, with a peak current of 26.3 mA at ff (CI run of 063b858), and
+       the planted footer fault gave 99 ns (not settled) in the same run's
+       fault check at ff. A missing clamp is not caught, because the
+       sequencer's outputs sit at the 12 to 15 mV of the collapsed VDDS
+       with or without it.
    * - 21
      - The header's drop. A header of about 70 um of 0.2 um PMOS is about
        50 ohm at ss and -40 C, and 40 flip-flops switching on a clock edge
@@ -260,7 +270,10 @@ Status says what has been run, at which corners, and what has not.
        routed netlist through the header and beside a copy on a direct
        supply, and the measured slowdown goes into the flow's derate.
      - ``make header-drop`` (ss, -40 C), recorded in the design notes.
-     - @DROP_STATUS@
+     - Met. The first cut (70 um, 20 pF) dropped 50.6 mV on the registered
+       sequencer. 140 um and 40 pF drop 26.0 mV and slow the launch by
+       3.2 %, within the 5 % that the SDC adds to the derate (``make
+       header-drop`` at ss, -40 C). It is not a CI row.
    * - 22
      - CPU of the macro and its self-test. The run held 10,227 of its
        11,000 CPU seconds, a four-column function run costs about 1,600 s a
@@ -272,7 +285,11 @@ Status says what has been run, at which corners, and what has not.
        fault classes run in Icarus, and the full March on transistors is a
        make target whose result is recorded.
      - CPU report that CI prints.
-     - @CPU_STATUS@
+     - For this part: the wake bench was timed at every corner before it
+       landed (213 to 413 CPU s), the column bench went from about 600 to
+       about 200 to 480 s a corner, and the planted footer fault reruns one
+       corner. ``make test`` took 10,724 CPU seconds (CI run of 063b858).
+       The macro and its self-test are not built.
 
 Rows that do not apply
 ----------------------

@@ -35,7 +35,7 @@ figure at every corner.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a fresh clone of
-commit 55e6759, 2026-12-22), that is from `signoff run` on the three
+commit 063b858, 2026-12-22), that is from `signoff run` on the three
 configurations in `signoff/`, unless another run is named. "Extracted" means
 that the bench simulated the extracted layout of the bitcell or the array,
 while the drivers, the adder tree and the SRAM periphery stay schematic
@@ -49,54 +49,84 @@ samples.
 | Row of the specification | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
 | Function: writes, read-backs, idle MAC and a 4-bit MAC of the sequencer (wrong bits) | 0 | 0 | every corner | met | extracted array, RTL sequencer through d_cosim |
-| MAC delay, input edge to last output bit settled | 3 ns | 3.63 ns | ss, -40 C, model's worst pair | missed, pending | extracted array |
-| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 3.63 ns | ss, -40 C | missed (stretch) | extracted array |
-| Energy, all-ones MAC after all-zeros | 6 pJ | 3.54 pJ | tt | met | extracted array |
+| MAC delay, input edge to last output bit settled | 3 ns | 3.66 ns | ss, -40 C, model's worst pair | missed, pending | extracted array |
+| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 3.66 ns | ss, -40 C | missed (stretch) | extracted array |
+| Energy, all-ones MAC after all-zeros | 6 pJ | 3.49 pJ | tt | met | extracted array |
 | Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 129.7 mV | ff, 125 C (mean 171 mV), ss, -40 C (sigma 10.4 mV) | met | extracted cell |
 | Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met | extracted cell |
 | Read access, clock edge to latched data (10 samples) | 3 ns | 1.96 ns | ss | met | extracted array |
-| Standby leakage of the IP, ff, 1.32 V, 125 C | 5 uA | 10.37 uA | all weights 15, inputs high | missed, pending (out of reach) | extracted array, routed sequencer |
-| Model MAC delay against the transistors | 15 % | 26.3 % | ff, sample 2 | missed, pending | model against extracted array |
-| Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,996 | ss | missed (stretch) | model |
+| Standby leakage of the IP asleep, ff, 1.32 V, 125 C | 5 uA | 3.10 uA | all weights 15, inputs high | met | extracted array, routed sequencer |
+| Model MAC delay against the transistors | 15 % | 26.8 % | ff, sample 2 | missed, pending | model against extracted array |
+| Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,986 | ss | missed (stretch) | model |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 | Icarus | met | RTL |
 | Sequencer routing violations | 0 | 0 | | met | routed |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.038 and 0.138 ns | slow | met | routed |
+| Sequencer setup and hold slack, slow and fast, 5 % derate and 5 % for the header | 0 ns | 0.044 and 0.117 ns | slow (setup), fast (hold) | met | routed |
 | SRAM port function (project row) | 0 | 0 | every corner | met | extracted array |
+| Wake from sleep, wrong bits, and wake time (project rows, 0 and 20 ns) | 0, 20 ns | 0, 6.07 ns | every corner, fs | met | extracted array, routed sequencer |
 | Model MAC delay of its worst pair at fs (project row) | 3 ns | 2.82 ns | fs, sample 2 | met | model |
 
-Three rows are not met, and each stands in `signoff/pending` with its reason.
-The mac bench now runs the worst vector pair of the timing model's own
-search, which ripples a carry through every level of the tree, and that pair
-needs 3.6 ns at ss. The MAC delay row was met with the pair of a unit-delay
-search, which sees no hazard, so the row is missed for the first time by the
-bench's wider cover, and the ripple-carry tree of identical cells has no
-sizing left that closes the gap. The standby row now covers the whole IP, and
-the routed sequencer alone leaks more than its limit. The model's agreement
-misses at ff on one mismatch sample, where the model times a pulse that the
-transistors do not pass. The design notes (`doc/design_notes.rst`) record the
-attempts for each.
+Two rows are not met, and each stands in `signoff/pending` with its reason.
+The mac bench runs the worst vector pair of the timing model's own search,
+which ripples a carry through every level of the tree, and that pair needs
+3.66 ns at ss with the tree's sleep footer (3.63 ns without it). The
+ripple-carry tree of identical cells has had no sizing yet that closes the
+gap. The model's agreement misses at ff on one mismatch sample, where the
+model times a pulse that the transistors do not pass. The design notes
+(`doc/design_notes.rst`) record the attempts for each. The standby row is met
+with the sleep mode (section "Sleep").
 
-The project adds one row of its own on the SRAM port and one on the model
-(its MAC delay at fs, which the planted carry fault moves). The all-ones MAC
+The project adds rows of its own on the SRAM port, on the model (its MAC
+delay at fs, which the planted carry fault moves) and on the wake from sleep
+(errors and wake time at every corner, and the wake time at ff, where the
+bench starts from that corner's own settled sleep and the planted footer
+fault is aimed). The all-ones MAC
 with weight 15 in every row (240) is the mac bench's first run.
 
 | Corner | MAC delay, -40 / 125 C (ns) | Read access (ns) | Write (ns) | Model against transistors, samples 1 / 2 |
 |---|---|---|---|---|
-| tt | 2.22 / 2.33 | 1.38 | 0.27 | 3.8 / 1.8 % |
-| ss | 3.63 / 3.59 | 1.96 | 0.35 | 4.8 / 6.3 % |
-| ff | 1.51 / 1.66 | 1.10 | 0.22 | 1.2 / 26.3 % |
-| sf | 2.85 / 2.80 | 1.67 | 0.33 | 0.7 / 11.3 % |
-| fs | 2.95 / 2.93 | 1.79 | 0.25 | 11.3 / 4.0 % |
-
-The standby figure splits into 5.00 uA for the column and 5.38 uA for the
-sequencer with every weight 15 and the inputs high, and 4.93 and 4.47 uA with
-the inputs low.
+| tt | 2.25 / 2.36 | 1.38 | 0.27 | 4.6 / 0.6 % |
+| ss | 3.66 / 3.63 | 1.96 | 0.35 | 5.9 / 5.5 % |
+| ff | 1.52 / 1.68 | 1.10 | 0.22 | 0.7 / 26.8 % |
+| sf | 2.88 / 2.84 | 1.67 | 0.33 | 12.1 / 0.4 % |
+| fs | 2.98 / 2.96 | 1.79 | 0.25 | 12.0 / 3.7 % |
 
 The column holds no feedback amplifier and no self-biased block. The sense
 amplifier is a clocked latch that is reset in every cycle, so the
 specification's stability and start-up rows do not apply. The column uses no
 resistor or capacitor device of the kit, so there is no crossing of passives
 against transistors.
+
+## Sleep
+
+Standby is sleep. With both clocks stopped low and rst_n low, SLEEP high
+switches off the sequencer's supply VDDS through a PMOS header
+(`cells/sleep_header.sp`, 140 um of 0.2 um PMOS with 40 pF of PMOS
+decoupling) and the ground VSST of the adder tree and the product drivers
+through an NMOS footer (`cells/tree_footer.sp`, 70 um of minimum-length NMOS
+with a gate driver that turns it on over about 1 ns and 5 pF of decoupling),
+while NMOS clamps (`cells/clamp.sp`) hold IN0 to IN15, result, busy and done
+low. The bitcells, the precharge devices, the wordline drivers, the input
+drivers and the SRAM port stay on VDD, so every weight is kept, and the
+accumulator, result, MAC and Q are lost. To wake, lower SLEEP with rst_n still
+low, wait the wake time and release rst_n. `top/cim_ip.sp` is the whole IP
+with the sequencer's routed netlist behind its header.
+
+| Figure | Value | Run |
+|---|---|---|
+| Standby leakage, ff, 1.32 V, 125 C, worst pattern (limit 5 uA) | 3.10 uA (all weights 15, inputs high) | CI run named above |
+| Leakage awake and idle, same corner | 21.5 uA | CI run named above (standby bench) |
+| Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 4.09 to 6.07 ns (ff to fs) | CI run named above |
+| Peak supply current while waking | 26.3 mA (ff), 12.5 mA (ss) | CI run named above |
+| Drop of VDDS at a clock edge of one MAC, ss, -40 C (budget 30 mV) | 26.0 mV, launch 3.2 % slower than on a direct supply | `make header-drop` |
+| MAC delay cost of the footer, mac bench's pair, ss, -40 C (budget 0.05 ns) | 0.036 ns (3.627 to 3.663 ns) | `signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40`, with and without the footer |
+
+The wake bench (`benches/wake.sp`) starts asleep from the rails that leakage
+settles to at ff, checks every clamped output low, lowers SLEEP, times the
+wake and the peak current, releases the reset, reads back two rows written
+before sleep and checks the first partial sum of a MAC. The planted fault
+`tests/faults/footer_driver_input.patch` feeds the footer's gate driver from
+VSST in place of SLEEP, so that the footer never turns on, and the wake bench
+catches it. All figures are from schematic switches on the extracted array.
 
 ## Sequencer
 
@@ -182,7 +212,7 @@ and Q and QB are labelled in the cell.
 
 | Figure, extracted layout | Value | Run |
 |---|---|---|
-| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 55e6759, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
+| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 063b858, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
 | Area of the cell and of the array | 20.9 and 1,222.5 um2 | the same runs |
 | Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV (ff) | `signoff run signoff/bitcell.toml` in that CI run |
 | IN to P of the farthest cell, ss, -40 C (bound 0.27 ns) | 0.191 ns (0.176 ns in a `signoff sim` run on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` in that CI run |
@@ -199,11 +229,14 @@ redraws `doc/bitcell.png` and `doc/bitcell_array.png` from the GDS.
 ## Run time
 
 CI runs the stock ngspice build. In the CI run above, `make test` took
-1,492 s of wall time on 8 cores and 10,064 CPU seconds (9,968 user and 96
+1,762 s of wall time on 8 cores and 10,724 CPU seconds (10,620 user and 104
 system) over all its processes, within the 11,000 s that keep CI inside two
-hours on 2 cores. The ngspice decks of the column's configuration took 7,532
-CPU seconds, of which the column bench took 3,064 (717 s at its longest
-corner) and the mac bench 1,869. The model bench and the flow are commands,
+hours on 2 cores, with little to spare. The ngspice decks of the column's
+configuration took 7,710 CPU seconds: mac 1,996, wake 1,426, column 1,292
+(480 s at its longest corner, ss), read 1,228, write 604, standby 505, port
+483, energy 98 and rsnm 79. The column bench runs at the simulator's default
+reltol and trtol, which took a run from about 600 to about 200 CPU seconds
+with the same sampled levels. The model bench and the flow are commands,
 which the bench report does not list, and are in the whole run's figure.
 CI prints the CPU time of every deck bench from the ngspice logs
 (`benches/cpu_report.py`) and the whole run's CPU time.
