@@ -2387,3 +2387,41 @@ First run over its CPU aim
    switches. Two reads, the MAC of bit 3 alone, a stop at 33 ns, a maximum
    step of 0.5 ns while the IP is quiet and KLU took the run with the switches
    to 298 s at ss.
+
+Column bench run time
+---------------------
+
+The column bench held 3,241 of the sign-off run's CPU seconds, about 600 s a
+corner, because its d_cosim bridges make ngspice lower trtol from 7 to 1 for
+the whole circuit, and the project's reltol of 1e-4 applies to it too. The
+bench checks sampled logic levels only, so it now runs at the simulator's
+defaults (``.option reltol=1e-3`` in the deck and ``set xtrtol=7`` before the
+transient). One run at ss of the same deck, before the sleep mode, gave these
+figures (plain ngspice on the deck of ``signoff sim signoff/cim_column.toml
+column --corner ss``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Analysis time (s)
+     - Time points
+     - Wrong bits
+   * - reltol 1e-4, trtol 1
+     - 582
+     - 4,032
+     - 0
+   * - reltol 1e-4, trtol 7
+     - 384
+     - 2,008
+     - 0
+   * - reltol 1e-3, trtol 7 (kept)
+     - 183
+     - 962
+     - 0
+
+The operating point takes about 52 s of each. Every sample of the three runs
+was the same. With the sleep mode and the registered sequencer the bench took
+1,292 CPU seconds over the five corners in the CI run of 063b858, 480 s of it
+at ss, where the footer and the clamps were first in the deck. The mac bench,
+which times edges, keeps the project's tight settings.
