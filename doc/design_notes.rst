@@ -2425,3 +2425,42 @@ was the same. With the sleep mode and the registered sequencer the bench took
 1,292 CPU seconds over the five corners in the CI run of 063b858, 480 s of it
 at ss, where the footer and the clamps were first in the deck. The mac bench,
 which times edges, keeps the project's tight settings.
+
+Entry into sleep
+----------------
+
+``make sleep-entry`` runs ``benches/sleep_entry.sp`` at ff and ss, outside
+CI. The IP starts awake and idle from its operating point (both clocks low,
+rst_n low, SLEEP low, the wake bench's weight pattern by ``.ic``), and SLEEP
+rises through its driver at 2 ns. The run checks IN0..IN15, result, busy and
+done below 5 % of VDD before and 10 ns after the edge, and rows 3 and 14
+(weights 7 and 8) at the array's Q nodes at both times. One run of
+``signoff sim signoff/cim_column.toml sleep_entry --corner X`` at each
+corner gave these figures:
+
+.. list-table:: sleep_entry, extracted array, schematic column and switches, routed sequencer
+   :header-rows: 1
+
+   * - Corner
+     - Wrong bits
+     - Peak supply current after SLEEP rises (mA)
+     - VDDS, VSST 10 ns after SLEEP rises (V)
+     - CPU (s)
+   * - ff, 1.32 V, 125 C
+     - 0
+     - 0.030
+     - 1.3206, -0.0002
+     - 64
+   * - ss, 1.08 V, -40 C
+     - 0
+     - 0.020
+     - 1.0824, -0.0040
+     - 74
+
+The switches turn off without a glitch on any clamped output and without
+disturbing a weight. The rails then move by leakage alone. SLEEP's edge
+couples VDDS about 1 mV above VDD through the header's gate and VSST a few
+mV below VSS through the footer's, and from there VDDS falls and VSST rises
+over microseconds at ff (and far more slowly at ss) to the levels of the
+standby bench's operating point. That drift is not simulated, which is why
+the standby and wake benches start from the settled levels.
