@@ -273,6 +273,7 @@ means that every failing item is listed in `signoff/pending`.
 | `make glitch-pair` | runs the 8/7/1 glitch pair on the compute path against the model, outside CI |
 | `make mac4-energy` | takes the energy of one 4-bit MAC of the column bench at tt, outside CI |
 | `make header-drop` | runs one MAC of the routed sequencer through its sleep header at ss and prints the drop of VDDS and the launch slowdown, outside CI |
+| `make sleep-entry` | runs the entry into sleep from a settled awake IP at ff and ss and checks the clamped outputs and two rows of weights, outside CI |
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
 | `make pair` | repeats the unit-delay search of the longest sensitised pair, which the tree's test reads |
