@@ -63,11 +63,11 @@ def value_at(times, signal, when):
     return signal[-1]
 
 
-def named_signal(columns, name):
+def named_signal(columns, name, kind="signal"):
     """Return one signal by its node or vector name."""
     signal = columns.get(f"v({name})", columns.get(name))
     if signal is None:
-        raise MeasureError(f"signal {name} is not in the waveform file")
+        raise MeasureError(f"{kind} {name} is not in the waveform file")
     return signal
 
 
@@ -173,9 +173,7 @@ def launch_time(columns, clock, bus, start, stop, threshold):
     Returns (clock edge, delay), with the delay None when no bit moves after the edge.
     """
     times = columns["time"]
-    signal = columns.get(f"v({clock})", columns.get(clock))
-    if signal is None:
-        raise MeasureError(f"clock {clock} is not in the waveform file")
+    signal = named_signal(columns, clock, "clock")
     edge = first_rise(times, signal, start, stop, threshold)
     if edge is None:
         raise MeasureError(f"clock {clock} does not rise between {start:g} and {stop:g}")
