@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop sleep-entry sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop sequencer-bench flow sequencer-netlist clean
 
 all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -75,10 +75,6 @@ glitch-pair: layout
 # Run one MAC's clock edges on the routed sequencer through its header at ss, outside CI
 header-drop:
 	signoff sim signoff/cim_column.toml header_drop --corner ss --out build/header_drop
-
-# Run the entry into sleep from a settled awake IP at ff and ss, outside CI
-sleep-entry:
-	signoff sim signoff/cim_column.toml sleep_entry --corner ff,ss --out build/sleep_entry
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt

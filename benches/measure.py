@@ -129,18 +129,21 @@ def entry_time(times, signal, start, stop, level, above):
     return start if crossing is None else crossing
 
 
-def wake_time(columns, sleep, supply, ground, stop, vdd):
-    """Time from the falling SLEEP edge until the switched supply is above 95 % of vdd
-    and the switched ground below 5 %, both up to stop; None if either is not."""
+def switch_times(columns, sleep, supply, ground, stop, vdd, waking):
+    """Times from the SLEEP edge until the switched supply and ground are back inside
+    their 5 % bands of the rails (waking, SLEEP falls) or out of them (going to sleep,
+    SLEEP rises), each for good up to stop; None for a rail that is not."""
     times = columns["time"]
-    edge = first_fall(times, named_signal(columns, sleep), vdd / 2)
+    signal = named_signal(columns, sleep)
+    if waking:
+        edge = first_fall(times, signal, vdd / 2)
+    else:
+        edge = first_rise(times, signal, times[0], stop, vdd / 2)
     if edge is None or edge >= stop:
-        raise MeasureError(f"{sleep} does not fall before {stop:g}")
-    supply_in = entry_time(times, named_signal(columns, supply), edge, stop, 0.95 * vdd, True)
-    ground_in = entry_time(times, named_signal(columns, ground), edge, stop, 0.05 * vdd, False)
-    if supply_in is None or ground_in is None:
-        return None
-    return max(supply_in, ground_in) - edge
+        raise MeasureError(f"{sleep} does not {'fall' if waking else 'rise'} before {stop:g}")
+    supply_time = entry_time(times, named_signal(columns, supply), edge, stop, 0.95 * vdd, waking)
+    ground_time = entry_time(times, named_signal(columns, ground), edge, stop, 0.05 * vdd, not waking)
+    return [None if time is None else time - edge for time in (supply_time, ground_time)]
 
 
 def peak_value(columns, name, start, stop):
@@ -236,13 +239,18 @@ def run_checks(folder):
                 got = high_bits(columns, bus, when, level)
                 print(f"low {bus} at {when * 1e9:.2f} ns: {got} bits above {level * 1e3:.0f} mV")
                 errors += got
-            elif kind == "wake" and len(fields) == 6:
+            elif kind in ("wake", "entry") and len(fields) == 6:
                 sleep, supply, ground, stop = fields[2], fields[3], fields[4], float(fields[5])
-                delay = wake_time(columns, sleep, supply, ground, stop, vdd)
-                shown = "not settled" if delay is None else f"{delay * 1e9:.3f} ns"
-                print(f"wake from {sleep} until {stop * 1e9:.2f} ns: {shown}")
-                figure = FAIL_NS if delay is None else delay * 1e9
-                worst["wake_ns"] = max(worst.get("wake_ns", figure), figure)
+                waking = kind == "wake"
+                rails = switch_times(columns, sleep, supply, ground, stop, vdd, waking)
+                shown = ", ".join(f"{rail} {'not settled' if time is None else f'{time * 1e9:.3f} ns'}"
+                                  for rail, time in zip((supply, ground), rails))
+                print(f"{kind} from {sleep} until {stop * 1e9:.2f} ns: {shown}")
+                figure = FAIL_NS if None in rails else max(rails) * 1e9
+                name = "wake_ns" if waking else "entry_ns"
+                worst[name] = max(worst.get(name, figure), figure)
+                if not waking:
+                    errors += rails.count(None)
             elif kind == "peak" and len(fields) == 6:
                 signal, start, stop, figure = fields[2], float(fields[3]), float(fields[4]), fields[5]
                 value = peak_value(columns, signal, start, stop)

@@ -238,6 +238,57 @@ def test_garbled_wake_checks_fail(tmp_path, checks, message):
         measure.run_checks(folder)
 
 
+def entry_folder(tmp_path, checks):
+    shutil.copy(CASES / "entry.txt", tmp_path / "entry.txt")
+    (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
+    return tmp_path
+
+
+def test_entry_times_the_later_rail_out_of_its_band(tmp_path):
+    print("checking the entry into sleep: SLEEP up at 1.1 ns, VDDS out at 6.1 ns, VSST at 12.25 ns")
+    figures = measure.run_checks(entry_folder(tmp_path, "entry entry.txt sleep vdds vsst 21e-9\n"))
+    assert figures["entry_ns"] == pytest.approx(11.15, abs=1e-6)
+    assert figures["errors"] == 0
+
+
+@pytest.mark.parametrize("lines", [
+    ["entry entry.txt sleep vdds vsst_early 21e-9\n", "entry entry.txt sleep vdds_fast vsst_slow 21e-9\n"],
+    ["entry entry.txt sleep vdds_fast vsst_slow 21e-9\n", "entry entry.txt sleep vdds vsst_early 21e-9\n"],
+])
+def test_entry_takes_the_later_rail_and_the_worst_line(tmp_path, lines):
+    print("checking the later rail of each entry (supply, then ground) and the worst of two")
+    # vdds leaves at 5.0 ns and vsst_early at 3.775 ns; vdds_fast at 2.9 ns and vsst_slow at 17.9 ns
+    figures = measure.run_checks(entry_folder(tmp_path, "".join(lines)))
+    assert figures["entry_ns"] == pytest.approx(17.9, abs=1e-6)
+    assert figures["errors"] == 0
+
+
+def test_entry_counts_a_rail_that_stays(tmp_path):
+    print("checking that a ground held at its rail is an error and fails the entry time")
+    figures = measure.run_checks(entry_folder(tmp_path, "entry entry.txt sleep vdds vsst_stuck 21e-9\n"))
+    assert figures["errors"] == 1
+    assert figures["entry_ns"] == measure.FAIL_NS
+
+
+def test_entry_before_the_rails_leave_counts_both(tmp_path):
+    print("checking an entry whose stop comes before either rail leaves its band")
+    figures = measure.run_checks(entry_folder(tmp_path, "entry entry.txt sleep vdds vsst 5e-9\n"))
+    assert figures["errors"] == 2
+
+
+@pytest.mark.parametrize("checks, message", [
+    ("entry entry.txt vdds vdds vsst 21e-9\n", "does not rise"),
+    ("entry entry.txt sleep vdds vsst 1e-9\n", "does not rise"),
+    ("entry entry.txt sleep vdds gate 21e-9\n", "not in the waveform"),
+    ("entry entry.txt sleep vdds vsst\n", "cannot read"),
+    ("entry missing.txt sleep vdds vsst 21e-9\n", "missing"),
+])
+def test_garbled_entry_checks_fail(tmp_path, checks, message):
+    print(f"checking that a garbled entry check fails: {message}")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.run_checks(entry_folder(tmp_path, checks))
+
+
 def test_script_fails_the_wake_time_when_it_cannot_measure(tmp_path):
     print("checking the script's failing figures for a wake with no waveform")
     (tmp_path / "checks.txt").write_text("vdd 1.08\nwake missing.txt sleep vdds vsst 7e-9\n")
