@@ -90,6 +90,10 @@ XLOAD3 q3 qn3 vdda vssa input_driver
 .ic v(xarray.xr14b0.q)={vdd} v(xarray.xr14b0.qb)=0 v(xarray.xr14b1.q)=0 v(xarray.xr14b1.qb)={vdd} v(xarray.xr14b2.q)={vdd} v(xarray.xr14b2.qb)=0 v(xarray.xr14b3.q)=0 v(xarray.xr14b3.qb)={vdd}
 .ic v(xarray.xr15b0.q)={vdd} v(xarray.xr15b0.qb)=0 v(xarray.xr15b1.q)=0 v(xarray.xr15b1.qb)={vdd} v(xarray.xr15b2.q)={vdd} v(xarray.xr15b2.qb)=0 v(xarray.xr15b3.q)=0 v(xarray.xr15b3.qb)={vdd}
 
+* relax reltol to the simulator's default
+* The bench checks sampled levels and a glitch peak, which moved by 0.5 mV at ss,
+* for 40 % less CPU time. The read bench, which times the access, keeps 1e-4.
+.option reltol=1e-3
 .tran 100p 50.5n
 
 .control

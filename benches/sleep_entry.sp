@@ -23,6 +23,9 @@ v_d s_d 0 0
 
 .option klu
 
+* relax reltol to the simulator's default, since the bench checks levels and 5 % bands
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames

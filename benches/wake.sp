@@ -53,6 +53,11 @@ v_d s_d 0 0
 
 .option klu rshunt=1e8
 
+* relax reltol to the simulator's default
+* The bench samples logic levels and times 5 % bands of the rails, which moved by
+* 0.1 ps and the peak current by 0.6 % at sf, for a quarter less CPU time.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
