@@ -243,7 +243,8 @@ def run_checks(folder):
                 sleep, supply, ground, stop = fields[2], fields[3], fields[4], float(fields[5])
                 waking = kind == "wake"
                 rails = switch_times(columns, sleep, supply, ground, stop, vdd, waking)
-                shown = ", ".join(f"{rail} {'not settled' if time is None else f'{time * 1e9:.3f} ns'}"
+                missed = "not settled" if waking else "still in its band"
+                shown = ", ".join(f"{rail} {missed if time is None else f'{time * 1e9:.3f} ns'}"
                                   for rail, time in zip((supply, ground), rails))
                 print(f"{kind} from {sleep} until {stop * 1e9:.2f} ns: {shown}")
                 figure = FAIL_NS if None in rails else max(rails) * 1e9
