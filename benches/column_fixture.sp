@@ -100,14 +100,14 @@ rs_d3 s_d3 t_d3 1k
 xs_d3 t_d3 u_d3 vbench vss bench_inv
 xi_d3 u_d3 d3 vbench vss bench_inv
 
-* hold SLEEP low
+* hold SLEEP low, and the clamps' gate with it
 vsleep s_sleep 0 0
 rs_sleep s_sleep t_sleep 1k
 xs_sleep t_sleep u_sleep vbench vss bench_inv
 xi_sleep u_sleep sleep vbench vss bench_inv
 
 * place the column
-xcol vdd vss sleep in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 mac0 mac1 mac2 mac3 mac4 mac5 mac6 mac7 clk a0 a1 a2 a3 we d0 d1 d2 d3 q0 q1 q2 q3 cim_column
+xcol vdd vss sleep sleep in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 mac0 mac1 mac2 mac3 mac4 mac5 mac6 mac7 clk a0 a1 a2 a3 we d0 d1 d2 d3 q0 q1 q2 q3 cim_column
 
 * load each output as a flip-flop input and its wire
 xload_mac0 mac0 sink_mac0 vbench vss bench_inv

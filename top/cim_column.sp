@@ -1,24 +1,24 @@
 * CIM column
-.subckt cim_column VDD VSS SLEEP IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15
+.subckt cim_column VDD VSS SLEEP CLAMP IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15
 + MAC0 MAC1 MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 CLK A0 A1 A2 A3 WE D0 D1 D2 D3 Q0 Q1 Q2 Q3
 
-* hold the activation rows low in sleep
-xclamp0 SLEEP IN0 VSS clamp
-xclamp1 SLEEP IN1 VSS clamp
-xclamp2 SLEEP IN2 VSS clamp
-xclamp3 SLEEP IN3 VSS clamp
-xclamp4 SLEEP IN4 VSS clamp
-xclamp5 SLEEP IN5 VSS clamp
-xclamp6 SLEEP IN6 VSS clamp
-xclamp7 SLEEP IN7 VSS clamp
-xclamp8 SLEEP IN8 VSS clamp
-xclamp9 SLEEP IN9 VSS clamp
-xclamp10 SLEEP IN10 VSS clamp
-xclamp11 SLEEP IN11 VSS clamp
-xclamp12 SLEEP IN12 VSS clamp
-xclamp13 SLEEP IN13 VSS clamp
-xclamp14 SLEEP IN14 VSS clamp
-xclamp15 SLEEP IN15 VSS clamp
+* hold the activation rows low while CLAMP is high
+xclamp0 CLAMP IN0 VSS clamp
+xclamp1 CLAMP IN1 VSS clamp
+xclamp2 CLAMP IN2 VSS clamp
+xclamp3 CLAMP IN3 VSS clamp
+xclamp4 CLAMP IN4 VSS clamp
+xclamp5 CLAMP IN5 VSS clamp
+xclamp6 CLAMP IN6 VSS clamp
+xclamp7 CLAMP IN7 VSS clamp
+xclamp8 CLAMP IN8 VSS clamp
+xclamp9 CLAMP IN9 VSS clamp
+xclamp10 CLAMP IN10 VSS clamp
+xclamp11 CLAMP IN11 VSS clamp
+xclamp12 CLAMP IN12 VSS clamp
+xclamp13 CLAMP IN13 VSS clamp
+xclamp14 CLAMP IN14 VSS clamp
+xclamp15 CLAMP IN15 VSS clamp
 
 * drive the activation rows
 xin0 IN0 INB0 VDD VSS input_driver

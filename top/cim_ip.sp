@@ -10,7 +10,7 @@
 * it apart from the sequencer's clk.
 
 * column, with the footer and the clamps on IN0..IN15
-xcol VDD VSS SLEEP IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 MAC0 MAC1
+xcol VDD VSS SLEEP CLAMP IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 IN8 IN9 IN10 IN11 IN12 IN13 IN14 IN15 MAC0 MAC1
 + MAC2 MAC3 MAC4 MAC5 MAC6 MAC7 sram_clk A0 A1 A2 A3 WE D0 D1 D2 D3 Q0 Q1 Q2 Q3 cim_column
 
 * switch the sequencer's supply
@@ -25,21 +25,31 @@ xseq VDDS VSS clk rst_n start x_0 x_1 x_2 x_3 x_4 x_5 x_6 x_7 x_8 x_9 x_10 x_11 
 + result_3 result_4 result_5 result_6 result_7 result_8 result_9 result_10 result_11 busy done
 + sequencer
 
-* hold the sequencer's outputs low in sleep
-xclamp_result_0 SLEEP result_0 VSS clamp
-xclamp_result_1 SLEEP result_1 VSS clamp
-xclamp_result_2 SLEEP result_2 VSS clamp
-xclamp_result_3 SLEEP result_3 VSS clamp
-xclamp_result_4 SLEEP result_4 VSS clamp
-xclamp_result_5 SLEEP result_5 VSS clamp
-xclamp_result_6 SLEEP result_6 VSS clamp
-xclamp_result_7 SLEEP result_7 VSS clamp
-xclamp_result_8 SLEEP result_8 VSS clamp
-xclamp_result_9 SLEEP result_9 VSS clamp
-xclamp_result_10 SLEEP result_10 VSS clamp
-xclamp_result_11 SLEEP result_11 VSS clamp
-xclamp_busy SLEEP busy VSS clamp
-xclamp_done SLEEP done VSS clamp
+* drive every clamp's gate from SLEEP and the reset
+* The clamps hold until the host releases rst_n, because VDDS passes the flip-flops'
+* threshold some ns after SLEEP falls, and until then their reset does not hold their outputs.
+xclamp_control SLEEP rst_n CLAMP VDD VSS clamp_control
+
+* load the clamp route
+* About 150 um at 0.2 fF/um: 56 um along the column's 16 rows and the run to the
+* sequencer's 14 outputs.
+cwire_clamp CLAMP VSS 30f
+
+* hold the sequencer's outputs low while CLAMP is high
+xclamp_result_0 CLAMP result_0 VSS clamp
+xclamp_result_1 CLAMP result_1 VSS clamp
+xclamp_result_2 CLAMP result_2 VSS clamp
+xclamp_result_3 CLAMP result_3 VSS clamp
+xclamp_result_4 CLAMP result_4 VSS clamp
+xclamp_result_5 CLAMP result_5 VSS clamp
+xclamp_result_6 CLAMP result_6 VSS clamp
+xclamp_result_7 CLAMP result_7 VSS clamp
+xclamp_result_8 CLAMP result_8 VSS clamp
+xclamp_result_9 CLAMP result_9 VSS clamp
+xclamp_result_10 CLAMP result_10 VSS clamp
+xclamp_result_11 CLAMP result_11 VSS clamp
+xclamp_busy CLAMP busy VSS clamp
+xclamp_done CLAMP done VSS clamp
 
 * load the routes between the sequencer and the column, as the benches assume
 cwire_in0 IN0 VSS 3f
