@@ -153,6 +153,40 @@ def peak_value(columns, name, start, stop):
     return max(inside + [value_at(times, signal, start), value_at(times, signal, stop)])
 
 
+def window_edges(columns, opening, closing, vdd):
+    """Times at which opening falls and, after it, closing rises through half vdd."""
+    times = columns["time"]
+    opened = first_fall(times, named_signal(columns, opening), vdd / 2)
+    if opened is None:
+        raise MeasureError(f"{opening} does not fall")
+    closed = first_rise(times, named_signal(columns, closing), opened, times[-1], vdd / 2)
+    if closed is None:
+        raise MeasureError(f"{closing} does not rise after {opening} falls at {opened:g}")
+    return opened, closed
+
+
+def window_peak(columns, buses, opened, closed):
+    """Highest value of any bit of the buses inside [opened, closed], as (value, bit name, time)."""
+    times = columns["time"]
+    worst = None
+    for bus in buses:
+        for bit, signal in enumerate(bus_bits(columns, bus)):
+            points = [(value_at(times, signal, opened), opened), (value_at(times, signal, closed), closed)]
+            points += [(value, time) for time, value in zip(times, signal) if opened < time < closed]
+            value, time = max(points)
+            if worst is None or value > worst[0]:
+                worst = (value, f"{bus}{bit}", time)
+    return worst
+
+
+def asks_for_window(folder):
+    """True when the checks file holds a window line, read leniently."""
+    check_file = Path(folder) / "checks.txt"
+    if not check_file.is_file():
+        return False
+    return any(line.split()[:1] == ["window"] for line in check_file.read_text(errors="replace").splitlines())
+
+
 def first_rise(times, signal, start, stop, threshold):
     """Time of the first rising crossing inside (start, stop], or None."""
     for index in range(1, len(times)):
@@ -248,6 +282,15 @@ def run_checks(folder):
                 value = peak_value(columns, signal, start, stop)
                 print(f"peak {signal} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns: {value:g}")
                 worst[figure] = max(worst.get(figure, value), value)
+            elif kind == "window" and len(fields) >= 5:
+                opening, closing, buses = fields[2], fields[3], fields[4:]
+                opened, closed = window_edges(columns, opening, closing, vdd)
+                value, bit, when = window_peak(columns, buses, opened, closed)
+                percent = 100.0 * value / vdd
+                print(f"window from {opening} falling at {opened * 1e9:.3f} ns to {closing} rising at "
+                      f"{closed * 1e9:.3f} ns: {bit} peaks at {value * 1e3:.1f} mV ({percent:.2f} %) "
+                      f"at {when * 1e9:.3f} ns")
+                worst["clamp_peak_pct"] = max(worst.get("clamp_peak_pct", percent), percent)
             elif kind == "settle" and len(fields) == 6:
                 bus, start, stop, expected = fields[2], float(fields[3]), float(fields[4]), int(fields[5])
                 got = bus_value(columns, bus, stop, threshold)
@@ -297,6 +340,8 @@ def main(argv):
         print(f"measure: {error}")
         print("errors = 999")
         print(f"delay_ns = {FAIL_NS}")
+        if asks_for_window(folder):
+            print(f"clamp_peak_pct = {FAIL_PCT}")
         if asks_for_wake(folder):
             print(f"wake_ns = {FAIL_NS}")
         return 1

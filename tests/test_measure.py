@@ -246,3 +246,85 @@ def test_script_fails_the_wake_time_when_it_cannot_measure(tmp_path):
     assert result.returncode == 1
     assert "errors = 999" in result.stdout
     assert f"wake_ns = {measure.FAIL_NS}" in result.stdout
+
+
+def window_folder(tmp_path, checks):
+    shutil.copy(CASES / "window.txt", tmp_path / "window.txt")
+    (tmp_path / "checks.txt").write_text("vdd 1.2\n" + checks)
+    return tmp_path
+
+
+def test_window_finds_the_highest_bit_and_its_time(tmp_path, capsys):
+    print("checking the clamped outputs between the fall of sleep and the rise of rst_n")
+    # sleep falls through 0.6 V at 1.1 ns and rst_n rises through it at 6.1 ns, where
+    # flag1, on its way up, is at 0.3 V
+    folder = window_folder(tmp_path, "window window.txt sleep rst_n clamp_in result flag\n")
+    figures = measure.run_checks(folder)
+    assert figures["clamp_peak_pct"] == pytest.approx(25.0, abs=1e-6)
+    assert "flag1 peaks at 300.0 mV (25.00 %) at 6.100 ns" in capsys.readouterr().out
+
+
+def test_window_fails_a_pulse_inside_and_passes_pulses_outside(tmp_path, capsys):
+    print("checking a 0.25 V pulse inside the window and 0.3 and 0.4 V pulses outside it")
+    folder = window_folder(tmp_path, "window window.txt sleep rst_n result\n")
+    inside = measure.run_checks(folder)["clamp_peak_pct"]
+    assert "result1 peaks at 250.0 mV" in capsys.readouterr().out
+    assert inside == pytest.approx(100 * 0.25 / 1.2, abs=1e-6)
+    assert inside > 10
+    # clamp_in1 pulses at 0.5 and 7.0 ns, outside the window, and clamp_in0 to 0.05 V at 3 ns
+    folder = window_folder(tmp_path, "window window.txt sleep rst_n clamp_in\n")
+    outside = measure.run_checks(folder)["clamp_peak_pct"]
+    assert outside == pytest.approx(100 * 0.05 / 1.2, abs=1e-6)
+    assert outside < 10
+
+
+@pytest.mark.parametrize("buses", ["clamp_in result", "result clamp_in"])
+def test_window_takes_the_highest_bus_in_either_order(tmp_path, buses):
+    print(f"checking the highest of the buses {buses}")
+    folder = window_folder(tmp_path, f"window window.txt sleep rst_n {buses}\n")
+    assert measure.run_checks(folder)["clamp_peak_pct"] == pytest.approx(100 * 0.25 / 1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [("clamp_in", "result"), ("result", "clamp_in")])
+def test_window_takes_the_worst_line_in_either_order(tmp_path, order):
+    print(f"checking the worst of two window lines {order}")
+    lines = "".join(f"window window.txt sleep rst_n {bus}\n" for bus in order)
+    folder = window_folder(tmp_path, lines)
+    assert measure.run_checks(folder)["clamp_peak_pct"] == pytest.approx(100 * 0.25 / 1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("checks, message", [
+    ("window missing.txt sleep rst_n result\n", "missing"),
+    ("window window.txt sleep reset result\n", "reset is not in the waveform"),
+    ("window window.txt sleep rst_n busy\n", "bus busy is not"),
+    ("window window.txt rst_n rst_n result\n", "rst_n does not fall"),
+    ("window window.txt sleep sleep result\n", "sleep does not rise"),
+    ("window window.txt sleep rst_n\n", "cannot read"),
+])
+def test_garbled_window_checks_fail(tmp_path, checks, message):
+    print(f"checking that a window check that cannot run fails: {message}")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.run_checks(window_folder(tmp_path, checks))
+
+
+def test_garbled_window_waveform_fails(tmp_path):
+    print("checking that a window over a cut waveform line fails")
+    folder = window_folder(tmp_path, "window window.txt sleep rst_n result\n")
+    text = (folder / "window.txt").read_text().splitlines()
+    text[5] = text[5].rsplit(" ", 1)[0]
+    (folder / "window.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.run_checks(folder)
+
+
+@pytest.mark.parametrize("waveform", ["missing", "garbled"])
+def test_script_fails_the_window_when_it_cannot_measure(tmp_path, waveform):
+    print(f"checking the script's failing figures for a window over a {waveform} waveform")
+    (tmp_path / "checks.txt").write_text("vdd 1.08\nwindow window.txt sleep rst_n clamp_in result flag\n")
+    if waveform == "garbled":
+        (tmp_path / "window.txt").write_text("time v(sleep)\n0 1.08\n1e-9 half\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), str(tmp_path)],
+                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "errors = 999" in result.stdout
+    assert f"clamp_peak_pct = {measure.FAIL_PCT}" in result.stdout
