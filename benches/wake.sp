@@ -57,7 +57,7 @@ v_d s_d 0 0
 set wr_singlescale
 set wr_vecnames
 echo "vdd $&vsup" > checks.txt
-save v(sleep) v(xip.vdds) v(xip.xcol.vsst) i(vdd) i(vss)
+save v(sleep) v(rst_n) v(xip.vdds) v(xip.xcol.vsst) i(vdd) i(vss)
 + v(xip.in0) v(xip.in1) v(xip.in2) v(xip.in3) v(xip.in4) v(xip.in5) v(xip.in6) v(xip.in7) v(xip.in8) v(xip.in9) v(xip.in10) v(xip.in11) v(xip.in12) v(xip.in13) v(xip.in14) v(xip.in15)
 + v(xip.mac0) v(xip.mac1) v(xip.mac2) v(xip.mac3) v(xip.mac4) v(xip.mac5) v(xip.mac6) v(xip.mac7)
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9) v(result10) v(result11) v(busy) v(done) v(q0) v(q1) v(q2) v(q3)
@@ -100,7 +100,7 @@ let mac6 = v(xip.mac6)
 let mac7 = v(xip.mac7)
 let flag0 = v(busy)
 let flag1 = v(done)
-wrdata wake.txt v(sleep) vdds vsst supply_ma ground_ma
+wrdata wake.txt v(sleep) v(rst_n) vdds vsst supply_ma ground_ma
 + clamp_in0 clamp_in1 clamp_in2 clamp_in3 clamp_in4 clamp_in5 clamp_in6 clamp_in7 clamp_in8 clamp_in9 clamp_in10 clamp_in11 clamp_in12 clamp_in13 clamp_in14 clamp_in15
 + mac0 mac1 mac2 mac3 mac4 mac5 mac6 mac7
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9) v(result10) v(result11) flag0 flag1 v(q0) v(q1) v(q2) v(q3)
@@ -110,6 +110,9 @@ let asleep = sleep_fall - 0.2e-9
 echo "low wake.txt clamp_in $&asleep 0.05" >> checks.txt
 echo "low wake.txt result $&asleep 0.05" >> checks.txt
 echo "low wake.txt flag $&asleep 0.05" >> checks.txt
+
+* check every clamped output from SLEEP falling until rst_n rises
+echo "window wake.txt sleep rst_n clamp_in result flag" >> checks.txt
 
 * time the wake up to E0, and the peak currents of the IP
 echo "wake wake.txt sleep vdds vsst $&first_edge" >> checks.txt
