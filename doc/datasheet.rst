@@ -14,7 +14,7 @@ weight.
 
 ::
 
-    SLEEP --> header (sequencer), footer (adder tree), clamps on IN and the outputs
+    SLEEP --> header (sequencer), footer (adder tree); SLEEP or rst_n low --> clamps on IN and the outputs
     x[63:0] start clk rst_n       A0..A3 WE D0..D3 CLK
         |     |    |    |             |    |    |     |
     +-----------------------+    +---------------------+
@@ -90,6 +90,10 @@ The column
      - input
      - high in sleep: the sequencer and the adder tree lose their supply,
        IN0 to IN15, result, busy and done are held low, the weights are kept
+   * - CLAMP
+     - input
+     - high holds IN0 to IN15 low through the column's clamps. In the IP it
+       is high while SLEEP is high or rst_n is low
    * - IN0 to IN15
      - input
      - activation bit of row r
@@ -131,7 +135,8 @@ The sequencer
    * - rst_n
      - input
      - asynchronous reset, active low. It clears result, busy and done and
-       holds col_in low, also with the clock stopped
+       holds col_in low, also with the clock stopped. In the IP a low rst_n
+       also keeps the clamps on
    * - start
      - input
      - one-cycle pulse that begins a MAC. It is ignored while busy is high
@@ -232,6 +237,11 @@ done low, so that no floating node of a switched domain reaches a gate that
 stays powered. The bitcells, the precharge devices, the wordline drivers, the
 input drivers and the SRAM port stay on VDD, so the wordlines stay low, the
 bitlines stay precharged and every weight is kept.
+
+The clamps are on while SLEEP is high or rst_n is low. With the order below
+they hold IN0 to IN15, result, busy and done low from the entry into sleep
+until rst_n is released, including the wake time, while the sequencer's
+supply is still rising.
 
 To enter sleep:
 

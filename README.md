@@ -105,7 +105,9 @@ decoupling) and the ground VSST of the adder tree and the product drivers
 through an NMOS footer (`cells/tree_footer.sp`, 70 um of minimum-length NMOS
 with a gate driver that turns it on over about 1 ns and 5 pF of decoupling),
 while NMOS clamps (`cells/clamp.sp`) hold IN0 to IN15, result, busy and done
-low. The bitcells, the precharge devices, the wordline drivers, the input
+low. The clamps' gate comes from `cells/clamp_control.sp` on VDD and stays
+high while SLEEP is high or rst_n is low, so the outputs stay low from SLEEP's
+fall until the reset is released. The bitcells, the precharge devices, the wordline drivers, the input
 drivers and the SRAM port stay on VDD, so every weight is kept, and the
 accumulator, result, MAC and Q are lost. To wake, lower SLEEP with rst_n still
 low, wait the wake time and release rst_n. `top/cim_ip.sp` is the whole IP
@@ -122,7 +124,8 @@ with the sequencer's routed netlist behind its header.
 
 The wake bench (`benches/wake.sp`) starts asleep from the rails that leakage
 settles to at ff, checks every clamped output low, lowers SLEEP, times the
-wake and the peak current, releases the reset, reads back two rows written
+wake and the peak current, checks that every clamped output stays below 10 %
+of VDD until the reset is released, releases the reset, reads back two rows written
 before sleep and checks the first partial sum of a MAC. The planted fault
 `tests/faults/footer_driver_input.patch` feeds the footer's gate driver from
 VSST in place of SLEEP, so that the footer never turns on, and the wake bench
