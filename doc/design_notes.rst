@@ -1950,11 +1950,69 @@ The sizes that were kept are these.
      - pull-down
      - NMOS 0.2 um x 0.13 um
      - the least leaky width when off with its pin high (1.7 nA at ff, 125 C)
+   * - clamp_control
+     - SLEEP inverter
+     - PMOS 0.3 um x 0.2 um, NMOS 0.15 um x 0.13 um
+     - the PMOS is off in sleep, and 0.2 um long leaks 3.3 against 12.5 nA/um
+   * - clamp_control
+     - NAND2 pull-down (RST_N, AWAKE)
+     - two NMOS 0.8 um x 0.13 um in series
+     - CLAMP from 90 to 10 % in 0.43 ns at ss, -40 C (1.24 ns with 0.3 um)
+   * - clamp_control
+     - NAND2 pull-ups
+     - two PMOS 0.3 um x 0.13 um
+     - CLAMP to half supply 0.63 ns after rst_n falls at ss, -40 C
 
 Both capacitors are PMOS, because an NMOS capacitor leaks twelve times more
 through its gate, and 2000 um2 of it would add about 12 uA to the leakage
 awake. In sleep neither capacitor holds a voltage (VDDS falls to 15 mV and
 VSST rises to 1.26 V), so they cost nothing there.
+
+Clamp control
+   Every clamp has its gate on CLAMP, which ``cells/clamp_control.sp``
+   drives from VDD as NAND(NOT SLEEP, rst_n). The column takes CLAMP as a
+   port for its sixteen IN clamps, and ``top/cim_ip.sp`` places the cell,
+   the fourteen output clamps and 30 fF for the route. The clamps are
+   therefore on while SLEEP is high or rst_n is low.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - SLEEP
+        - rst_n
+        - CLAMP
+        - IN0..IN15, result, busy, done
+      * - high
+        - low
+        - high
+        - clamped (sleep, as the host holds it)
+      * - high
+        - high
+        - high
+        - clamped
+      * - low
+        - low
+        - high
+        - clamped, and reset by the sequencer once VDDS is up
+      * - low
+        - high
+        - low
+        - driven by the sequencer
+
+   The outputs are held low through the whole sleep when the host follows
+   its order: rst_n low before SLEEP rises, and SLEEP low for the wake time
+   before rst_n rises. While rst_n is low the NMOS on rst_n is off, so SLEEP's
+   fall cannot pull CLAMP low. The clamps are off whenever the sequencer runs,
+   and while they are on during a reset the sequencer drives its outputs low,
+   so the two do not fight. Note that a host that releases rst_n before VDDS
+   has settled also releases the clamps early.
+
+   The sizes come from one-off decks of the cell alone in plain ngspice with
+   the kit's models: 30 clamps and 30 fF on CLAMP at ss, 1.08 V, -40 C for
+   the edges, and the operating point at ff, 1.32 V, 125 C for the leakage.
+   In sleep the cell draws 3.1 nA from VDD with rst_n low, where the two
+   NMOS are stacked off, and 6.8 nA with rst_n high. Awake it draws 8.1 nA in
+   reset and 13.3 nA running.
 
 MAC delay and bounce of the footer
    The mac bench at ss, -40 C gave the figures below
@@ -2217,7 +2275,9 @@ levels through the run, and the wake is timed from a real sleep.
        peak currents in ``vdd`` and ``vss`` over the same window
    * - 22.5
      - rst_n rises, 20.5 ns after the edge of SLEEP's source
-     -
+     - ``clamp_peak_pct``, the highest of IN0..IN15, result, busy and done
+       from SLEEP's fall to rst_n's rise, both at 50 % at the IP's pins, in
+       % of VDD
    * - 23 and 28
      - SRAM reads of rows 3 and 14 (weights 7 and 8, so every Q bit moves)
      - Q 4.7 ns after each edge
@@ -2231,11 +2291,14 @@ levels through the run, and the wake is timed from a real sleep.
      - E2 captures the MAC of bit 3
      - MAC of bit 3 (60) at the capture time at slow (0.1 ns after E2)
 
-The checks go through ``benches/measure.py``, whose ``low``, ``wake`` and
-``peak`` lines were added for this bench. A rail that has not settled by E0
-gives ``wake_ns = 99``, and a waveform that cannot be read fails both
-rows (``errors = 999``, ``wake_ns = 99``). The bench was first written for the
-unregistered sequencer at 6.5 ns. The parameters ``period``, ``launch_edge``
+The checks go through ``benches/measure.py``, whose ``low``, ``wake``,
+``peak`` and ``window`` lines were added for this bench. The window is found
+in the saved waveforms of SLEEP and rst_n, so it follows the deck's timing.
+A rail that has not settled by E0 gives ``wake_ns = 99``, and a waveform
+that cannot be read, or a window without a fall of SLEEP or a later rise of
+rst_n, fails every row (``errors = 999``, ``wake_ns = 99``,
+``clamp_peak_pct = 999``). The bench was first written for the unregistered
+sequencer at 6.5 ns. The parameters ``period``, ``launch_edge``
 and ``capture`` of the deck (now 4.4 ns, 1 and -0.1 ns) move the start, the
 MAC check and the stop time with the sequencer. The result of the
 whole 4-bit MAC is not checked, because its four more cycles would add about
@@ -2300,6 +2363,76 @@ charges the 40 pF on VDDS through its lowest resistance. It is drawn from
 ``vdd`` and returns through ``vss`` almost whole, because the VSST decoupling
 sits between VDD and VSST and the footer empties it into VSS.
 
+Clamp window
+~~~~~~~~~~~~
+
+The row wake_clamp_window holds the highest of IN0..IN15 (at the column's
+pins), result, busy and done below 10 % of VDD from SLEEP's fall to rst_n's
+rise. One run of ``signoff sim signoff/cim_column.toml wake --corner X --out
+build/wake_X`` at each corner, extracted array, schematic column, switches
+and clamp control, routed sequencer, gave these figures. The CPU time is the
+user time of the whole command, on a machine shared with other runs.
+
+.. list-table:: wake bench with the clamp control
+   :header-rows: 1
+
+   * - Corner
+     - clamp_peak_pct (%)
+     - Highest output
+     - wake_ns (ns)
+     - peak_ma (mA)
+     - errors
+     - CPU (s)
+   * - tt
+     - 2.50
+     - IN8, 30.0 mV at 5.11 ns
+     - 4.60
+     - 19.42
+     - 0
+     - 585
+   * - ss
+     - 2.05
+     - IN8, 22.2 mV at 6.97 ns
+     - 5.68
+     - 12.54
+     - 0
+     - 1030
+   * - ff
+     - 2.01
+     - IN2, 26.5 mV at 4.04 ns
+     - 4.07
+     - 26.45
+     - 0
+     - 639
+   * - sf
+     - 2.76
+     - IN8, 29.9 mV at 6.17 ns
+     - 5.00
+     - 15.47
+     - 0
+     - 1427
+   * - fs
+     - 1.96
+     - IN8, 21.2 mV at 5.56 ns
+     - 6.03
+     - 12.76
+     - 0
+     - 589
+
+Every row of the bench is met at every corner. The clamped outputs still
+rise while VDDS rises, by at most 30 mV (2.76 % of VDD at sf), and the
+highest is an IN pin at every corner. The window opens when SLEEP crosses
+half supply at the IP's pin (2.64 ns at ff to 2.92 ns at ss, from a source
+edge at 2 ns) and closes when rst_n does, 19.7 to 19.9 ns later.
+
+The same bench was run once at tt in a scratch copy of the project with the
+clamps on SLEEP alone (the column, the IP and the column fixture as before
+this change, same command). The row then failed at 30.38 %: result8 reached
+364.6 mV at 5.18 ns, busy 337.7 mV and IN8 287.8 mV. The other rows were met
+(wake_ns 4.63, errors 0, 568 CPU seconds). That run of the earlier design
+took 568 s against 213 s in the table of section "Results", so the longer
+runs above come from the shared machine and not from the clamp control.
+
 CPU
 ~~~
 
@@ -2353,13 +2486,24 @@ patched copy gave ``wake_ns = 99`` and 10 wrong bits at ss.
      - 12
      - 176
 
-A clamp fault was not chosen, because the bench cannot see a missing clamp.
-Asleep, VDDS sits at 12 to 15 mV, so every output of the sequencer is low
-with or without its clamp. A clamp with its gate on a net that is high when
-awake would fight an output stage several times its width, and was not tried.
+A clamp fault was not chosen, because the bench could not see a missing
+clamp when the fault was planted. Asleep, VDDS sits at 12 to 15 mV, so every
+output of the sequencer is low with or without its clamp. The window row now
+fails clamps that release at SLEEP's fall (section "Clamp window"), and no
+clamp fault has been planted against it.
 
 Wake bench failures
 ~~~~~~~~~~~~~~~~~~~
+
+Clamps released at SLEEP's fall
+   The clamps first had SLEEP as their gate, so they let go at the instant
+   the header turned on. Until VDDS passed the flip-flops' threshold their
+   reset could not hold their outputs, and nothing else held them. No check
+   read that window. At tt result8 rose to 364.6 mV and busy to 337.7 mV, 2.5
+   ns after SLEEP's fall (scratch run in section "Clamp window"). The clamps'
+   gate now comes from the clamp control, which keeps it high until rst_n
+   rises, and the window row checks the outputs from SLEEP's fall to rst_n's
+   rise. At tt the peak fell from 30.38 to 2.50 % of VDD.
 
 Operating point of the sleeping IP at ss
    With VDDS and VSST held by ``.ic`` at their sleep levels, the operating
