@@ -2014,6 +2014,11 @@ Clamp control
    NMOS are stacked off, and 6.8 nA with rst_n high. Awake it draws 8.1 nA in
    reset and 13.3 nA running.
 
+   The column bench ties the column's CLAMP port to its SLEEP pin, which it
+   holds low. ``signoff sim signoff/cim_column.toml column --corner tt --out
+   build/column_tt`` (extracted array, rest schematic) gave 0 wrong bits and
+   a result of 1127 in 508 CPU seconds.
+
 MAC delay and bounce of the footer
    The mac bench at ss, -40 C gave the figures below
    (``signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40``).
@@ -2188,6 +2193,59 @@ The gate leakage of the 2000 um2 of decoupling accounts for about 1 uA of
 the difference, and the rest was not broken down. The bench took 379 CPU seconds (seven runs of 43 to 68 s,
 ``benches/cpu_report.py``), against 370 s for the bench before the sleep
 mode.
+
+Standby with the clamp control
+   The clamp control stays on VDD in sleep. The standby bench was run with
+   it and, for comparison, in a scratch copy of the project with the clamps
+   on SLEEP alone, both with ``signoff sim signoff/cim_column.toml standby
+   --corner ff`` (extracted array, schematic column, switches and clamp
+   control, routed sequencer).
+
+   .. list-table:: standby, ff, 1.32 V, 125 C, IP current in uA
+      :header-rows: 1
+
+      * - Weights, inputs
+        - Clamp control
+        - Clamps on SLEEP
+        - Difference (nA)
+      * - all 15, low
+        - 3.0196
+        - 3.0156
+        - 4.0
+      * - all 15, high
+        - 3.1009
+        - 3.0978
+        - 3.1
+      * - all 0, high
+        - 2.4293
+        - 2.4262
+        - 3.1
+      * - all 0, low
+        - 2.3480
+        - 2.3441
+        - 4.0
+      * - random, low
+        - 2.6838
+        - 2.6798
+        - 4.0
+      * - random, high
+        - 2.7651
+        - 2.7620
+        - 3.1
+
+   The standby row stays met at 3.10 uA against 5 uA. The control adds 3.1
+   to 4.0 nA, close to the 3.1 nA that the cell alone drew with rst_n low
+   (the bench holds rst_n low in sleep). Awake and idle the IP leaks 21.489
+   uA against 21.477 uA.
+
+   The first run of the bench with the control (``--out build/standby_ff``)
+   was stopped by the 30-minute limit of a bench during its seventh run, the
+   one awake, after 1,806 CPU seconds. Its six runs asleep gave the figures
+   above to the last digit. The run that completed was made in a scratch
+   copy whose standby bench had ``minutes = 60`` (1,578 CPU seconds, runs of
+   110 to 276 s), and the run with the clamps on SLEEP took 1,720 s. Both
+   designs thus sit close to the limit on this machine, against 379 s for the
+   bench in the earlier run above.
 
 Sleep design failures
 ---------------------
