@@ -182,14 +182,6 @@ def window_peak(columns, buses, opened, closed):
     return worst
 
 
-def asks_for_window(folder):
-    """True when the checks file holds a window line, read leniently."""
-    check_file = Path(folder) / "checks.txt"
-    if not check_file.is_file():
-        return False
-    return any(line.split()[:1] == ["window"] for line in check_file.read_text(errors="replace").splitlines())
-
-
 def first_rise(times, signal, start, stop, threshold):
     """Time of the first rising crossing inside (start, stop], or None."""
     for index in range(1, len(times)):
@@ -333,12 +325,12 @@ def run_checks(folder):
     return figures
 
 
-def asks_for_wake(folder):
-    """True when the checks file holds a wake line, read leniently."""
+def asks_for(folder, kind):
+    """True when the checks file holds a line of this kind, read leniently."""
     check_file = Path(folder) / "checks.txt"
     if not check_file.is_file():
         return False
-    return any(line.split()[:1] == ["wake"] for line in check_file.read_text(errors="replace").splitlines())
+    return any(line.split()[:1] == [kind] for line in check_file.read_text(errors="replace").splitlines())
 
 
 def main(argv):
@@ -349,9 +341,9 @@ def main(argv):
         print(f"measure: {error}")
         print("errors = 999")
         print(f"delay_ns = {FAIL_NS}")
-        if asks_for_window(folder):
+        if asks_for(folder, "window"):
             print(f"clamp_peak_pct = {FAIL_PCT}")
-        if asks_for_wake(folder):
+        if asks_for(folder, "wake"):
             print(f"wake_ns = {FAIL_NS}")
         return 1
     for name, value in figures.items():
