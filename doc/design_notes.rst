@@ -2507,14 +2507,17 @@ Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/footer_driver_input.patch`` wires the input of the footer's
-gate driver to VSST in place of SLEEP. In sleep VSST is high, so the driver
-keeps the footer off, and lowering SLEEP changes nothing: VSST stays near VDD,
-``wake_ns`` prints 99 and every MAC bit reads 1. The fault is entered against
-``wake_from_settled_sleep``, the wake row at ff, where the bench starts from
-that corner's own settled rails. On a patched copy of the project (``patch
--p1``, then the same ``signoff sim`` command) the first cut of the bench gave
-the figures below. With the registered sequencer and the kept header the
-patched copy gave ``wake_ns = 99`` and 10 wrong bits at ss.
+gate driver to VSST in place of SLEEP. Started asleep with VSST high, as the
+wake bench's ``.ic`` sets it, the driver keeps the footer off, lowering SLEEP
+changes nothing, ``wake_ns`` prints 99 and every MAC bit reads 1. The fault
+was first entered against ``wake_from_settled_sleep``, and the table below
+is from that time. On a patched copy of the project (``patch -p1``, then the
+same ``signoff sim`` command) the first cut of the bench gave the figures
+below, and with the registered sequencer and the kept header the patched
+copy gave ``wake_ns = 99`` and 10 wrong bits at ss. That start is one that
+the faulted circuit never reaches from an awake IP, where VSST sits at VSS
+and the driver holds the footer on. The fault is now entered against the row
+sleep_entry, which starts from the awake IP (section "Entry into sleep").
 
 .. list-table:: wake bench with the footer driver on VSST
    :header-rows: 1
@@ -2631,38 +2634,72 @@ which times edges, keeps the project's tight settings.
 Entry into sleep
 ----------------
 
-``make sleep-entry`` runs ``benches/sleep_entry.sp`` at ff and ss, outside
-CI. The IP starts awake and idle from its operating point (both clocks low,
-rst_n low, SLEEP low, the wake bench's weight pattern by ``.ic``), and SLEEP
-rises through its driver at 2 ns. The run checks IN0..IN15, result, busy and
-done below 5 % of VDD before and 10 ns after the edge, and rows 3 and 14
-(weights 7 and 8) at the array's Q nodes at both times. One run of
-``signoff sim signoff/cim_column.toml sleep_entry --corner X`` at each
-corner gave these figures:
+The row sleep_entry runs ``benches/sleep_entry.sp`` at ff in CI. The IP
+starts awake and idle from its operating point (both clocks low, rst_n low,
+SLEEP low, the wake bench's weight pattern by ``.ic``), and SLEEP rises
+through its driver at 2 ns. No ``.ic`` touches VDDS, VSST or the switches,
+so the run starts from the state that the awake IP settles to. The bench
+counts a wrong bit for each of these:
 
-.. list-table:: sleep_entry, extracted array, schematic column and switches, routed sequencer
+- before the edge (1.9 ns): the footer's gate below half of VDD, an IN pin
+  above 5 % of VDD, a wrong bit of rows 3 and 14 (weights 7 and 8, read at
+  the array's Q nodes)
+- once the switches have turned (12 ns): the footer's gate above 5 % of VDD,
+  and any of IN0..IN15, result, busy and done above 5 %
+- at the end (399 ns): any clamped output above 5 %, a wrong bit of rows 3
+  and 14, and VDDS still above 95 % or VSST still below 5 % of VDD
+
+``entry_ns`` is the time from SLEEP's edge after which both rails stay out of
+their bands (the ``entry`` line of ``benches/measure.py``, the mirror of the
+wake's ``wake`` line). Only at ff does leakage move the rails that far within
+a simulated run. At ss it is about 70,000 times lower, so the row is set at
+ff alone.
+
+.. list-table:: sleep_entry, ff, 1.32 V, 125 C, extracted array, schematic column and switches, routed sequencer
    :header-rows: 1
 
-   * - Corner
+   * - Run
      - Wrong bits
-     - Peak supply current after SLEEP rises (mA)
-     - VDDS, VSST 10 ns after SLEEP rises (V)
-     - CPU (s)
-   * - ff, 1.32 V, 125 C
+     - VSST out of its band (ns)
+     - VDDS out of its band (ns)
+     - entry_ns
+     - Analysis time (s)
+   * - ``signoff sim signoff/cim_column.toml sleep_entry --corner ff``
      - 0
-     - 0.030
-     - 1.3206, -0.0002
-     - 64
-   * - ss, 1.08 V, -40 C
-     - 0
-     - 0.020
-     - 1.0824, -0.0040
-     - 74
+     - 170.4
+     - 257.6
+     - 257.6
+     - 213
+   * - the same on a copy patched with ``tests/faults/footer_driver_input.patch``
+     - 2
+     - never
+     - 257.6
+     - 99
+     - 117
 
 The switches turn off without a glitch on any clamped output and without
-disturbing a weight. The rails then move by leakage alone. SLEEP's edge
-couples VDDS about 1 mV above VDD through the header's gate and VSST a few
-mV below VSS through the footer's, and from there VDDS falls and VSST rises
-over microseconds at ff (and far more slowly at ss) to the levels of the
-standby bench's operating point. That drift is not simulated, which is why
-the standby and wake benches start from the settled levels.
+disturbing a weight. SLEEP's edge couples VDDS about 1 mV above VDD through
+the header's gate and VSST a few mV below VSS through the footer's, and from
+there leakage moves them. VSST leaves its band first, because the adder tree
+leaks about 2.8 uA into the few pF on VSST, while the sequencer's leakage
+discharges the 40 pF on VDDS. Both keep drifting over microseconds to the
+levels of the standby bench's operating point, which the standby and wake
+benches start from.
+
+In the patched copy the footer's gate driver takes VSST as its input. The
+awake IP settles with VSST at VSS and the footer on, and once SLEEP rises
+the footer's gate stays high and VSST never leaves VSS, so the tree is never
+cut from its ground. The row fails on the footer's gate at 12 ns and on VSST
+at the end. The wake bench, whose ``.ic`` starts VSST high, used to catch
+this fault only through that forced start.
+
+Two cheaper runs were tried and not kept. A run of 12 ns showed the
+switches turning but left both rails inside their bands (VDDS 1.3206 V,
+VSST -0.2 mV at 11.9 ns), so it could not tell a footer that stays on. The
+operating point takes about 190 of the run's 213 CPU seconds, and a
+pseudo-transient operating point (``optran 0 0 0 10n 2u 0``) reached the
+same awake state in 50 s, apart from the SRAM port's registers and Q. In
+the patched copy, however, it settled the faulted driver in its other state,
+with VSST at 1.26 V and the footer off while awake, so the bench keeps the
+gmin-stepping operating point, which finds the awake state the fault is
+meant to start from.
