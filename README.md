@@ -16,20 +16,27 @@ from the device tables in `doc/device_table.txt`. The datasheet,
 figure at every corner.
 
 ```
- x[63:0] start clk rst_n     A0..A3  WE  D0..D3  CLK
-    |                            |    |     |      |
- sequencer (RTL) -- col_in --> IN0..IN15     SRAM port: dff x9, predecoder x2,
-    ^                            |           wordline_driver x16, control
-    |                      input_driver x16       | WL, PCHB, WEN, SAE
-    |                            | INB            v
-    |                 +---------------------------------+   +--------------------------+
-    |                 | bitcell array, 16 rows x 4 bits |==>| precharge, write_driver, |--> Q0..Q3
-    |                 | 6T + 4T NOR, BL/BLB per bit     |   | sense_amp, x4 columns    |
-    |                 +---------------------------------+   +--------------------------+
-    |                            | 64 products (bits 1 and 3 through product_driver)
-    |                            v
-    +--- col_mac ---- adder tree: 8 x adder4 -> 4 x adder5 -> 2 x adder6 -> 1 x adder7
-                                 | MAC0..MAC7
+ SLEEP ---+--> sleep_header: VDD to VDDS (sequencer), PMOS with a slow gate driver and 40 pF
+          +--> tree_footer: VSST (adder tree, product drivers) to VSS, NMOS with a slow gate driver
+          +--> clamp_control <-- rst_n
+                 | CLAMP, high while SLEEP is high or rst_n low
+                 v
+               NMOS clamps hold IN0..IN15, result, busy and done low
+
+ x[63:0] start clk rst_n              A0..A3  WE  D0..D3  CLK
+    |                                     |    |     |      |
+ sequencer (RTL, on VDDS)             SRAM port: dff x9, predecoder x2,
+    | col_in        ^ col_mac         wordline_driver x16, control
+    v               |                         | WL, PCHB, WEN, SAE
+ IN0..IN15          |                         v
+ input_driver x16   |   +---------------------------------+   +--------------------------+
+    | INB ------------->| bitcell array, 16 rows x 4 bits |==>| precharge, write_driver, |--> Q0..Q3
+                    |   | 6T + 4T NOR, BL/BLB per bit     |   | sense_amp, x4 columns    |
+                    |   +---------------------------------+   +--------------------------+
+                    |       | 64 products (bits 1 and 3 through product_driver)
+                    |       v
+                    +--- adder tree on VSST: 8 x adder4 -> 4 x adder5 -> 2 x adder6 -> 1 x adder7
+                            | MAC0..MAC7
 ```
 
 ## Results
@@ -276,7 +283,6 @@ means that every failing item is listed in `signoff/pending`.
 | `make glitch-pair` | runs the 8/7/1 glitch pair on the compute path against the model, outside CI |
 | `make mac4-energy` | takes the energy of one 4-bit MAC of the column bench at tt, outside CI |
 | `make header-drop` | runs one MAC of the routed sequencer through its sleep header at ss and prints the drop of VDDS and the launch slowdown, outside CI |
-| `make sleep-entry` | runs the entry into sleep from a settled awake IP at ff and ss and checks the clamped outputs and two rows of weights, outside CI |
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
 | `make pair` | repeats the unit-delay search of the longest sensitised pair, which the tree's test reads |
