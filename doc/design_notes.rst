@@ -2503,6 +2503,29 @@ wake_from_settled_sleep), so it adds about 1,600 CPU seconds to a sign-off
 run. Aimed at wake_time, the fault would have rerun all five corners for
 another 1,400 s.
 
+The bench now runs at the simulator's default reltol (1e-3), like the column
+bench. The same deck at sf, run side by side with both settings (``signoff
+sim`` of the deck and of a scratch copy with ``.option reltol=1e-3``, on a
+machine loaded with other runs), gave wake_ns 5.0279 and 5.0278 ns, peak_ma
+15.379 and 15.478 mA and 0 wrong bits in both, in 1,605 and 1,217 CPU
+seconds. The planted footer fault no longer reruns this bench (section
+"Entry into sleep").
+
+With ``rusage all`` the run at ss spent 627 of its 747 analysis seconds in
+the operating point (1,726 Newton iterations of gmin stepping) and 120 s in
+the transient. Two other ways to the operating point were tried on
+OP-only copies of the deck and not kept:
+
+- ``optran 0 0 0 1n 100n 0`` (a pseudo-transient) took 32 s, but it let VDDS
+  and VSST drift from their ``.ic`` levels (22 mV and 1.019 V in place of 12
+  mV and 1.032 V at ss) and left the tree's floating nodes elsewhere, so the
+  run would no longer start from the settled sleep.
+- ``gminsteps=0`` (source stepping alone) took 1,260 iterations against
+  1,756, 379 against 512 s, and gave the same rails. On the entry bench's
+  awake IP, however, it settled the SRAM port in a state that drew 0.61 mA
+  from VDD against 16.8 uA, which is not a state the port can be in, so it
+  was not trusted on this bench either.
+
 Planted fault
 ~~~~~~~~~~~~~
 
