@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop sleep-entry sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sleep-entry sequencer-bench flow sequencer-netlist clean
 
 all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -72,9 +72,21 @@ mac4-energy:
 glitch-pair: layout
 	signoff sim sweeps/model_glitch.toml glitch --corner ss --at temp=-40 --out build/glitch_pair
 
-# Run one MAC's clock edges on the routed sequencer through its header at ss, outside CI
-header-drop:
-	signoff sim signoff/cim_column.toml header_drop --corner ss --out build/header_drop
+# Run one MAC's clock edges on the routed sequencer through its header, outside CI
+# A PMOS switch is weakest hot, so ss runs at both temperatures and fs at its own 125 C.
+# Each point is a target of its own, so that make -j3 header-drop runs them together.
+HEADER_DROP := signoff sim signoff/cim_column.toml header_drop
+
+header-drop: header-drop-ss-cold header-drop-ss-hot header-drop-fs
+
+header-drop-ss-cold:
+	$(HEADER_DROP) --corner ss --at temp=-40 --out build/header_drop/ss_cold
+
+header-drop-ss-hot:
+	$(HEADER_DROP) --corner ss --at temp=125 --out build/header_drop/ss_hot
+
+header-drop-fs:
+	$(HEADER_DROP) --corner fs --out build/header_drop/fs
 
 # Run the entry into sleep from a settled awake IP at ff and ss, outside CI
 sleep-entry:
