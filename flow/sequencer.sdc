@@ -8,10 +8,10 @@ create_clock -name clk -period $clk_period [get_ports clk]
 
 # Derates
 # header_slowdown covers the header's drop of VDDS at a clock edge, which
-# slows every cell of the sequencer. One MAC's clock edges through the header
-# at ss gave a launch 3.2 % slower than on a direct supply (make header-drop),
-# and the 5 % budget is kept above it.
-set header_slowdown 0.05
+# slows every cell of the sequencer. It is the worst launch slowdown of one
+# MAC's clock edges through the header against a direct supply, at ss at
+# -40 C and 125 C and at fs (make header-drop): 2.82 % at ss, -40 C.
+set header_slowdown 0.0282
 set_timing_derate -early 0.95
 set_timing_derate -late [expr {1.05 + $header_slowdown}]
 
@@ -22,11 +22,12 @@ set_load 0.01 [all_outputs]
 
 # Column path
 # col_in must settle launch_budget after the clock port's edge, and col_mac
-# then settles the column's MAC delay later (3.63 ns on the worst pair at ss,
-# plus 0.05 ns for the footer on the adder tree's ground). Both slacks
-# non-negative mean launch <= launch_budget and launch_budget + MAC + capture <= period.
-set launch_budget 0.73
-set column_mac 3.68
+# then settles the column's MAC delay later. That delay is the worst of ten
+# mismatch samples of the mac bench's pair at ss, -40 C with the footer
+# (make mac-mismatch). Both slacks non-negative mean launch <= launch_budget
+# and launch_budget + MAC + capture <= period.
+set launch_budget 0.72
+set column_mac 3.70
 set_output_delay -clock clk -max [expr {$clk_period - $launch_budget}] [get_ports col_in*]
 set_output_delay -clock clk -min 0.0 [get_ports col_in*]
 set_input_delay -clock clk -max [expr {$launch_budget + $column_mac}] [get_ports col_mac*]
