@@ -1,17 +1,25 @@
 * Sequencer supply switch
 .subckt sleep_header SLEEP VDD VDDS VSS
 
+* drive the switch gate slowly
+* The 0.15 um x 0.3 um pull-down ramps GATE over several ns, so that the switch refills the
+* VDDS decoupling over about 5 ns in place of following SLEEP's edge.
+* In sleep only the two off devices leak, each below 2 nA at ff, 125 C.
+XMAP AWAKE SLEEP VDD VDD sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMAN AWAKE SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDP GATE AWAKE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN GATE AWAKE VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * switch VDD to VDDS while SLEEP is low
-* 140 um x 0.2 um PMOS: 27 ohm at ss, -40 C and about 0.45 uA off at ff, 125 C (3.3 nA/um, device table).
-* The registered sequencer draws 2.45 pC a cycle, 0.56 mA at 4.4 ns, and its drop at a clock edge was
-* 51 mV with 70 um and 31 mV with 105 um (make header-drop). At 0.13 um the same resistance needs
-* 100 um that leak 1.2 uA.
+* 170 um x 0.2 um PMOS: the drop of VDDS at a clock edge of the registered sequencer is worst hot
+* (make header-drop). 140 um dropped 31.6 mV at fs against the 30 mV budget, 170 um 28.0 mV.
+* At 0.13 um the same resistance would leak 2.7 times more in sleep (device table).
 * Fingers of 5 um leak less per um than 1 um.
-XMH VDDS SLEEP VDD VDD sg13_lv_pmos w=140u l=0.2u ng=28 as=29.0p ad=27.6p ps=170.8u pd=161.2u
+XMH VDDS GATE VDD VDD sg13_lv_pmos w=170u l=0.2u ng=34 as=34.9p ad=33.5p ps=205.3u pd=195.7u
 
 * decouple VDDS
 * PMOS gate capacitor, 3200 um2 for about 40 pF: a clock edge draws its charge from here,
-* and the switch refills it within the cycle (27 ohm x 40 pF, about 1 ns).
+* and the switch refills it within the cycle (22 ohm x 40 pF at ss, -40 C, about 1 ns).
 * A PMOS leaks 0.5 nA/um2 through its gate at ff, 125 C against 5.9 for an NMOS.
 XMC VDDS VSS VDDS VDDS sg13_lv_pmos w=3200u l=1u ng=320 as=611p ad=608p ps=3361u pd=3341u
 .ends sleep_header
