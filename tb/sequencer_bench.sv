@@ -4,7 +4,7 @@
 module sequencer_bench;
 
     localparam real PERIOD           = 4.4;
-    localparam real MAC_DELAY        = 3.68;
+    localparam real MAC_DELAY        = 3.70;
     localparam int  MACS             = 200;
     localparam int  START_WRITE_MAC  = 100;
     localparam int  BUSY_WRITE_MAC   = 150;
