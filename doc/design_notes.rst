@@ -1670,7 +1670,7 @@ start is ignored while busy is high, so the next MAC can start at E7. The
 column model still flags a write at E0, although the first partial sum now
 begins at E1, so the write rule of the architecture is kept as it stands.
 The sequencer bench (``make sequencer-bench``, 4.4 ns clock, column model
-with a 3.68 ns MAC delay) gives 0 failures and 0 unknown outputs over its
+with a 3.70 ns MAC delay) gives 0 failures and 0 unknown outputs over its
 200 MACs, and 197 failures with the planted accumulator fault.
 
 The column bench runs the RTL at 4.4 ns with start sampled at 23 ns and the
@@ -1684,19 +1684,21 @@ Registered sequencer flow
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The period is 4.4 ns. The SDC budgets the column path around a launch budget
-L of 0.73 ns: col_in has an output delay of T - L and col_mac an input delay
-of L + 3.68 ns, the column's MAC delay at ss (3.63 ns on the model's worst
-pair plus 0.05 ns for the footer on the tree's ground). Both slacks
-non-negative then mean launch <= L and L + 3.68 + capture <= T. The late
-derate is 1.10, the 5 % of the specification plus a 5 % budget for the
-header's drop of VDDS at a clock edge (``header_slowdown`` in the SDC), which
-the slowdown measured on the routed netlist through the header will replace.
-The early derate is 0.95.
+L of 0.72 ns: col_in has an output delay of T - L and col_mac an input delay
+of L + 3.70 ns. The 3.70 ns is the worst of ten fixed-seed mismatch samples
+of the mac bench's pair at ss, -40 C with the footer in place (3.60 to
+3.70 ns, 3.66 ns without mismatch, ``make mac-mismatch JOBS=2``, extracted
+array and schematic tree). Both slacks non-negative then mean launch <= L and
+L + 3.70 + capture <= T. The late derate is 1.0782, the 5 % of the
+specification plus the worst launch slowdown that the header's drop caused
+(``header_slowdown``, 2.82 % at ss, -40 C, section "Drop of VDDS at a clock
+edge"). The early derate is 0.95.
 
 These figures come from ``NUM_CORES=2 signoff sim signoff/cim_column.toml flow
---out build/seq/flow_3`` on the routed layout with the flow's extracted
-parasitics. The run took 100 s of wall time (ORFS on one core under
-``signoff sim``). The route has 0 violations.
+--out build/flow_run`` on the routed layout with the flow's extracted
+parasitics. ``NUM_CORES=2 make sequencer-netlist`` reran the same flow in
+``build/flow`` and gave the same figures and the same netlist. The route has
+0 violations.
 
 .. list-table::
    :header-rows: 1
@@ -1707,15 +1709,15 @@ parasitics. The run took 100 s of wall time (ORFS on one core under
      - Launch (ns)
      - Capture (ns)
    * - slow, 1.08 V, 125 C
-     - 0.044
-     - 0.281
-     - 0.686
-     - -0.100
+     - 0.052
+     - 0.284
+     - 0.668
+     - -0.101
    * - fast, 1.32 V, -40 C
-     - 0.044
-     - 0.117
-     - 0.297
-     - -0.054
+     - 0.033
+     - 0.115
+     - 0.291
+     - -0.053
 
 Launch is the time from the clock port's edge to the last col_in bit
 settled, through the clock tree. Capture is the time before the clock port's
@@ -1726,21 +1728,24 @@ that of col_in (L - launch), and at fast that of col_mac.
 
 The MAC delay is one figure at both corners, while the clock tree is faster
 at fast, so the fast corner's capture binds together with the slow corner's
-launch: T >= 0.686 + 3.68 - 0.054 = 4.312 ns. L is set in the middle of the
-window that this leaves at 4.4 ns (0.686 to 0.774 ns). The same flow at
-4.3 ns with L = 0.69 ns (``flow_4``, the SDC edited for that run only) gave
-a setup slack of 0.004 ns at slow and -0.020 ns at fast, with launch 0.686 ns
-at slow and capture -0.050 ns at fast. Their sum with the MAC delay is
-4.316 ns, so no launch budget passes at 4.3 ns, and 4.4 ns is the shortest
-period in steps of 0.1 ns.
+launch: T >= 0.668 + 3.70 - 0.053 = 4.315 ns. L is set in the middle of the
+window that this leaves at 4.4 ns (0.668 to 0.753 ns). The same flow at
+4.3 ns with L = 0.66 ns (``NUM_CORES=2 signoff sim signoff/cim_column.toml
+flow --out build/flow_43`` in a scratch copy with the SDC edited for that run
+only) routed with no violation and gave a setup slack of -0.007 ns at slow
+and -0.008 ns at fast, with launch 0.667 ns at slow and capture -0.052 ns at
+fast. No launch budget passes at 4.3 ns, so 4.4 ns is the shortest period in
+steps of 0.1 ns. The previous SDC (3.68 ns and a 5 % header budget) gave
+launch 0.686 ns and setup slack 0.044 ns at both corners on the netlist
+before this one.
 
-The sum of launch and capture at slow is 0.59 ns, against the 1.0 ns that the
+The sum of launch and capture at slow is 0.57 ns, against the 1.0 ns that the
 architecture expects (about 0.5 ns each). The split between them is set by
 the clock tree's latency, which counts in launch and is taken off capture.
 
 The col_mac minimum delay is not one figure either. col_mac can move only
 after col_in, whose earliest change follows the clock tree: 0.580 ns after
-the port's edge at slow and 0.251 ns at fast in the run above. The SDC gives
+the port's edge at slow and 0.250 ns at fast in the run above. The SDC gives
 the flow 0.55 ns, below the slow figure, and ``flow/timing.tcl`` replaces it at
 each corner with that corner's earliest col_in change, taking the column's
 own minimum delay as zero. The hold slack above is from that check.
@@ -1791,7 +1796,10 @@ Registered sequencer netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The routed sequencer holds 310 kit cells (design area 4,913 um2, 52 % of the
-core), with fill left out.
+core), with fill left out. The SDC with the measured header slowdown and the
+MAC delay under mismatch gave the same cells of each type, placed and
+connected differently (other clock leaves and buffer chains), so the netlist
+was regenerated from that flow.
 
 .. list-table::
    :header-rows: 1
@@ -1928,12 +1936,19 @@ The sizes that were kept are these.
      - Reason
    * - sleep_header
      - switch
-     - PMOS 70 um x 0.2 um, 14 fingers
-     - 53 ohm at ss, -40 C and 0.22 uA off in sleep against the 0.3 uA budget
+     - PMOS 170 um x 0.2 um, 34 fingers
+     - drop of VDDS at a clock edge at most 30 mV at ss at -40 C and 125 C
+       and at fs, and @HEADER_OFF@ uA off in sleep
+   * - sleep_header
+     - gate driver
+     - inverter of PMOS 0.15 um x 0.2 um and NMOS 0.15 um, then PMOS
+       0.3 um and a pull-down of NMOS 0.15 um x 0.3 um on GATE
+     - peak supply current while waking at most 16 mA at every corner and
+       at ff, -40 C, and the wake within 20 ns
    * - sleep_header
      - VDDS decoupling
-     - PMOS 1600 um2 (about 20 pF)
-     - holds the drop at a clock edge to 21.5 mV against 30 mV
+     - PMOS 3200 um2 (about 40 pF)
+     - carries the charge of a clock edge, so the drop holds 30 mV
    * - tree_footer
      - switch
      - NMOS 70 um x 0.13 um, 70 fingers
@@ -2011,51 +2026,70 @@ Energy with the footer
 
 Drop of VDDS at a clock edge
    ``make header-drop`` runs one MAC of the routed sequencer at 4.4 ns through
-   the header at ss, -40 C, beside a second copy of the same netlist on a
-   direct supply with the same inputs and loads (start sampled at E0, col_in
-   moving at E1 to E5, col_mac held at 181 so that the capture and the
-   accumulator switch). The launch is the time from the clock port to the last
-   col_in bit at half the supply, the worst of the five edges. Each line below
-   is one run of the bench (``signoff sim signoff/cim_column.toml header_drop
-   --corner ss``, about 630 CPU seconds), with the header cell edited in a
-   scratch copy for the second and third.
+   the header, beside a second copy of the same netlist on a direct supply
+   with the same inputs and loads (start sampled at E0, col_in moving at E1
+   to E5, col_mac held at 181 so that the capture and the accumulator
+   switch). The launch is the time from the clock port to the last col_in bit
+   at half the supply, the worst of the five edges, and the slowdown is the
+   launch through the header against the direct one. A PMOS switch is most
+   resistive hot, so the target runs three points, each into a folder of its
+   own under ``build/header_drop``:
 
-   .. list-table:: header_drop, ss, 1.08 V, -40 C, routed sequencer
+   - ss, 1.08 V, -40 C (``signoff sim signoff/cim_column.toml header_drop
+     --corner ss --at temp=-40``)
+   - ss, 1.08 V, 125 C (``--corner ss --at temp=125``)
+   - fs, 1.08 V, 125 C (``--corner fs``)
+
+   ``make -j3 header-drop`` runs them together. Each run takes about 1,000
+   CPU seconds. The first three lines below were run at ss, -40 C only, with
+   the header cell edited in a scratch copy for the second and third, and the
+   third line's hot points were run on a clean clone of 2041b55. The fourth
+   line was run in a scratch copy on the routed netlist of 2041b55, and the
+   last on the netlist of the current SDC (section "Registered sequencer
+   flow"). The last two have the gate driver of section "Header gate driver".
+
+   .. list-table:: header_drop, routed sequencer, drop / launch through the header and direct / slowdown
       :header-rows: 1
 
       * - Header, decoupling
-        - Drop (mV)
-        - Launch through the header / direct (ns)
-        - Slowdown
+        - ss, -40 C
+        - ss, 125 C
+        - fs, 125 C
       * - 70 um, 20 pF (first cut, sized on the unregistered netlist)
-        - 50.6
-        - 0.670 / 0.629
-        - 6.6 %
+        - 50.6 mV / 0.670, 0.629 ns / 6.6 %
+        - not run
+        - not run
       * - 105 um, 40 pF
-        - 31.3
-        - 0.654 / 0.629
-        - 4.0 %
-      * - 140 um, 40 pF (kept)
-        - 26.0
-        - 0.649 / 0.629
-        - 3.2 %
+        - 31.3 mV / 0.654, 0.629 ns / 4.0 %
+        - not run
+        - not run
+      * - 140 um, 40 pF
+        - 26.0 mV / 0.649, 0.629 ns / 3.2 %
+        - 30.3 mV / 3.0 %
+        - 31.6 mV / 2.7 %
+      * - 170 um, 40 pF
+        - 23.1 mV / 0.647, 0.629 ns / 2.82 %
+        - 26.6 mV / 0.613, 0.598 ns / 2.60 %
+        - 28.0 mV / 0.487, 0.476 ns / 2.37 %
+      * - 170 um, 40 pF, current netlist (kept)
+        - 23.2 mV / 0.647, 0.629 ns / 2.82 %
+        - 27.2 mV / 0.613, 0.598 ns / 2.59 %
+        - 28.6 mV / 0.487, 0.476 ns / 2.37 %
 
-   The direct copy drew 6.8 mA at its peak and 2.45 pC a cycle, three times
-   the 0.76 pC of the unregistered sequencer, because the registered one
-   holds 41 flip-flops and a clock tree of buf_16 cells. At 4.4 ns that is
-   0.56 mA on average, which the 53 ohm of the first header turned into a
-   steady drop of about 30 mV before any clock edge, so the header was
-   widened as well as the decoupling. The kept sizing meets the 30 mV budget,
-   and its 3.2 % slowdown lies within the 5 % that the flow's SDC adds to the
-   derate. The header's off current in sleep doubles to about 0.45 uA.
-
-   The flow was run once more at 4.3 ns with the derate's header share set to
-   3.5 % in place of the 5 % budget (``NUM_CORES=2 flow/run_flow.sh`` in a
-   scratch copy, launch budget 0.69 ns). It routed with no violation, and
-   setup slack was 0.015 ns at slow and -0.020 ns at fast, where the capture
-   of col_mac against the fixed 3.68 ns of the column binds and the derate
-   moves little. 4.4 ns therefore stays the shortest period with the measured
-   slowdown too.
+   The direct copy drew 6.8 mA at its peak and 2.45 pC a cycle at ss (8.5 mA
+   and 2.54 pC at fs), three times the 0.76 pC of the unregistered sequencer,
+   because the registered one holds 41 flip-flops and a clock tree of buf_16
+   cells. At 4.4 ns that is 0.56 mA on average. The drop is a steady part,
+   this current through the header's resistance, plus the charge of each
+   edge that the decoupling carries. From 105 to 140 um the drop at ss,
+   -40 C fell by about as much as the steady part, so the width was the lever
+   for the hot points, where the PMOS is most resistive. 140 um dropped 1.6 mV
+   too much at fs. 170 um leaves at least 1.4 mV to spare at all three points
+   and costs about 0.09 uA more off current in sleep at ff, 125 C than 140 um
+   (3.3 nA/um), while more decoupling would cost gate leakage awake
+   (0.5 nA/um2 at ff, 125 C, 0.4 uA for another 10 pF) and trim only the
+   edge's share. The worst slowdown, 2.82 % at ss, -40 C, is the
+   ``header_slowdown`` of the SDC in place of its former 5 % budget.
 
 Switched domains in sleep
    The standby bench starts every run from its operating point with SLEEP

@@ -100,16 +100,17 @@ against transistors.
 
 Standby is sleep. With both clocks stopped low and rst_n low, SLEEP high
 switches off the sequencer's supply VDDS through a PMOS header
-(`cells/sleep_header.sp`, 140 um of 0.2 um PMOS with 40 pF of PMOS
-decoupling) and the ground VSST of the adder tree and the product drivers
-through an NMOS footer (`cells/tree_footer.sp`, 70 um of minimum-length NMOS
-with a gate driver that turns it on over about 1 ns and 5 pF of decoupling),
-while NMOS clamps (`cells/clamp.sp`) hold IN0 to IN15, result, busy and done
-low. The bitcells, the precharge devices, the wordline drivers, the input
-drivers and the SRAM port stay on VDD, so every weight is kept, and the
-accumulator, result, MAC and Q are lost. To wake, lower SLEEP with rst_n still
-low, wait the wake time and release rst_n. `top/cim_ip.sp` is the whole IP
-with the sequencer's routed netlist behind its header.
+(`cells/sleep_header.sp`, 170 um of 0.2 um PMOS with 40 pF of PMOS
+decoupling and a gate driver that turns it on over several ns) and the
+ground VSST of the adder tree and the product drivers through an NMOS footer
+(`cells/tree_footer.sp`, 70 um of minimum-length NMOS with a gate driver
+that turns it on over about 1 ns and 5 pF of decoupling), while NMOS clamps
+(`cells/clamp.sp`) hold IN0 to IN15, result, busy and done low. The
+bitcells, the precharge devices, the wordline drivers, the input drivers and
+the SRAM port stay on VDD, so every weight is kept, and the accumulator,
+result, MAC and Q are lost. To wake, lower SLEEP with rst_n still low, wait
+the wake time and release rst_n. `top/cim_ip.sp` is the whole IP with the
+sequencer's routed netlist behind its header.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -117,7 +118,7 @@ with the sequencer's routed netlist behind its header.
 | Leakage awake and idle, same corner | 21.5 uA | CI run named above (standby bench) |
 | Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 4.09 to 6.07 ns (ff to fs) | CI run named above |
 | Peak supply current while waking | 26.3 mA (ff), 12.5 mA (ss) | CI run named above |
-| Drop of VDDS at a clock edge of one MAC, ss, -40 C (budget 30 mV) | 26.0 mV, launch 3.2 % slower than on a direct supply | `make header-drop` |
+| Drop of VDDS at a clock edge of one MAC, ss at -40 C and 125 C, fs (budget 30 mV) | 23.2, 27.2 and 28.6 mV, launch 2.82, 2.59 and 2.37 % slower than on a direct supply | `make -j3 header-drop` |
 | MAC delay cost of the footer, mac bench's pair, ss, -40 C (budget 0.05 ns) | 0.036 ns (3.627 to 3.663 ns) | `signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40`, with and without the footer |
 
 The wake bench (`benches/wake.sp`) starts asleep from the rails that leakage
@@ -153,15 +154,17 @@ column model must flag, that col_in changes at most once a bit, the result at
 the sixth edge, and a reset test that fails on any unknown output.
 `flow/run_flow.sh` runs the kit's stock OpenROAD flow at a 4.4 ns clock with
 the slow and fast corners, and times the routed design in OpenSTA one corner
-at a time. Its SDC budgets the column path as a launch budget of 0.73 ns, the
-column's MAC delay at ss of 3.68 ns and the capture, with a derate of 0.95
-early and 1.10 late (5 %, and 5 % for the drop of the coming header until it
-is measured). At 4.3 ns the flow misses setup at fast by 0.020 ns.
+at a time. Its SDC budgets the column path as a launch budget of 0.72 ns, the
+column's MAC delay at ss of 3.70 ns (the worst of ten mismatch samples,
+`make mac-mismatch`) and the capture, with a derate of 0.95 early and 1.0782
+late (5 %, and the 2.82 % launch slowdown that the header's drop causes at
+ss, -40 C). At 4.3 ns the flow misses setup by 0.007 ns at slow and
+0.008 ns at fast.
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Launch, clk to col_in (ns) | Capture, col_mac before the edge (ns) |
 |---|---|---|---|---|
-| slow, 1.08 V, 125 C | 0.044 | 0.281 | 0.686 | -0.100 |
-| fast, 1.32 V, -40 C | 0.044 | 0.117 | 0.297 | -0.054 |
+| slow, 1.08 V, 125 C | 0.052 | 0.284 | 0.668 | -0.101 |
+| fast, 1.32 V, -40 C | 0.033 | 0.115 | 0.291 | -0.053 |
 
 These come from `NUM_CORES=2 signoff sim signoff/cim_column.toml flow`, not
 from the CI run above. Capture is negative because the capture flip-flops'
@@ -272,7 +275,7 @@ means that every failing item is listed in `signoff/pending`.
 | `make sequencer-netlist` | rewrites `top/sequencer_netlist.sp` from the routed netlist |
 | `make glitch-pair` | runs the 8/7/1 glitch pair on the compute path against the model, outside CI |
 | `make mac4-energy` | takes the energy of one 4-bit MAC of the column bench at tt, outside CI |
-| `make header-drop` | runs one MAC of the routed sequencer through its sleep header at ss and prints the drop of VDDS and the launch slowdown, outside CI |
+| `make header-drop` | runs one MAC of the routed sequencer through its sleep header at ss at -40 C and 125 C and at fs, and prints the drop of VDDS and the launch slowdown, outside CI (`-j3` runs the three points together) |
 | `make sleep-entry` | runs the entry into sleep from a settled awake IP at ff and ss and checks the clamped outputs and two rows of weights, outside CI |
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
