@@ -2,13 +2,15 @@
 .subckt sleep_header SLEEP VDD VDDS VSS
 
 * drive the switch gate slowly
-* The 0.15 um x 0.3 um pull-down ramps GATE over several ns, so that the switch refills the
-* VDDS decoupling over about 5 ns in place of following SLEEP's edge.
-* In sleep only the two off devices leak, each below 2 nA at ff, 125 C.
+* Two minimum NMOS in series pull GATE down over several ns, so that the switch refills the
+* VDDS decoupling over about 4 ns at ff, -40 C in place of following SLEEP's edge. A single
+* 0.15 um x 0.3 um pull-down ramps alike but leaks 12.9 nA in sleep at ff, 125 C (halo implants),
+* the stack 0.7 nA. The whole driver leaks 2.3 nA there.
 XMAP AWAKE SLEEP VDD VDD sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAN AWAKE SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDP GATE AWAKE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDN GATE AWAKE VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDN GATE AWAKE STACK VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDS STACK AWAKE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * switch VDD to VDDS while SLEEP is low
 * 170 um x 0.2 um PMOS: the drop of VDDS at a clock edge of the registered sequencer is worst hot
