@@ -1942,7 +1942,7 @@ The sizes that were kept are these.
    * - sleep_header
      - gate driver
      - inverter of PMOS 0.15 um x 0.2 um and NMOS 0.15 um, then PMOS
-       0.3 um and a pull-down of NMOS 0.15 um x 0.3 um on GATE
+       0.3 um and a pull-down of two NMOS of 0.15 um in series on GATE
      - peak supply current while waking at most 16 mA at every corner and
        at ff, -40 C, and the wake within 20 ns
    * - sleep_header
@@ -2040,13 +2040,15 @@ Drop of VDDS at a clock edge
    - ss, 1.08 V, 125 C (``--corner ss --at temp=125``)
    - fs, 1.08 V, 125 C (``--corner fs``)
 
-   ``make -j3 header-drop`` runs them together. Each run takes about 1,000
-   CPU seconds. The first three lines below were run at ss, -40 C only, with
+   ``make -j3 header-drop`` runs them together. Each run took 800 to 1,070
+   CPU seconds here, with other simulations sharing the machine. The first three lines below were run at ss, -40 C only, with
    the header cell edited in a scratch copy for the second and third, and the
-   third line's hot points were run on a clean clone of 2041b55. The fourth
-   line was run in a scratch copy on the routed netlist of 2041b55, and the
-   last on the netlist of the current SDC (section "Registered sequencer
-   flow"). The last two have the gate driver of section "Header gate driver".
+   third line's hot points were run on a clean clone of 2041b55, all three
+   with SLEEP on the header's gate. The fourth line was run in a scratch copy
+   on the routed netlist of 2041b55, and the last two on the netlist of the
+   current SDC (section "Registered sequencer flow"). The last three have a
+   gate driver (section "Header gate driver"): the first driver, with one
+   pull-down NMOS of L 0.3 um, and then the kept one.
 
    .. list-table:: header_drop, routed sequencer, drop / launch through the header and direct / slowdown
       :header-rows: 1
@@ -2067,11 +2069,15 @@ Drop of VDDS at a clock edge
         - 26.0 mV / 0.649, 0.629 ns / 3.2 %
         - 30.3 mV / 3.0 %
         - 31.6 mV / 2.7 %
-      * - 170 um, 40 pF
+      * - 170 um, 40 pF, first driver
         - 23.1 mV / 0.647, 0.629 ns / 2.82 %
         - 26.6 mV / 0.613, 0.598 ns / 2.60 %
         - 28.0 mV / 0.487, 0.476 ns / 2.37 %
-      * - 170 um, 40 pF, current netlist (kept)
+      * - 170 um, 40 pF, first driver, current netlist
+        - 23.2 mV / 0.647, 0.629 ns / 2.82 %
+        - 27.2 mV / 0.613, 0.598 ns / 2.59 %
+        - 28.6 mV / 0.487, 0.476 ns / 2.37 %
+      * - 170 um, 40 pF, kept driver, current netlist (kept)
         - 23.2 mV / 0.647, 0.629 ns / 2.82 %
         - 27.2 mV / 0.613, 0.598 ns / 2.59 %
         - 28.6 mV / 0.487, 0.476 ns / 2.37 %
@@ -2090,6 +2096,80 @@ Drop of VDDS at a clock edge
    (0.5 nA/um2 at ff, 125 C, 0.4 uA for another 10 pF) and trim only the
    edge's share. The worst slowdown, 2.82 % at ss, -40 C, is the
    ``header_slowdown`` of the SDC in place of its former 5 % budget.
+
+Header gate driver
+   With SLEEP on the header's gate, the switch refilled the 40 pF on VDDS
+   (about 53 pC at 1.32 V) as fast as SLEEP's edge allowed, and the wake
+   bench's peak supply current reached 31.7 mA at ff, -40 C, 26.3 mA at ff
+   and 12.5 mA at ss. It returns through the VSS that the bitcells share. The
+   header now has a driver of its own in ``cells/sleep_header.sp``. An
+   inverter makes AWAKE from SLEEP, and a second stage drives GATE with a
+   PMOS pull-up of 0.3 um and a pull-down of two minimum NMOS (0.15 um x
+   0.13 um) in series. The weak pull-down ramps GATE down over several ns, so the header turns on as GATE
+   passes its threshold and VDDS follows the ramp in place of SLEEP's edge.
+   Turning off takes the pull-up and is not timed. In sleep AWAKE is low and
+   GATE high, and only the first stage's PMOS and the pull-down are off
+   across the supply. The driver then draws 2.3 nA at ff, 1.32 V, 125 C
+   (one-off deck, operating point), against about 0.5 uA through the header.
+   The node GATE keeps its name for probes (``xheader.gate``).
+
+   The pull-down was sized in a one-off deck, run in plain ngspice with the
+   kit's models: the header, the 40 pF, 2 kOhm standing in for the sequencer,
+   and an ideal SLEEP edge of 50 ps. The peak is that of the supply current,
+   and the wake the time from SLEEP's edge to VDDS at 95 %. The same deck with
+   SLEEP on the gate gave 32.2 mA at ff, -40 C and 4.0 ns at ss, close to the
+   wake bench's 31.7 mA and 5.7 ns.
+
+   .. list-table:: one-off deck, header and decoupling alone
+      :header-rows: 1
+
+      * - Pull-down NMOS, 0.15 um wide
+        - Peak, ff, -40 C (mA)
+        - Wake, ss, -40 C (ns)
+        - Wake, fs, 125 C (ns)
+      * - L 0.13 um
+        - 15.7
+        - 8.7
+        - 8.5
+      * - L 0.2 um
+        - 14.1
+        - 10.0
+        - 9.8
+      * - L 0.25 um
+        - 13.3
+        - 10.6
+        - 10.6
+      * - L 0.3 um (first driver)
+        - 12.7
+        - 11.1
+        - 11.4
+      * - two of L 0.13 um in series (kept)
+        - 12.5
+        - 12.0
+        - 11.2
+      * - L 0.5 um
+        - 10.8
+        - 13.2
+        - 14.5
+      * - L 1 um
+        - 8.1
+        - 18.3
+        - 21.3
+
+   A capacitor from GATE to VDDS, which holds dV/dt of VDDS to the driver's
+   current, was tried in the same deck with an ideal capacitor of 0.5 to
+   2 pF and pull-downs of 0.15 to 0.6 um. For the same peak it woke more
+   slowly (0.5 pF and 0.6 um gave 12.7 mA at ff, -40 C and 13.0 ns at ss,
+   against 11.1 ns for the ramp of L 0.3 um), because the driver's current moves
+   more between corners than the header's, and it was not kept.
+
+   On the wake bench at ff, -40 C the supply current now has two humps of
+   about the same height: the footer emptying VSST and its decoupling,
+   13.2 mA at 0.74 ns after SLEEP, and the header refilling VDDS, 13.0 mA at
+   4.9 ns, while VDDS rises from 10 to 90 % between 2.0 and 6.2 ns. The
+   footer's hump therefore sets the figure. A single minimum pull-down gave
+   15.7 mA in the one-off deck, too close to 16 mA. The bench's figures at every
+   corner are in section "Wake bench".
 
 Switched domains in sleep
    The standby bench starts every run from its operating point with SLEEP
@@ -2214,6 +2294,27 @@ Sequencer clock taken twice in the column bench
    and every 4.4 ns after) lie at least 0.2 ns clear of every SRAM clock
    edge.
 
+Header too resistive hot
+   The 140 um header met the 30 mV drop at ss, -40 C (26.0 mV), where it had
+   been sized, but dropped 30.3 mV at ss, 125 C and 31.6 mV at fs, because a
+   PMOS switch is most resistive hot. ``make header-drop`` now runs all three
+   points, and the header is 170 um (28.6 mV at fs).
+
+Inrush from SLEEP's edge
+   With SLEEP on the header's gate, waking drew 31.7 mA at ff, -40 C. The
+   header now has a slow gate driver (section "Header gate driver").
+
+Long pull-down leaks in sleep
+   The driver's first pull-down, one NMOS of 0.15 um x 0.3 um, leaked 12.9 nA
+   in sleep at ff, 125 C, against 2.2 nA at 0.13 um, because the halo implants
+   make a longer NMOS leak more. Two minimum NMOS in series ramp GATE alike
+   and leak 0.7 nA (one-off deck, plain ngspice).
+
+Device sizes as parameter expressions
+   In the one-off decks, ngspice stopped with a segmentation fault and no
+   message when the PSP devices' W and L were expressions of a ``.param``
+   (``w={wn*1u}``). The decks now write the values as numbers.
+
 Wake bench
 ----------
 
@@ -2279,12 +2380,14 @@ the result.
 Results
 ~~~~~~~
 
-One run of ``signoff sim signoff/cim_column.toml wake --corner X`` at each
-corner, extracted array and schematic periphery, with the registered
-sequencer, the 140 um header and its 40 pF (section "Drop of VDDS at a clock
-edge"). The CPU time is the user time of the whole command. The first runs,
-with the unregistered sequencer and the 70 um header with 20 pF, gave 3.8 to
-5.6 ns, 9.2 to 19.7 mA and 171 to 341 s.
+One run of ``signoff sim signoff/cim_column.toml wake --corner X --at
+temp=T`` at each corner and at ff, -40 C, extracted array and schematic
+periphery, with the routed sequencer of the current SDC, the 170 um header
+with its 40 pF and the gate driver of section "Header gate driver". Each
+corner is run at its own temperature (``--at temp=27`` at tt, -40 at ss and
+sf, 125 at ff and fs), because the row at ff, -40 C makes a run without
+``--at`` repeat the bench at -40 C at every corner. The CPU time is the user
+time of the whole command, with other simulations sharing the machine.
 
 .. list-table:: wake bench, the IP from a settled sleep
    :header-rows: 1
@@ -2296,43 +2399,102 @@ with the unregistered sequencer and the 70 um header with 20 pF, gave 3.8 to
      - errors
      - CPU (s)
    * - tt
-     - 4.63
-     - 19.33
-     - 19.20
+     - 9.66
+     - 8.03
+     - 8.00
      - 0
-     - 213
+     - 425
    * - ss
-     - 5.72
-     - 12.48
-     - 12.38
+     - 13.81
+     - 5.11
+     - 5.09
      - 0
-     - 300
+     - 717
    * - ff
-     - 4.09
-     - 26.29
-     - 26.11
+     - 8.38
+     - 11.10
+     - 11.06
      - 0
-     - 219
+     - 437
    * - sf
-     - 5.03
-     - 15.38
-     - 15.27
+     - 12.18
+     - 6.13
+     - 6.11
      - 0
-     - 413
+     - 1,015
    * - fs
-     - 6.07
-     - 12.67
-     - 12.58
+     - 12.03
+     - 5.41
+     - 5.38
      - 0
-     - 226
+     - 490
+   * - ff, -40 C
+     - 6.89
+     - 13.22
+     - 13.19
+     - 0
+     - 492
 
-Both rows are met at every corner, with at least 13 ns to spare on the 20 ns
-of the wake. VDDS is the later rail at every corner (slowest at fs, where the
-header's PMOS is slow and hot), while VSST is below 5 % of VDD about 2 ns
-after SLEEP. The peak current is highest at ff (26.3 mA), where the header
-charges the 40 pF on VDDS through its lowest resistance. It is drawn from
-``vdd`` and returns through ``vss`` almost whole, because the VSST decoupling
-sits between VDD and VSST and the footer empties it into VSS.
+Every row is met at every corner. VDDS is the later rail everywhere, while
+VSST is below 5 % of VDD about 2 ns after SLEEP. The wake is longest at ss,
+where the driver's NMOS and the header's PMOS are both slow, and the peak is
+highest at ff, -40 C, where both are fast. The current is drawn from ``vdd``
+and returns through ``vss`` almost whole, because the VSST decoupling sits
+between VDD and VSST and the footer empties it into VSS.
+
+Before the driver (SLEEP on the header's gate, 140 um, netlist of 2041b55)
+the bench gave 4.09 to 6.07 ns and 12.5 to 26.3 mA over the five corners,
+and 31.7 mA at ff, -40 C. The first driver, one pull-down NMOS of 0.15 um x
+0.3 um, gave the figures below on the same runs' settings.
+
+.. list-table:: wake bench with the first driver (pull-down of L 0.3 um)
+   :header-rows: 1
+
+   * - Header, netlist
+     - Corner
+     - wake_ns (ns)
+     - peak_ma (mA)
+     - CPU (s)
+   * - 140 um, 2041b55
+     - ff, -40 C
+     - 6.44
+     - 13.29
+     - 734
+   * - 170 um, 2041b55
+     - ss
+     - 12.63
+     - 5.08
+     - about 850, one of two runs
+   * - 170 um, current
+     - ff, -40 C
+     - 6.62
+     - 13.31
+     - 504
+   * - 170 um, current
+     - tt
+     - 9.59
+     - 8.00
+     - 397
+   * - 170 um, current
+     - ss
+     - 12.63
+     - 5.08
+     - 786
+   * - 170 um, current
+     - ff
+     - 8.70
+     - 11.09
+     - 389
+   * - 170 um, current
+     - sf
+     - 11.05
+     - 6.33
+     - 1,062
+   * - 170 um, current
+     - fs
+     - 12.17
+     - 5.29
+     - 486
 
 CPU
 ~~~
@@ -2344,7 +2506,10 @@ further with KLU and the node shunt below. The bench runs once a corner for
 its rows, and its planted fault reruns it at ff alone (row
 wake_from_settled_sleep), so it adds about 1,600 CPU seconds to a sign-off
 run. Aimed at wake_time, the fault would have rerun all five corners for
-another 1,400 s.
+another 1,400 s. The row on the peak current at ff, -40 C adds one more run
+of the bench. The runs in section "Results" took 400 to 1,100 CPU seconds
+each, on a machine that ran other simulations beside them, so they are
+not comparable with the figures above.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -269,11 +269,14 @@ Status says what has been run, at which corners, and what has not.
        20 pF on VDDS and a 70 um header. One MAC's clock edges run on the
        routed netlist through the header and beside a copy on a direct
        supply, and the measured slowdown goes into the flow's derate.
-     - ``make header-drop`` (ss, -40 C), recorded in the design notes.
+     - ``make header-drop`` (ss at -40 C and 125 C, fs), recorded in the
+       design notes.
      - Met. The first cut (70 um, 20 pF) dropped 50.6 mV on the registered
-       sequencer. 140 um and 40 pF drop 26.0 mV and slow the launch by
-       3.2 %, within the 5 % that the SDC adds to the derate (``make
-       header-drop`` at ss, -40 C). It is not a CI row.
+       sequencer, and 140 um with 40 pF dropped 26.0 mV at ss, -40 C but
+       30.3 mV at ss, 125 C and 31.6 mV at fs. 170 um with 40 pF drops 23.2,
+       27.2 and 28.6 mV and slows the launch by at most 2.82 %, which the
+       SDC now adds to the derate in place of its 5 % budget. It is not a CI
+       row.
    * - 22
      - CPU of the macro and its self-test. The run held 10,227 of its
        11,000 CPU seconds, a four-column function run costs about 1,600 s a
