@@ -1938,7 +1938,7 @@ The sizes that were kept are these.
      - switch
      - PMOS 170 um x 0.2 um, 34 fingers
      - drop of VDDS at a clock edge at most 30 mV at ss at -40 C and 125 C
-       and at fs, and @HEADER_OFF@ uA off in sleep
+       and at fs, and 0.537 uA off in sleep at ff, 125 C
    * - sleep_header
      - gate driver
      - inverter of PMOS 0.15 um x 0.2 um and NMOS 0.15 um, then PMOS
@@ -2091,8 +2091,9 @@ Drop of VDDS at a clock edge
    -40 C fell by about as much as the steady part, so the width was the lever
    for the hot points, where the PMOS is most resistive. 140 um dropped 1.6 mV
    too much at fs. 170 um leaves at least 1.4 mV to spare at all three points
-   and costs about 0.09 uA more off current in sleep at ff, 125 C than 140 um
-   (3.3 nA/um), while more decoupling would cost gate leakage awake
+   and carries 0.537 uA in sleep at ff, 125 C (standby bench, section
+   "Standby with the sleep mode"), 0.10 uA more than 140 um, while more
+   decoupling would cost gate leakage awake
    (0.5 nA/um2 at ff, 125 C, 0.4 uA for another 10 pF) and trim only the
    edge's share. The worst slowdown, 2.82 % at ss, -40 C, is the
    ``header_slowdown`` of the SDC in place of its former 5 % budget.
@@ -2175,21 +2176,21 @@ Switched domains in sleep
    The standby bench starts every run from its operating point with SLEEP
    high, where the capacitors are open, so VDDS and VSST begin at the levels
    that leakage alone sets after microseconds. At ff, 1.32 V, 125 C VDDS
-   settles at 14.6 to 14.9 mV and VSST at 1.262 V. The header then carries
-   0.221 uA and the footer 0.482 uA, in every weight pattern and at both
-   input levels. Over the following 6 ns of transient VDDS moved by less than
-   2 nV and VSST by less than 0.5 uV, so the operating point is the settled
-   state.
+   settles at 17.5 to 17.8 mV and VSST at 1.262 V. The 170 um header then
+   carries 0.537 uA and the footer 0.482 uA, in every weight pattern and at
+   both input levels. Over the transient VDDS moved by less than 3 nV and
+   VSST by less than 0.4 uV, so the operating point is the settled state.
 
 Standby with the sleep mode
 ---------------------------
 
-``signoff sim signoff/cim_column.toml standby --corner ff`` (run
-``build/sleep/standby_2``) gave these figures. Each line is one run with its
-own operating point, and the shares are taken from the device currents of
-the header and the footer. The rest of the supply current is what stays on
-VDD (array, SRAM port, input drivers, clamps and the footer's gate driver).
-The input current is what the host's sources drive into the pins.
+``signoff sim signoff/cim_column.toml standby --corner ff --out
+build/standby_ff`` (extracted array, schematic column and switches, routed
+sequencer, 170 um header with its gate driver) gave these figures. Each line
+is one run with its own operating point, and the shares are taken from the
+device currents of the header and the footer. The rest of the supply current
+is what stays on VDD (array, SRAM port, input drivers, clamps and both gate
+drivers). The input current is what the host's sources drive into the pins.
 
 .. list-table:: ff, 1.32 V, 125 C, extracted array, routed sequencer
    :header-rows: 1
@@ -2201,49 +2202,49 @@ The input current is what the host's sources drive into the pins.
      - Inputs (uA)
      - IP (uA)
    * - all 15, low
-     - 2.086
+     - 2.099
      - 0.482
-     - 0.221
+     - 0.537
      - 0
-     - 2.789
+     - 3.118
    * - all 15, high
-     - 2.149
+     - 2.162
      - 0.482
-     - 0.221
+     - 0.537
      - 0.018
-     - 2.871
+     - 3.199
    * - all 0, high
-     - 1.478
+     - 1.491
      - 0.482
-     - 0.221
+     - 0.537
      - 0.018
-     - 2.200
+     - 2.528
    * - all 0, low
-     - 1.414
+     - 1.427
      - 0.482
-     - 0.221
+     - 0.537
      - 0
-     - 2.118
+     - 2.446
    * - random, low
-     - 1.750
+     - 1.763
      - 0.482
-     - 0.221
+     - 0.537
      - 0
-     - 2.454
+     - 2.782
    * - random, high
-     - 1.814
+     - 1.827
      - 0.482
-     - 0.221
+     - 0.537
      - 0.018
-     - 2.536
+     - 2.863
 
-The standby row is met at 2.87 uA against 5 uA, from 10.37 uA without the
-sleep mode. The IP awake and idle, with both clocks stopped, every weight 15
-and the inputs high, leaks 13.06 uA, against 10.37 uA before the sleep mode.
-The gate leakage of the 2000 um2 of decoupling accounts for about 1 uA of
-the difference, and the rest was not broken down. The bench took 379 CPU seconds (seven runs of 43 to 68 s,
-``benches/cpu_report.py``), against 370 s for the bench before the sleep
-mode.
+The standby row is met at 3.20 uA against 5 uA. The header's share is
+0.537 uA, against 0.44 uA for the 140 um header in the CI run of 063b858.
+The IP awake and idle, with both clocks stopped, every weight 15 and the
+inputs high, leaks 19.75 uA in the same run. The gate leakage of the 3600 um2
+of decoupling accounts for about 1.8 uA of it. The bench took 1,479 CPU
+seconds with other simulations sharing the machine (370 s before the sleep
+mode on a quiet one).
 
 Sleep design failures
 ---------------------

@@ -116,8 +116,8 @@ sequencer's routed netlist behind its header.
 |---|---|---|
 | Standby leakage, ff, 1.32 V, 125 C, worst pattern (limit 5 uA) | 3.10 uA (all weights 15, inputs high) | CI run named above |
 | Leakage awake and idle, same corner | 21.5 uA | CI run named above (standby bench) |
-| Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 4.09 to 6.07 ns (ff to fs) | CI run named above |
-| Peak supply current while waking | 26.3 mA (ff), 12.5 mA (ss) | CI run named above |
+| Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 6.89 to 13.81 ns (ff at -40 C to ss) | `signoff sim signoff/cim_column.toml wake --corner X --at temp=T` at each corner's own temperature and at ff, -40 C |
+| Peak supply current while waking (project rows, 16 mA) | 13.22 mA (ff, -40 C), 11.10 mA (ff), 5.11 mA (ss) | the same runs |
 | Drop of VDDS at a clock edge of one MAC, ss at -40 C and 125 C, fs (budget 30 mV) | 23.2, 27.2 and 28.6 mV, launch 2.82, 2.59 and 2.37 % slower than on a direct supply | `make -j3 header-drop` |
 | MAC delay cost of the footer, mac bench's pair, ss, -40 C (budget 0.05 ns) | 0.036 ns (3.627 to 3.663 ns) | `signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40`, with and without the footer |
 
