@@ -2106,8 +2106,9 @@ Header gate driver
    header now has a driver of its own in ``cells/sleep_header.sp``. An
    inverter makes AWAKE from SLEEP, and a second stage drives GATE with a
    PMOS pull-up of 0.3 um and a pull-down of two minimum NMOS (0.15 um x
-   0.13 um) in series. The weak pull-down ramps GATE down over several ns, so the header turns on as GATE
-   passes its threshold and VDDS follows the ramp in place of SLEEP's edge.
+   0.13 um) in series. The weak pull-down ramps GATE down over several ns,
+   so the header turns on as GATE passes its threshold and VDDS follows the
+   ramp in place of SLEEP's edge.
    Turning off takes the pull-up and is not timed. In sleep AWAKE is low and
    GATE high, and only the first stage's PMOS and the pull-down are off
    across the supply. The driver then draws 2.3 nA at ff, 1.32 V, 125 C
@@ -2115,7 +2116,7 @@ Header gate driver
    The node GATE keeps its name for probes (``xheader.gate``).
 
    The pull-down was sized in a one-off deck, run in plain ngspice with the
-   kit's models: the header, the 40 pF, 2 kOhm standing in for the sequencer,
+   kit's models: the 140 um header, the 40 pF, 2 kOhm standing in for the sequencer,
    and an ideal SLEEP edge of 50 ps. The peak is that of the supply current,
    and the wake the time from SLEEP's edge to VDDS at 95 %. The same deck with
    SLEEP on the gate gave 32.2 mA at ff, -40 C and 4.0 ns at ss, close to the
