@@ -1670,7 +1670,7 @@ start is ignored while busy is high, so the next MAC can start at E7. The
 column model still flags a write at E0, although the first partial sum now
 begins at E1, so the write rule of the architecture is kept as it stands.
 The sequencer bench (``make sequencer-bench``, 4.4 ns clock, column model
-with a 3.68 ns MAC delay) gives 0 failures and 0 unknown outputs over its
+with a 3.70 ns MAC delay) gives 0 failures and 0 unknown outputs over its
 200 MACs, and 197 failures with the planted accumulator fault.
 
 The column bench runs the RTL at 4.4 ns with start sampled at 23 ns and the
@@ -1684,19 +1684,21 @@ Registered sequencer flow
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The period is 4.4 ns. The SDC budgets the column path around a launch budget
-L of 0.73 ns: col_in has an output delay of T - L and col_mac an input delay
-of L + 3.68 ns, the column's MAC delay at ss (3.63 ns on the model's worst
-pair plus 0.05 ns for the footer on the tree's ground). Both slacks
-non-negative then mean launch <= L and L + 3.68 + capture <= T. The late
-derate is 1.10, the 5 % of the specification plus a 5 % budget for the
-header's drop of VDDS at a clock edge (``header_slowdown`` in the SDC), which
-the slowdown measured on the routed netlist through the header will replace.
-The early derate is 0.95.
+L of 0.72 ns: col_in has an output delay of T - L and col_mac an input delay
+of L + 3.70 ns. The 3.70 ns is the worst of ten fixed-seed mismatch samples
+of the mac bench's pair at ss, -40 C with the footer in place (3.60 to
+3.70 ns, 3.66 ns without mismatch, ``make mac-mismatch JOBS=2``, extracted
+array and schematic tree). Both slacks non-negative then mean launch <= L and
+L + 3.70 + capture <= T. The late derate is 1.0782, the 5 % of the
+specification plus the worst launch slowdown that the header's drop caused
+(``header_slowdown``, 2.82 % at ss, -40 C, section "Drop of VDDS at a clock
+edge"). The early derate is 0.95.
 
 These figures come from ``NUM_CORES=2 signoff sim signoff/cim_column.toml flow
---out build/seq/flow_3`` on the routed layout with the flow's extracted
-parasitics. The run took 100 s of wall time (ORFS on one core under
-``signoff sim``). The route has 0 violations.
+--out build/flow_run`` on the routed layout with the flow's extracted
+parasitics. ``NUM_CORES=2 make sequencer-netlist`` reran the same flow in
+``build/flow`` and gave the same figures and the same netlist. The route has
+0 violations.
 
 .. list-table::
    :header-rows: 1
@@ -1707,15 +1709,15 @@ parasitics. The run took 100 s of wall time (ORFS on one core under
      - Launch (ns)
      - Capture (ns)
    * - slow, 1.08 V, 125 C
-     - 0.044
-     - 0.281
-     - 0.686
-     - -0.100
+     - 0.052
+     - 0.284
+     - 0.668
+     - -0.101
    * - fast, 1.32 V, -40 C
-     - 0.044
-     - 0.117
-     - 0.297
-     - -0.054
+     - 0.033
+     - 0.115
+     - 0.291
+     - -0.053
 
 Launch is the time from the clock port's edge to the last col_in bit
 settled, through the clock tree. Capture is the time before the clock port's
@@ -1726,21 +1728,24 @@ that of col_in (L - launch), and at fast that of col_mac.
 
 The MAC delay is one figure at both corners, while the clock tree is faster
 at fast, so the fast corner's capture binds together with the slow corner's
-launch: T >= 0.686 + 3.68 - 0.054 = 4.312 ns. L is set in the middle of the
-window that this leaves at 4.4 ns (0.686 to 0.774 ns). The same flow at
-4.3 ns with L = 0.69 ns (``flow_4``, the SDC edited for that run only) gave
-a setup slack of 0.004 ns at slow and -0.020 ns at fast, with launch 0.686 ns
-at slow and capture -0.050 ns at fast. Their sum with the MAC delay is
-4.316 ns, so no launch budget passes at 4.3 ns, and 4.4 ns is the shortest
-period in steps of 0.1 ns.
+launch: T >= 0.668 + 3.70 - 0.053 = 4.315 ns. L is set in the middle of the
+window that this leaves at 4.4 ns (0.668 to 0.753 ns). The same flow at
+4.3 ns with L = 0.66 ns (``NUM_CORES=2 signoff sim signoff/cim_column.toml
+flow --out build/flow_43`` in a scratch copy with the SDC edited for that run
+only) routed with no violation and gave a setup slack of -0.007 ns at slow
+and -0.008 ns at fast, with launch 0.667 ns at slow and capture -0.052 ns at
+fast. No launch budget passes at 4.3 ns, so 4.4 ns is the shortest period in
+steps of 0.1 ns. The previous SDC (3.68 ns and a 5 % header budget) gave
+launch 0.686 ns and setup slack 0.044 ns at both corners on the netlist
+before this one.
 
-The sum of launch and capture at slow is 0.59 ns, against the 1.0 ns that the
+The sum of launch and capture at slow is 0.57 ns, against the 1.0 ns that the
 architecture expects (about 0.5 ns each). The split between them is set by
 the clock tree's latency, which counts in launch and is taken off capture.
 
 The col_mac minimum delay is not one figure either. col_mac can move only
 after col_in, whose earliest change follows the clock tree: 0.580 ns after
-the port's edge at slow and 0.251 ns at fast in the run above. The SDC gives
+the port's edge at slow and 0.250 ns at fast in the run above. The SDC gives
 the flow 0.55 ns, below the slow figure, and ``flow/timing.tcl`` replaces it at
 each corner with that corner's earliest col_in change, taking the column's
 own minimum delay as zero. The hold slack above is from that check.
@@ -1791,7 +1796,10 @@ Registered sequencer netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The routed sequencer holds 310 kit cells (design area 4,913 um2, 52 % of the
-core), with fill left out.
+core), with fill left out. The SDC with the measured header slowdown and the
+MAC delay under mismatch gave the same cells of each type, placed and
+connected differently (other clock leaves and buffer chains), so the netlist
+was regenerated from that flow.
 
 .. list-table::
    :header-rows: 1
@@ -1928,12 +1936,19 @@ The sizes that were kept are these.
      - Reason
    * - sleep_header
      - switch
-     - PMOS 70 um x 0.2 um, 14 fingers
-     - 53 ohm at ss, -40 C and 0.22 uA off in sleep against the 0.3 uA budget
+     - PMOS 170 um x 0.2 um, 34 fingers
+     - drop of VDDS at a clock edge at most 30 mV at ss at -40 C and 125 C
+       and at fs, and 0.537 uA off in sleep at ff, 125 C
+   * - sleep_header
+     - gate driver
+     - inverter of PMOS 0.15 um x 0.2 um and NMOS 0.15 um, then PMOS
+       0.3 um and a pull-down of two NMOS of 0.15 um in series on GATE
+     - peak supply current while waking at most 16 mA at every corner and
+       at ff, -40 C, and the wake within 20 ns
    * - sleep_header
      - VDDS decoupling
-     - PMOS 1600 um2 (about 20 pF)
-     - holds the drop at a clock edge to 21.5 mV against 30 mV
+     - PMOS 3200 um2 (about 40 pF)
+     - carries the charge of a clock edge, so the drop holds 30 mV
    * - tree_footer
      - switch
      - NMOS 70 um x 0.13 um, 70 fingers
@@ -2074,71 +2089,172 @@ Energy with the footer
 
 Drop of VDDS at a clock edge
    ``make header-drop`` runs one MAC of the routed sequencer at 4.4 ns through
-   the header at ss, -40 C, beside a second copy of the same netlist on a
-   direct supply with the same inputs and loads (start sampled at E0, col_in
-   moving at E1 to E5, col_mac held at 181 so that the capture and the
-   accumulator switch). The launch is the time from the clock port to the last
-   col_in bit at half the supply, the worst of the five edges. Each line below
-   is one run of the bench (``signoff sim signoff/cim_column.toml header_drop
-   --corner ss``, about 630 CPU seconds), with the header cell edited in a
-   scratch copy for the second and third.
+   the header, beside a second copy of the same netlist on a direct supply
+   with the same inputs and loads (start sampled at E0, col_in moving at E1
+   to E5, col_mac held at 181 so that the capture and the accumulator
+   switch). The launch is the time from the clock port to the last col_in bit
+   at half the supply, the worst of the five edges, and the slowdown is the
+   launch through the header against the direct one. A PMOS switch is most
+   resistive hot, so the target runs three points, each into a folder of its
+   own under ``build/header_drop``:
 
-   .. list-table:: header_drop, ss, 1.08 V, -40 C, routed sequencer
+   - ss, 1.08 V, -40 C (``signoff sim signoff/cim_column.toml header_drop
+     --corner ss --at temp=-40``)
+   - ss, 1.08 V, 125 C (``--corner ss --at temp=125``)
+   - fs, 1.08 V, 125 C (``--corner fs``)
+
+   ``make -j3 header-drop`` runs them together. Each run took 800 to 1,070
+   CPU seconds here, with other simulations sharing the machine. The first three lines below were run at ss, -40 C only, with
+   the header cell edited in a scratch copy for the second and third, and the
+   third line's hot points were run on a clean clone of 2041b55, all three
+   with SLEEP on the header's gate. The fourth line was run in a scratch copy
+   on the routed netlist of 2041b55, and the last two on the netlist of the
+   current SDC (section "Registered sequencer flow"). The last three have a
+   gate driver (section "Header gate driver"): the first driver, with one
+   pull-down NMOS of L 0.3 um, and then the kept one.
+
+   .. list-table:: header_drop, routed sequencer, drop / launch through the header and direct / slowdown
       :header-rows: 1
 
       * - Header, decoupling
-        - Drop (mV)
-        - Launch through the header / direct (ns)
-        - Slowdown
+        - ss, -40 C
+        - ss, 125 C
+        - fs, 125 C
       * - 70 um, 20 pF (first cut, sized on the unregistered netlist)
-        - 50.6
-        - 0.670 / 0.629
-        - 6.6 %
+        - 50.6 mV / 0.670, 0.629 ns / 6.6 %
+        - not run
+        - not run
       * - 105 um, 40 pF
-        - 31.3
-        - 0.654 / 0.629
-        - 4.0 %
-      * - 140 um, 40 pF (kept)
-        - 26.0
-        - 0.649 / 0.629
-        - 3.2 %
+        - 31.3 mV / 0.654, 0.629 ns / 4.0 %
+        - not run
+        - not run
+      * - 140 um, 40 pF
+        - 26.0 mV / 0.649, 0.629 ns / 3.2 %
+        - 30.3 mV / 3.0 %
+        - 31.6 mV / 2.7 %
+      * - 170 um, 40 pF, first driver
+        - 23.1 mV / 0.647, 0.629 ns / 2.82 %
+        - 26.6 mV / 0.613, 0.598 ns / 2.60 %
+        - 28.0 mV / 0.487, 0.476 ns / 2.37 %
+      * - 170 um, 40 pF, first driver, current netlist
+        - 23.2 mV / 0.647, 0.629 ns / 2.82 %
+        - 27.2 mV / 0.613, 0.598 ns / 2.59 %
+        - 28.6 mV / 0.487, 0.476 ns / 2.37 %
+      * - 170 um, 40 pF, kept driver, current netlist (kept)
+        - 23.2 mV / 0.647, 0.629 ns / 2.82 %
+        - 27.2 mV / 0.613, 0.598 ns / 2.59 %
+        - 28.6 mV / 0.487, 0.476 ns / 2.37 %
 
-   The direct copy drew 6.8 mA at its peak and 2.45 pC a cycle, three times
-   the 0.76 pC of the unregistered sequencer, because the registered one
-   holds 41 flip-flops and a clock tree of buf_16 cells. At 4.4 ns that is
-   0.56 mA on average, which the 53 ohm of the first header turned into a
-   steady drop of about 30 mV before any clock edge, so the header was
-   widened as well as the decoupling. The kept sizing meets the 30 mV budget,
-   and its 3.2 % slowdown lies within the 5 % that the flow's SDC adds to the
-   derate. The header's off current in sleep doubles to about 0.45 uA.
+   The direct copy drew 6.8 mA at its peak and 2.45 pC a cycle at ss (8.5 mA
+   and 2.54 pC at fs), three times the 0.76 pC of the unregistered sequencer,
+   because the registered one holds 41 flip-flops and a clock tree of buf_16
+   cells. At 4.4 ns that is 0.56 mA on average. The drop is a steady part,
+   this current through the header's resistance, plus the charge of each
+   edge that the decoupling carries. From 105 to 140 um the drop at ss,
+   -40 C fell by about as much as the steady part, so the width was the lever
+   for the hot points, where the PMOS is most resistive. 140 um dropped 1.6 mV
+   too much at fs. 170 um leaves at least 1.4 mV to spare at all three points
+   and carries 0.537 uA in sleep at ff, 125 C (standby bench, section
+   "Standby with the sleep mode"), 0.10 uA more than 140 um, while more
+   decoupling would cost gate leakage awake
+   (0.5 nA/um2 at ff, 125 C, 0.4 uA for another 10 pF) and trim only the
+   edge's share. The worst slowdown, 2.82 % at ss, -40 C, is the
+   ``header_slowdown`` of the SDC in place of its former 5 % budget.
 
-   The flow was run once more at 4.3 ns with the derate's header share set to
-   3.5 % in place of the 5 % budget (``NUM_CORES=2 flow/run_flow.sh`` in a
-   scratch copy, launch budget 0.69 ns). It routed with no violation, and
-   setup slack was 0.015 ns at slow and -0.020 ns at fast, where the capture
-   of col_mac against the fixed 3.68 ns of the column binds and the derate
-   moves little. 4.4 ns therefore stays the shortest period with the measured
-   slowdown too.
+Header gate driver
+   With SLEEP on the header's gate, the switch refilled the 40 pF on VDDS
+   (about 53 pC at 1.32 V) as fast as SLEEP's edge allowed, and the wake
+   bench's peak supply current reached 31.7 mA at ff, -40 C, 26.3 mA at ff
+   and 12.5 mA at ss. It returns through the VSS that the bitcells share. The
+   header now has a driver of its own in ``cells/sleep_header.sp``. An
+   inverter makes AWAKE from SLEEP, and a second stage drives GATE with a
+   PMOS pull-up of 0.3 um and a pull-down of two minimum NMOS (0.15 um x
+   0.13 um) in series. The weak pull-down ramps GATE down over several ns,
+   so the header turns on as GATE passes its threshold and VDDS follows the
+   ramp in place of SLEEP's edge.
+   Turning off takes the pull-up and is not timed. In sleep AWAKE is low and
+   GATE high, and only the first stage's PMOS and the pull-down are off
+   across the supply. The driver then draws 2.3 nA at ff, 1.32 V, 125 C
+   (one-off deck, operating point), against about 0.5 uA through the header.
+   The node GATE keeps its name for probes (``xheader.gate``).
+
+   The pull-down was sized in a one-off deck, run in plain ngspice with the
+   kit's models: the 140 um header, the 40 pF, 2 kOhm standing in for the sequencer,
+   and an ideal SLEEP edge of 50 ps. The peak is that of the supply current,
+   and the wake the time from SLEEP's edge to VDDS at 95 %. The same deck with
+   SLEEP on the gate gave 32.2 mA at ff, -40 C and 4.0 ns at ss, close to the
+   wake bench's 31.7 mA and 5.7 ns.
+
+   .. list-table:: one-off deck, header and decoupling alone
+      :header-rows: 1
+
+      * - Pull-down NMOS, 0.15 um wide
+        - Peak, ff, -40 C (mA)
+        - Wake, ss, -40 C (ns)
+        - Wake, fs, 125 C (ns)
+      * - L 0.13 um
+        - 15.7
+        - 8.7
+        - 8.5
+      * - L 0.2 um
+        - 14.1
+        - 10.0
+        - 9.8
+      * - L 0.25 um
+        - 13.3
+        - 10.6
+        - 10.6
+      * - L 0.3 um (first driver)
+        - 12.7
+        - 11.1
+        - 11.4
+      * - two of L 0.13 um in series (kept)
+        - 12.5
+        - 12.0
+        - 11.2
+      * - L 0.5 um
+        - 10.8
+        - 13.2
+        - 14.5
+      * - L 1 um
+        - 8.1
+        - 18.3
+        - 21.3
+
+   A capacitor from GATE to VDDS, which holds dV/dt of VDDS to the driver's
+   current, was tried in the same deck with an ideal capacitor of 0.5 to
+   2 pF and pull-downs of 0.15 to 0.6 um. For the same peak it woke more
+   slowly (0.5 pF and 0.6 um gave 12.7 mA at ff, -40 C and 13.0 ns at ss,
+   against 11.1 ns for the ramp of L 0.3 um), because the driver's current moves
+   more between corners than the header's, and it was not kept.
+
+   On the wake bench at ff, -40 C the supply current now has two humps of
+   about the same height: the footer emptying VSST and its decoupling,
+   13.2 mA at 0.74 ns after SLEEP, and the header refilling VDDS, 13.0 mA at
+   4.9 ns, while VDDS rises from 10 to 90 % between 2.0 and 6.2 ns. The
+   footer's hump therefore sets the figure. A single minimum pull-down gave
+   15.7 mA in the one-off deck, too close to 16 mA. The bench's figures at every
+   corner are in section "Wake bench".
 
 Switched domains in sleep
    The standby bench starts every run from its operating point with SLEEP
    high, where the capacitors are open, so VDDS and VSST begin at the levels
    that leakage alone sets after microseconds. At ff, 1.32 V, 125 C VDDS
-   settles at 14.6 to 14.9 mV and VSST at 1.262 V. The header then carries
-   0.221 uA and the footer 0.482 uA, in every weight pattern and at both
-   input levels. Over the following 6 ns of transient VDDS moved by less than
-   2 nV and VSST by less than 0.5 uV, so the operating point is the settled
-   state.
+   settles at 17.5 to 17.8 mV and VSST at 1.262 V. The 170 um header then
+   carries 0.537 uA and the footer 0.482 uA, in every weight pattern and at
+   both input levels. Over the transient VDDS moved by less than 3 nV and
+   VSST by less than 0.4 uV, so the operating point is the settled state.
 
 Standby with the sleep mode
 ---------------------------
 
-``signoff sim signoff/cim_column.toml standby --corner ff`` (run
-``build/sleep/standby_2``) gave these figures. Each line is one run with its
-own operating point, and the shares are taken from the device currents of
-the header and the footer. The rest of the supply current is what stays on
-VDD (array, SRAM port, input drivers, clamps and the footer's gate driver).
-The input current is what the host's sources drive into the pins.
+``signoff sim signoff/cim_column.toml standby --corner ff --out
+build/standby_ff`` (extracted array, schematic column and switches, routed
+sequencer, 170 um header with its gate driver) gave these figures. Each line
+is one run with its own operating point, and the shares are taken from the
+device currents of the header and the footer. The rest of the supply current
+is what stays on VDD (array, SRAM port, input drivers, clamps and both gate
+drivers). The input current is what the host's sources drive into the pins.
 
 .. list-table:: ff, 1.32 V, 125 C, extracted array, routed sequencer
    :header-rows: 1
@@ -2150,49 +2266,49 @@ The input current is what the host's sources drive into the pins.
      - Inputs (uA)
      - IP (uA)
    * - all 15, low
-     - 2.086
+     - 2.099
      - 0.482
-     - 0.221
+     - 0.537
      - 0
-     - 2.789
+     - 3.118
    * - all 15, high
-     - 2.149
+     - 2.162
      - 0.482
-     - 0.221
+     - 0.537
      - 0.018
-     - 2.871
+     - 3.199
    * - all 0, high
-     - 1.478
+     - 1.491
      - 0.482
-     - 0.221
+     - 0.537
      - 0.018
-     - 2.200
+     - 2.528
    * - all 0, low
-     - 1.414
+     - 1.427
      - 0.482
-     - 0.221
+     - 0.537
      - 0
-     - 2.118
+     - 2.446
    * - random, low
-     - 1.750
+     - 1.763
      - 0.482
-     - 0.221
+     - 0.537
      - 0
-     - 2.454
+     - 2.782
    * - random, high
-     - 1.814
+     - 1.827
      - 0.482
-     - 0.221
+     - 0.537
      - 0.018
-     - 2.536
+     - 2.863
 
-The standby row is met at 2.87 uA against 5 uA, from 10.37 uA without the
-sleep mode. The IP awake and idle, with both clocks stopped, every weight 15
-and the inputs high, leaks 13.06 uA, against 10.37 uA before the sleep mode.
-The gate leakage of the 2000 um2 of decoupling accounts for about 1 uA of
-the difference, and the rest was not broken down. The bench took 379 CPU seconds (seven runs of 43 to 68 s,
-``benches/cpu_report.py``), against 370 s for the bench before the sleep
-mode.
+The standby row is met at 3.20 uA against 5 uA. The header's share is
+0.537 uA, against 0.44 uA for the 140 um header in the CI run of 063b858.
+The IP awake and idle, with both clocks stopped, every weight 15 and the
+inputs high, leaks 19.75 uA in the same run. The gate leakage of the 3600 um2
+of decoupling accounts for about 1.8 uA of it. The bench took 1,479 CPU
+seconds with other simulations sharing the machine (370 s before the sleep
+mode on a quiet one).
 
 Standby with the clamp control
    The clamp control stays on VDD in sleep. The standby bench was run with
@@ -2296,6 +2412,27 @@ Sequencer clock taken twice in the column bench
    and every 4.4 ns after) lie at least 0.2 ns clear of every SRAM clock
    edge.
 
+Header too resistive hot
+   The 140 um header met the 30 mV drop at ss, -40 C (26.0 mV), where it had
+   been sized, but dropped 30.3 mV at ss, 125 C and 31.6 mV at fs, because a
+   PMOS switch is most resistive hot. ``make header-drop`` now runs all three
+   points, and the header is 170 um (28.6 mV at fs).
+
+Inrush from SLEEP's edge
+   With SLEEP on the header's gate, waking drew 31.7 mA at ff, -40 C. The
+   header now has a slow gate driver (section "Header gate driver").
+
+Long pull-down leaks in sleep
+   The driver's first pull-down, one NMOS of 0.15 um x 0.3 um, leaked 12.9 nA
+   in sleep at ff, 125 C, against 2.2 nA at 0.13 um, because the halo implants
+   make a longer NMOS leak more. Two minimum NMOS in series ramp GATE alike
+   and leak 0.7 nA (one-off deck, plain ngspice).
+
+Device sizes as parameter expressions
+   In the one-off decks, ngspice stopped with a segmentation fault and no
+   message when the PSP devices' W and L were expressions of a ``.param``
+   (``w={wn*1u}``). The decks now write the values as numbers.
+
 Wake bench
 ----------
 
@@ -2366,12 +2503,14 @@ the result.
 Results
 ~~~~~~~
 
-One run of ``signoff sim signoff/cim_column.toml wake --corner X`` at each
-corner, extracted array and schematic periphery, with the registered
-sequencer, the 140 um header and its 40 pF (section "Drop of VDDS at a clock
-edge"). The CPU time is the user time of the whole command. The first runs,
-with the unregistered sequencer and the 70 um header with 20 pF, gave 3.8 to
-5.6 ns, 9.2 to 19.7 mA and 171 to 341 s.
+One run of ``signoff sim signoff/cim_column.toml wake --corner X --at
+temp=T`` at each corner and at ff, -40 C, extracted array and schematic
+periphery, with the routed sequencer of the current SDC, the 170 um header
+with its 40 pF and the gate driver of section "Header gate driver". Each
+corner is run at its own temperature (``--at temp=27`` at tt, -40 at ss and
+sf, 125 at ff and fs), because the row at ff, -40 C makes a run without
+``--at`` repeat the bench at -40 C at every corner. The CPU time is the user
+time of the whole command, with other simulations sharing the machine.
 
 .. list-table:: wake bench, the IP from a settled sleep
    :header-rows: 1
@@ -2383,43 +2522,102 @@ with the unregistered sequencer and the 70 um header with 20 pF, gave 3.8 to
      - errors
      - CPU (s)
    * - tt
-     - 4.63
-     - 19.33
-     - 19.20
+     - 9.66
+     - 8.03
+     - 8.00
      - 0
-     - 213
+     - 425
    * - ss
-     - 5.72
-     - 12.48
-     - 12.38
+     - 13.81
+     - 5.11
+     - 5.09
      - 0
-     - 300
+     - 717
    * - ff
-     - 4.09
-     - 26.29
-     - 26.11
+     - 8.38
+     - 11.10
+     - 11.06
      - 0
-     - 219
+     - 437
    * - sf
-     - 5.03
-     - 15.38
-     - 15.27
+     - 12.18
+     - 6.13
+     - 6.11
      - 0
-     - 413
+     - 1,015
    * - fs
-     - 6.07
-     - 12.67
-     - 12.58
+     - 12.03
+     - 5.41
+     - 5.38
      - 0
-     - 226
+     - 490
+   * - ff, -40 C
+     - 6.89
+     - 13.22
+     - 13.19
+     - 0
+     - 492
 
-Both rows are met at every corner, with at least 13 ns to spare on the 20 ns
-of the wake. VDDS is the later rail at every corner (slowest at fs, where the
-header's PMOS is slow and hot), while VSST is below 5 % of VDD about 2 ns
-after SLEEP. The peak current is highest at ff (26.3 mA), where the header
-charges the 40 pF on VDDS through its lowest resistance. It is drawn from
-``vdd`` and returns through ``vss`` almost whole, because the VSST decoupling
-sits between VDD and VSST and the footer empties it into VSS.
+Every row is met at every corner. VDDS is the later rail everywhere, while
+VSST is below 5 % of VDD about 2 ns after SLEEP. The wake is longest at ss,
+where the driver's NMOS and the header's PMOS are both slow, and the peak is
+highest at ff, -40 C, where both are fast. The current is drawn from ``vdd``
+and returns through ``vss`` almost whole, because the VSST decoupling sits
+between VDD and VSST and the footer empties it into VSS.
+
+Before the driver (SLEEP on the header's gate, 140 um, netlist of 2041b55)
+the bench gave 4.09 to 6.07 ns and 12.5 to 26.3 mA over the five corners,
+and 31.7 mA at ff, -40 C. The first driver, one pull-down NMOS of 0.15 um x
+0.3 um, gave the figures below on the same runs' settings.
+
+.. list-table:: wake bench with the first driver (pull-down of L 0.3 um)
+   :header-rows: 1
+
+   * - Header, netlist
+     - Corner
+     - wake_ns (ns)
+     - peak_ma (mA)
+     - CPU (s)
+   * - 140 um, 2041b55
+     - ff, -40 C
+     - 6.44
+     - 13.29
+     - 734
+   * - 170 um, 2041b55
+     - ss
+     - 12.63
+     - 5.08
+     - about 850, one of two runs
+   * - 170 um, current
+     - ff, -40 C
+     - 6.62
+     - 13.31
+     - 504
+   * - 170 um, current
+     - tt
+     - 9.59
+     - 8.00
+     - 397
+   * - 170 um, current
+     - ss
+     - 12.63
+     - 5.08
+     - 786
+   * - 170 um, current
+     - ff
+     - 8.70
+     - 11.09
+     - 389
+   * - 170 um, current
+     - sf
+     - 11.05
+     - 6.33
+     - 1,062
+   * - 170 um, current
+     - fs
+     - 12.17
+     - 5.29
+     - 486
 
 Clamp window
 ~~~~~~~~~~~~
@@ -2501,7 +2699,10 @@ further with KLU and the node shunt below. The bench runs once a corner for
 its rows, and its planted fault reruns it at ff alone (row
 wake_from_settled_sleep), so it adds about 1,600 CPU seconds to a sign-off
 run. Aimed at wake_time, the fault would have rerun all five corners for
-another 1,400 s.
+another 1,400 s. The row on the peak current at ff, -40 C adds one more run
+of the bench. The runs in section "Results" took 400 to 1,100 CPU seconds
+each, on a machine that ran other simulations beside them, so they are
+not comparable with the figures above.
 
 The bench now runs at the simulator's default reltol (1e-3), like the column
 bench. The same deck at sf, run side by side with both settings (``signoff
