@@ -33,9 +33,9 @@ v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 * bridge the sequencer's pins
 * Bridges and d_cosim default to 1 ns, so each delay is set. The RTL's clock
 * edge stands for the time by which col_mac must be stable, the clock port's
-* edge less the routed sequencer's capture time at slow (-0.100 ns, so the RTL
+* edge less the routed sequencer's capture time at slow (-0.101 ns, so the RTL
 * edge comes 0.1 ns after the port's). col_in leaves through buffers of the
-* launch time at slow (clock port to col_in, 0.686 ns) plus the capture time.
+* launch time at slow (clock port to col_in, 0.668 ns) plus the capture time.
 * Each MAC so has exactly the period less launch and capture to settle. No
 * delay sits inside the RTL, because d_cosim cannot take back a Verilog event
 * when ngspice rejects a time step. Activation r is nibble r of x.
@@ -45,7 +45,7 @@ v_seq_start seq_start 0 pwl(0 0 19.8n 0 19.85n {vdd} 26.3n {vdd} 26.35n 0)
 + "+x=898dc8998c9899c9"]
 a_inputs [seq_clk seq_rst_n seq_start mac7 mac6 mac5 mac4 mac3 mac2 mac1 mac0] [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] to_digital
 a_sequencer [d_clk d_rst_n d_start d_mac7 d_mac6 d_mac5 d_mac4 d_mac3 d_mac2 d_mac1 d_mac0] [d_in15 d_in14 d_in13 d_in12 d_in11 d_in10 d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_result11 d_result10 d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0 d_busy d_done] sequencer_rtl
-.model launch_capture d_buffer(rise_delay=0.586n fall_delay=0.586n)
+.model launch_capture d_buffer(rise_delay=0.567n fall_delay=0.567n)
 a_launch0 d_in0 d_late0 launch_capture
 a_launch1 d_in1 d_late1 launch_capture
 a_launch2 d_in2 d_late2 launch_capture

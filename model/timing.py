@@ -14,8 +14,8 @@ import tree
 # routed flow's timing report (flow bench, design notes "Registered
 # sequencer"). Capture is negative because the capture clock arrives through
 # the clock tree after the port's edge.
-LAUNCH_NS = 0.686
-CAPTURE_NS = -0.100
+LAUNCH_NS = 0.668
+CAPTURE_NS = -0.101
 CLOCK_NS = 2.5
 
 EDGES = ("rise", "fall")

@@ -148,8 +148,8 @@ def test_grid_agrees_with_events(seed):
 
 def test_error_budget_subtracts_launch_and_capture():
     print("checking the error budget at 400 MHz")
-    assert timing.budget_ns() == pytest.approx(2.5 - 0.686 + 0.100)
-    assert timing.budget_ns(4.4) == pytest.approx(3.814)
+    assert timing.budget_ns() == pytest.approx(2.5 - 0.668 + 0.101)
+    assert timing.budget_ns(4.4) == pytest.approx(3.833)
 
 
 def test_slower_arcs_give_more_errors():
