@@ -1675,10 +1675,12 @@ with a 3.70 ns MAC delay) gives 0 failures and 0 unknown outputs over its
 
 The column bench runs the RTL at 4.4 ns with start sampled at 23 ns and the
 result at 49.4 ns. Its col_in buffers carry the launch plus the capture at
-slow (0.686 - 0.100 = 0.586 ns), and the partial sums are checked 50 ps
-before each capture edge. ``signoff sim signoff/cim_column.toml column
---corner tt --out build/seq/column_tt`` and the same at ss gave 0 errors and
-the result 1127, in 700 and 674 s of ngspice time.
+slow (0.686 - 0.100 = 0.586 ns when the bench was written, 0.668 - 0.101 =
+0.567 ns since the flow took the 3.70 ns MAC budget), and the partial sums
+are checked 50 ps before each capture edge. ``signoff sim
+signoff/cim_column.toml column --corner tt --out build/seq/column_tt`` and
+the same at ss gave 0 errors and the result 1127, in 700 and 674 s of
+ngspice time, with the first figure.
 
 Registered sequencer flow
 ~~~~~~~~~~~~~~~~~~~~~~~~~
