@@ -30,7 +30,7 @@ v_d s_d 0 0
 set wr_singlescale
 set wr_vecnames
 echo "vdd $&vsup" > checks.txt
-save v(sleep) v(xip.vdds) v(xip.xcol.vsst) i(vdd) v(xip.xcol.xfooter.gate)
+save v(sleep) v(xip.vdds) v(xip.xcol.vsst) i(vdd) v(xip.xcol.xfooter.gate) v(xip.xheader.gate)
 + v(xip.in0) v(xip.in1) v(xip.in2) v(xip.in3) v(xip.in4) v(xip.in5) v(xip.in6) v(xip.in7) v(xip.in8) v(xip.in9) v(xip.in10) v(xip.in11) v(xip.in12) v(xip.in13) v(xip.in14) v(xip.in15)
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9) v(result10) v(result11) v(busy) v(done)
 + v(xip.xcol.xarray.xr3b0_q) v(xip.xcol.xarray.xr3b1_q) v(xip.xcol.xarray.xr3b2_q) v(xip.xcol.xarray.xr3b3_q)
@@ -43,6 +43,7 @@ let supply_ma = -1000 * i(vdd)
 let vdds = v(xip.vdds)
 let vsst = v(xip.xcol.vsst)
 let footer0 = v(xip.xcol.xfooter.gate)
+let header0 = v(xip.xheader.gate)
 let clamp_in0 = v(xip.in0)
 let clamp_in1 = v(xip.in1)
 let clamp_in2 = v(xip.in2)
@@ -69,19 +70,21 @@ let rowb0 = v(xip.xcol.xarray.xr14b0_q)
 let rowb1 = v(xip.xcol.xarray.xr14b1_q)
 let rowb2 = v(xip.xcol.xarray.xr14b2_q)
 let rowb3 = v(xip.xcol.xarray.xr14b3_q)
-wrdata entry.txt v(sleep) vdds vsst supply_ma footer0
+wrdata entry.txt v(sleep) vdds vsst supply_ma footer0 header0
 + clamp_in0 clamp_in1 clamp_in2 clamp_in3 clamp_in4 clamp_in5 clamp_in6 clamp_in7 clamp_in8 clamp_in9 clamp_in10 clamp_in11 clamp_in12 clamp_in13 clamp_in14 clamp_in15
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9) v(result10) v(result11) flag0 flag1
 + rowa0 rowa1 rowa2 rowa3 rowb0 rowb1 rowb2 rowb3
 
-* check the footer on and the outputs and weights before SLEEP rises
+* check both switches on and the outputs and weights before SLEEP rises
 echo "sample entry.txt footer 1.9e-9 1" >> checks.txt
+echo "sample entry.txt header 1.9e-9 0" >> checks.txt
 echo "low entry.txt clamp_in 1.9e-9 0.05" >> checks.txt
 echo "sample entry.txt rowa 1.9e-9 7" >> checks.txt
 echo "sample entry.txt rowb 1.9e-9 8" >> checks.txt
 
-* check the footer off, the outputs low and the weights kept once the switches have turned and at the end
+* check both switches off, the outputs low and the weights kept once the switches have turned and at the end
 echo "low entry.txt footer 12e-9 0.05" >> checks.txt
+echo "sample entry.txt header 12e-9 1" >> checks.txt
 echo "low entry.txt clamp_in 12e-9 0.05" >> checks.txt
 echo "low entry.txt result 12e-9 0.05" >> checks.txt
 echo "low entry.txt flag 12e-9 0.05" >> checks.txt

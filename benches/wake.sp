@@ -53,10 +53,11 @@ v_d s_d 0 0
 
 .option klu rshunt=1e8
 
-* relax reltol to the simulator's default
-* The bench samples logic levels and times 5 % bands of the rails, which moved by
-* 0.1 ps and the peak current by 0.6 % at sf, for a quarter less CPU time.
-.option reltol=1e-3
+* relax reltol
+* The bench samples logic levels and times 5 % bands of the rails. At 1e-3 the
+* header's slow gate ramp stopped the run with a time step too small at ss and
+* at ff, -40 C, and 5e-4 moved the wake and the peak current by under 0.5 %.
+.option reltol=5e-4
 
 .control
 set wr_singlescale

@@ -2706,12 +2706,17 @@ of the bench. The runs in section "Results" took 400 to 1,100 CPU seconds
 each, on a machine that ran other simulations beside them, so they are
 not comparable with the figures above.
 
-The bench now runs at the simulator's default reltol (1e-3), like the column
-bench. The same deck at sf, run side by side with both settings (``signoff
-sim`` of the deck and of a scratch copy with ``.option reltol=1e-3``, on a
-machine loaded with other runs), gave wake_ns 5.0279 and 5.0278 ns, peak_ma
-15.379 and 15.478 mA and 0 wrong bits in both, in 1,605 and 1,217 CPU
-seconds. The planted footer fault no longer reruns this bench (section
+The bench now runs at a reltol of 5e-4. Before the header's gate driver,
+the same deck at sf, run side by side at 1e-4 and at the simulator's
+default of 1e-3 (``signoff sim`` of the deck and of a scratch copy with
+``.option reltol=1e-3``, on a machine loaded with other runs), gave wake_ns
+5.0279 and 5.0278 ns, peak_ma 15.379 and 15.478 mA and 0 wrong bits in
+both, in 1,605 and 1,217 CPU seconds. With the driver, whose slow gate ramp
+the header follows, 1e-3 stopped with "Timestep too small" at ss (11.9 ns)
+and at ff with -40 C (5.9 ns). At ff with -40 C a copy of the deck gave
+6.871 ns and 13.208 mA at 3e-4 (360 s) and 6.882 ns and 13.272 mA at 5e-4
+(336 s), against 6.89 ns and 13.22 mA at 1e-4 (section "Header gate
+driver"). The planted footer fault no longer reruns this bench (section
 "Entry into sleep").
 
 With ``rusage all`` the run at ss spent 627 of its 747 analysis seconds in
@@ -2867,11 +2872,12 @@ through its driver at 2 ns. No ``.ic`` touches VDDS, VSST or the switches,
 so the run starts from the state that the awake IP settles to. The bench
 counts a wrong bit for each of these:
 
-- before the edge (1.9 ns): the footer's gate below half of VDD, an IN pin
-  above 5 % of VDD, a wrong bit of rows 3 and 14 (weights 7 and 8, read at
-  the array's Q nodes)
+- before the edge (1.9 ns): the footer's gate below or the header's gate
+  above half of VDD, an IN pin above 5 % of VDD, a wrong bit of rows 3 and
+  14 (weights 7 and 8, read at the array's Q nodes)
 - once the switches have turned (12 ns): the footer's gate above 5 % of VDD,
-  and any of IN0..IN15, result, busy and done above 5 %
+  the header's gate below half of VDD, and any of IN0..IN15, result, busy
+  and done above 5 %
 - at the end (399 ns): any clamped output above 5 %, a wrong bit of rows 3
   and 14, and VDDS still above 95 % or VSST still below 5 % of VDD
 

@@ -9,7 +9,8 @@ schematic's measured figures and the kit's Liberty and standard-cell netlists
 as data. Rows A1 to A3 came from a reading of the architecture and the
 specification while the column was first assembled. Rows 20 to 22 came from a
 third review, of the sleep mode, the registered sequencer and the four-column
-macro, after the fourth complete sign-off run.
+macro, after the fourth complete sign-off run. Rows 25 to 28 came from a
+fourth review, of the sleep mode as it landed.
 Status says what has been run, at which corners, and what has not.
 
 .. list-table::
@@ -293,6 +294,61 @@ Status says what has been run, at which corners, and what has not.
        about 200 to 480 s a corner, and the planted footer fault reruns one
        corner. ``make test`` took 10,724 CPU seconds (CI run of 063b858).
        The macro and its self-test are not built.
+   * - 25
+     - The planted footer fault feeds the footer's gate driver from VSST. From
+       an awake IP, where VSST sits at VSS, the driver holds the footer on,
+       SLEEP is ignored and the tree is never gated (about 5.4 uA asleep at
+       ff, estimate). The wake bench failed it only because its ``.ic``
+       starts VSST high, a state the faulted circuit never reaches.
+     - Serious
+     - The entry into sleep runs in CI at ff as the row sleep_entry, from the
+       awake IP's own operating point: the footer's gate falls, the header's
+       gate rises, VSST and VDDS leave their 5 % bands, the clamped outputs
+       stay low and rows 3 and 14 keep their weights. The fault is aimed at
+       that row, and its patch says what the slip does from an awake state.
+     - Row sleep_entry and ``tests/faults/footer_driver_input.patch``.
+     - STATUS25
+   * - 26
+     - Inrush on waking. The header's gate was SLEEP itself, so refilling
+       the 40 pF on VDDS followed SLEEP's edge: 26.3 mA at ff and 125 C and
+       31.7 mA at ff and -40 C, through the VSS that the bitcells share.
+     - Serious
+     - A gate driver in sleep_header (an inverter, then a stage whose
+       pull-down is two minimum NMOS in series) ramps the header's gate over
+       several ns. Project rows bound the peak supply current while waking
+       at 16 mA at every corner and at ff with -40 C, with the wake time
+       still within 20 ns.
+     - Rows wake_peak_current, wake_peak_current_cold and wake_time.
+     - STATUS26
+   * - 27
+     - The header's drop was run at ss and -40 C only (26.0 mV), while a
+       PMOS switch is weakest hot: 30.3 mV at ss and 125 C and 31.6 mV at fs,
+       over the 30 mV budget. The flow's MAC budget was the nominal pair,
+       while mismatch takes it to 3.70 ns.
+     - Minor
+     - ``make header-drop`` runs ss at both temperatures and fs. The header
+       is 170 um. The SDC takes the worst measured slowdown (2.82 %) and the
+       worst of ten mismatch samples of the mac bench's pair (3.70 ns).
+     - ``make header-drop`` and ``make mac-mismatch``, recorded in the
+       design notes, and the flow rows.
+     - Met outside CI. 170 um with 40 pF drops 23.2 mV (ss, -40 C), 27.2 mV
+       (ss, 125 C) and 28.6 mV (fs), with a launch slowdown of 2.82, 2.59
+       and 2.37 %. The ten mismatch samples span 3.602 to 3.699 ns. The flow
+       at 4.4 ns, with a late derate of 1.0782 and a 3.70 ns MAC budget,
+       gives setup slack STATUS27.
+   * - 28
+     - The clamps released with SLEEP's fall, before the sequencer's reset
+       held its outputs, and result8 rose to 365 mV at tt (busy 340 mV)
+       while VDDS came up. No check read that window, and with rst_n low
+       before SLEEP the reset alone kept the outputs low in the checked
+       instants, so no bench could fail a missing clamp.
+     - Serious
+     - clamp_control drives every clamp's gate high while SLEEP is high or
+       rst_n is low, so the outputs stay clamped until the reset is
+       released. A check in ``benches/measure.py`` takes the highest clamped
+       output from SLEEP's fall to rst_n's rise, against 10 % of VDD.
+     - Row wake_clamp_window at every corner.
+     - STATUS28
 
 Rows that do not apply
 ----------------------
