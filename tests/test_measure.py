@@ -221,23 +221,6 @@ def test_peak_takes_the_worst_window_in_either_order(tmp_path, windows):
     assert measure.run_checks(folder)["peak_ma"] == pytest.approx(30.0)
 
 
-@pytest.mark.parametrize("checks, message", [
-    ("wake wake.txt sleep vdds ground 7e-9\n", "not in the waveform"),
-    ("wake wake.txt vdds vdds vsst 7e-9\n", "does not fall"),
-    ("wake wake.txt sleep vdds vsst 1e-9\n", "does not fall"),
-    ("wake wake.txt sleep vdds vsst\n", "cannot read"),
-    ("wake wake.txt sleep vdds vsst 12e-9\n", "outside the waveform"),
-    ("peak wake.txt supply_ma 4e-9 2e-9 peak_ma\n", "empty"),
-    ("peak wake.txt current 0 4e-9 peak_ma\n", "not in the waveform"),
-    ("low glitch.txt mac 1e-9 low\n", "could not convert"),
-])
-def test_garbled_wake_checks_fail(tmp_path, checks, message):
-    print(f"checking that a garbled wake check fails: {message}")
-    folder = wake_folder(tmp_path, checks)
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.run_checks(folder)
-
-
 def entry_folder(tmp_path, checks):
     shutil.copy(CASES / "entry.txt", tmp_path / "entry.txt")
     (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
@@ -274,19 +257,6 @@ def test_entry_before_the_rails_leave_counts_both(tmp_path):
     print("checking an entry whose stop comes before either rail leaves its band")
     figures = measure.run_checks(entry_folder(tmp_path, "entry entry.txt sleep vdds vsst 5e-9\n"))
     assert figures["errors"] == 2
-
-
-@pytest.mark.parametrize("checks, message", [
-    ("entry entry.txt vdds vdds vsst 21e-9\n", "does not rise"),
-    ("entry entry.txt sleep vdds vsst 1e-9\n", "does not rise"),
-    ("entry entry.txt sleep vdds gate 21e-9\n", "not in the waveform"),
-    ("entry entry.txt sleep vdds vsst\n", "cannot read"),
-    ("entry missing.txt sleep vdds vsst 21e-9\n", "missing"),
-])
-def test_garbled_entry_checks_fail(tmp_path, checks, message):
-    print(f"checking that a garbled entry check fails: {message}")
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.run_checks(entry_folder(tmp_path, checks))
 
 
 def test_script_fails_the_wake_time_when_it_cannot_measure(tmp_path):
@@ -344,20 +314,6 @@ def test_window_takes_the_worst_line_in_either_order(tmp_path, order):
     assert measure.run_checks(folder)["clamp_peak_pct"] == pytest.approx(100 * 0.25 / 1.2, abs=1e-6)
 
 
-@pytest.mark.parametrize("checks, message", [
-    ("window missing.txt sleep rst_n result\n", "missing"),
-    ("window window.txt sleep reset result\n", "reset is not in the waveform"),
-    ("window window.txt sleep rst_n busy\n", "bus busy is not"),
-    ("window window.txt rst_n rst_n result\n", "rst_n does not fall"),
-    ("window window.txt sleep sleep result\n", "sleep does not rise"),
-    ("window window.txt sleep rst_n\n", "cannot read"),
-])
-def test_garbled_window_checks_fail(tmp_path, checks, message):
-    print(f"checking that a window check that cannot run fails: {message}")
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.run_checks(window_folder(tmp_path, checks))
-
-
 def test_garbled_window_waveform_fails(tmp_path):
     print("checking that a window over a cut waveform line fails")
     folder = window_folder(tmp_path, "window window.txt sleep rst_n result\n")
@@ -379,3 +335,30 @@ def test_script_fails_the_window_when_it_cannot_measure(tmp_path, waveform):
     assert result.returncode == 1
     assert "errors = 999" in result.stdout
     assert f"clamp_peak_pct = {measure.FAIL_PCT}" in result.stdout
+
+
+@pytest.mark.parametrize("make_folder, checks, message", [
+    (wake_folder, "wake wake.txt sleep vdds ground 7e-9\n", "not in the waveform"),
+    (wake_folder, "wake wake.txt vdds vdds vsst 7e-9\n", "does not fall"),
+    (wake_folder, "wake wake.txt sleep vdds vsst 1e-9\n", "does not fall"),
+    (wake_folder, "wake wake.txt sleep vdds vsst\n", "cannot read"),
+    (wake_folder, "wake wake.txt sleep vdds vsst 12e-9\n", "outside the waveform"),
+    (wake_folder, "peak wake.txt supply_ma 4e-9 2e-9 peak_ma\n", "empty"),
+    (wake_folder, "peak wake.txt current 0 4e-9 peak_ma\n", "not in the waveform"),
+    (wake_folder, "low glitch.txt mac 1e-9 low\n", "could not convert"),
+    (entry_folder, "entry entry.txt vdds vdds vsst 21e-9\n", "does not rise"),
+    (entry_folder, "entry entry.txt sleep vdds vsst 1e-9\n", "does not rise"),
+    (entry_folder, "entry entry.txt sleep vdds gate 21e-9\n", "not in the waveform"),
+    (entry_folder, "entry entry.txt sleep vdds vsst\n", "cannot read"),
+    (entry_folder, "entry missing.txt sleep vdds vsst 21e-9\n", "missing"),
+    (window_folder, "window missing.txt sleep rst_n result\n", "missing"),
+    (window_folder, "window window.txt sleep reset result\n", "reset is not in the waveform"),
+    (window_folder, "window window.txt sleep rst_n busy\n", "bus busy is not"),
+    (window_folder, "window window.txt rst_n rst_n result\n", "rst_n does not fall"),
+    (window_folder, "window window.txt sleep sleep result\n", "sleep does not rise"),
+    (window_folder, "window window.txt sleep rst_n\n", "cannot read"),
+])
+def test_garbled_sleep_checks_fail(tmp_path, make_folder, checks, message):
+    print(f"checking that a garbled sleep check fails: {checks.strip()}")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.run_checks(make_folder(tmp_path, checks))
