@@ -36,7 +36,7 @@ drivers, the adder tree and the SRAM periphery stay schematic (hand-written
 SPICE with estimated wire loads and junction areas). "Routed" means the
 sequencer's routed gate-level netlist on the kit's standard-cell transistor
 netlists. "Model" means the Python timing model. Unless another run is named,
-the figures come from the CI run of commit 063b858 (2026-12-22), that is
+the figures come from the CI run of commit 0311d9b (2026-12-23), that is
 ``signoff run signoff/cim_column.toml`` on a fresh clone. The per-corner
 figures are in that run's ``build/signoff/cim_column/spec/values.csv``.
 
@@ -201,12 +201,14 @@ done is high.
 
 Each bit has one clk period less the sequencer's launch (clk to col_in
 settled) and capture (col_mac before the capture edge) for the column to
-settle. At the slow corner of the routed sequencer these are 0.686 ns and
--0.100 ns (the capture flip-flops' clock arrives after the clock port's
-edge), so at 4.4 ns the column has 3.81 ns. The flow holds that against
-3.68 ns, the worst MAC delay at ss with the footer's budget, with a derate
-of 0.95 early and 1.10 late. The late derate carries 5 % for the header's
-drop at a clock edge, which slows the sequencer by 3.2 % at ss.
+settle. At the slow corner of the routed sequencer these are 0.668 ns and
+-0.101 ns (the capture flip-flops' clock arrives after the clock port's
+edge), so at 4.4 ns the column has 3.83 ns. The flow holds a launch budget
+of 0.72 ns and 3.70 ns of MAC delay (the worst of ten mismatch samples of
+the worst pair at ss and -40 C, with the footer) within the period, with a
+derate of 0.95 early and 1.0782 late. The late derate carries 5 % and the
+header's drop at a clock edge, which slows the sequencer by at most 2.82 %
+(ss, -40 C).
 
 SRAM access
 ~~~~~~~~~~~
@@ -238,10 +240,20 @@ stays powered. The bitcells, the precharge devices, the wordline drivers, the
 input drivers and the SRAM port stay on VDD, so the wordlines stay low, the
 bitlines stay precharged and every weight is kept.
 
-The clamps are on while SLEEP is high or rst_n is low. With the order below
-they hold IN0 to IN15, result, busy and done low from the entry into sleep
-until rst_n is released, including the wake time, while the sequencer's
-supply is still rising.
+The clamps are on while SLEEP is high or rst_n is low (clamp_control, on
+VDD). With the order below they hold IN0 to IN15, result, busy and done low
+from the entry into sleep until rst_n is released, including the wake time,
+while the sequencer's supply is still rising. The order that holds the
+outputs is: rst_n low before SLEEP rises, and rst_n high only after SLEEP has
+fallen and the wake time has passed. The wake bench checks it at every
+corner: from SLEEP's fall to rst_n's rise no clamped output rises above 10 %
+of VDD.
+
+The header is a 170 um PMOS whose gate is driven through its own driver on
+VDD: an inverter, then a stage with a 0.3 um PMOS pull-up and a pull-down of
+two minimum NMOS in series, which lowers the header's gate over a few ns
+instead of at SLEEP's own edge. That bounds the current that refills the
+40 pF on VDDS. The footer has a driver of its own, fed from VDD.
 
 To enter sleep:
 
@@ -253,7 +265,7 @@ To enter sleep:
 To leave it:
 
 #. Lower SLEEP, with rst_n still low and both clocks stopped.
-#. Wait the wake time, 6.1 ns (fs) at the slowest corner (budget 20 ns).
+#. Wait the wake time, 13.8 ns (ss) at the slowest corner (budget 20 ns).
 #. Release rst_n. A MAC may start on the next clk edge, and an SRAM access on
    the next CLK edge.
 
@@ -269,9 +281,21 @@ To leave it:
        outputs are clamped low), MAC0 to MAC7, Q0 to Q3
 
 The wake time runs from SLEEP's fall until VDDS is above 95 % and VSST below
-5 % of VDD. VSST settles in about 2 ns, and VDDS, which recharges the header's
-40 pF, sets the wake time. While waking, the IP draws up to 26.3 mA from VDD
-(ff), almost all of which returns through VSS.
+5 % of VDD. VSST settles in about 2 ns, and VDDS, which the header refills
+into its 40 pF as its gate ramps down, sets the wake time: 6.9 ns at ff and
+-40 C to 13.8 ns at ss. While waking, the IP draws at most 13.27 mA from VDD
+(ff, 1.32 V, -40 C, where the header, its driver and the footer are
+fastest; 11.26 mA at ff and 125 C), almost all of which returns through
+VSS. The figure assumes SLEEP falling in 50 ps at a source behind 1 kOhm and
+two bench inverters (wake bench). Two peaks of almost the same height set
+it: the footer emptying VSST (13.27 mA, 0.75 ns after SLEEP falls at the
+pin) and the header refilling VDDS (13.02 mA, 4.93 ns after). Other SLEEP
+edges were not simulated.
+
+Entering sleep, VSST leaves its 5 % band 170 ns and VDDS 258 ns after
+SLEEP's rise at ff and 125 C, where leakage is highest, and both keep
+drifting over microseconds to the standby levels; the IP draws at most
+0.14 mA on the way.
 
 Characteristics
 ---------------
@@ -360,7 +384,7 @@ or the statistic that the row names.
      - 5
      - 
      - 
-     - 3.10
+     - 3.20
      - 
      - 
      - extracted array, routed sequencer
@@ -382,19 +406,35 @@ or the statistic that the row names.
      - extracted array, routed sequencer
    * - Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (ns, project row)
      - 20
-     - 4.63
-     - 5.72
-     - 4.09
-     - 5.03
-     - 6.07
+     - 9.65
+     - 13.79
+     - 8.37 (6.88 at -40 C)
+     - 12.17
+     - 12.01
      - extracted array, routed sequencer
-   * - Peak supply current while waking (mA, printed)
+   * - Peak supply current while waking, SLEEP falling in 50 ps through 1 kOhm and two bench inverters (mA, project rows)
+     - 16
+     - 8.03
+     - 5.17
+     - 11.26 (13.27 at -40 C)
+     - 6.19
+     - 5.41
+     - extracted array, routed sequencer
+   * - Highest clamped output (IN0 to IN15, result, busy, done) from SLEEP's fall to rst_n's rise (% of VDD, project row)
+     - 10
+     - 1.14
+     - 1.03
+     - 0.85
+     - 1.34
+     - 0.92
+     - extracted array, routed sequencer
+   * - Entry into sleep from the settled awake IP, wrong bits (project row: switch gates turn, VDDS and VSST leave their 5 % bands, clamped outputs low, rows 3 and 14 kept)
+     - 0
      - 
-     - 19.3
-     - 12.5
-     - 26.3
-     - 15.4
-     - 12.7
+     - 
+     - 0
+     - 
+     - 
      - extracted array, routed sequencer
    * - Model against transistors, worse of two samples (%)
      - 15
@@ -425,9 +465,10 @@ Leakage
 Leakage asleep at ff, 1.32 V and 125 C, with SLEEP high, both clocks stopped
 low and rst_n low. "Low" and "high" are the levels at which A, WE, D, x and
 start are held. VDDS and VSST start from the levels at which leakage settles
-them (14.5 to 14.8 mV and 1.262 V). "VDD" is what stays powered (array, SRAM
-port, input drivers, clamps and the footer's gate driver), "tree" the current
-through the footer and "sequencer" the current through the header. The column
+them (17.5 to 17.8 mV and 1.262 V). "VDD" is what stays powered (array, SRAM
+port, input drivers, clamps, the clamp control and both switches' gate
+drivers), "tree" the current through the footer and "sequencer" the current
+through the header. The column
 is the extracted array with the schematic periphery, tree and switches, the
 sequencer its routed netlist on the kit's standard-cell transistor netlists
 (the standby bench of the CI run named above, whose log gives each run).
@@ -442,44 +483,44 @@ sequencer its routed netlist on the kit's standard-cell transistor netlists
      - Inputs (uA)
      - IP (uA)
    * - all 15, low
-     - 2.09
+     - 2.10
      - 0.48
-     - 0.44
+     - 0.54
      - 0
-     - 3.02
+     - 3.12
    * - all 15, high
-     - 2.15
+     - 2.17
      - 0.48
-     - 0.44
+     - 0.54
      - 0.02
-     - 3.10
+     - 3.20
    * - all 0, low
-     - 1.42
+     - 1.43
      - 0.48
-     - 0.44
+     - 0.54
      - 0
-     - 2.34
+     - 2.45
    * - all 0, high
-     - 1.48
+     - 1.49
      - 0.48
-     - 0.44
+     - 0.54
      - 0.02
-     - 2.43
+     - 2.53
    * - random, low
-     - 1.76
+     - 1.77
      - 0.48
-     - 0.44
+     - 0.54
      - 0
-     - 2.68
+     - 2.79
    * - random, high
-     - 1.82
+     - 1.83
      - 0.48
-     - 0.44
+     - 0.54
      - 0.02
-     - 2.76
+     - 2.87
 
 Awake and idle, with SLEEP low, both clocks stopped, every weight 15 and the
-inputs high, the IP leaks 21.5 uA in the same run. The registered sequencer
+inputs high, the IP leaks 19.8 uA in the same run. The registered sequencer
 alone leaks 10.3 to 11.1 uA there, and the gate leakage of the 3600 um2 of
 PMOS decoupling adds about 2 uA.
 
@@ -489,9 +530,13 @@ Sequencer timing
 The sequencer is synthesised and routed by the kit's stock OpenROAD flow
 (``flow/run_flow.sh``) at a 4.4 ns clock, and timed in OpenSTA with the
 routed parasitics, one corner at a time, with a derate of 0.95 early and
-1.10 late (5 %, and 5 % for the header's drop). Launch is the clk edge to the
-last col_in bit settled, and capture is how long before the capture edge
-col_mac must be stable. At 4.3 ns the flow misses setup at fast.
+1.0782 late (5 %, and 2.82 % for the header's drop, the worst launch
+slowdown of ``make header-drop``), a launch budget of 0.72 ns and a MAC
+budget of 3.70 ns (the worst of ten mismatch samples of the worst pair at ss
+and -40 C, ``make mac-mismatch``). Launch is the clk edge to the last col_in
+bit settled, and capture is how long before the capture edge col_mac must be
+stable. At 4.3 ns the flow misses setup at both corners (-0.007 and -0.008 ns,
+a flow run outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -502,15 +547,15 @@ col_mac must be stable. At 4.3 ns the flow misses setup at fast.
      - Launch (ns)
      - Capture (ns)
    * - slow, 1.08 V, 125 C
-     - 0.044
-     - 0.281
-     - 0.686
-     - -0.100
+     - 0.052
+     - 0.284
+     - 0.668
+     - -0.101
    * - fast, 1.32 V, -40 C
-     - 0.044
-     - 0.117
-     - 0.297
-     - -0.054
+     - 0.033
+     - 0.115
+     - 0.291
+     - -0.053
 
 The routed design has no violation and holds 310 cells, 41 of them
 flip-flops. The testbench (200 MACs) and the reset test report no failure and
@@ -554,11 +599,12 @@ IN0 falling while IN1 and IN2 rise) that the transistors do not show.
      - 2.951 / 2.927
      - 12.0 / 3.7
 
-At 400 MHz the clock less the launch (0.686 ns) and capture (-0.100 ns) at
-slow leaves the column 1.91 ns, so the model counts 99,986 of 100,000 random
-vectors as errors at ss. The column needs a period of at least 4.25 ns at ss
+At 400 MHz the clock less the launch (0.668 ns) and capture (-0.101 ns) at
+slow leaves the column 1.93 ns, so the model counts 99,986 of 100,000 random
+vectors as errors at ss. The column needs a period of at least 4.23 ns at ss
 (3.66 ns of MAC delay with the footer, plus launch and capture) for the worst
-vector pair, and the sequencer is signed off at 4.4 ns.
+vector pair, 4.27 ns with the worst mismatch sample's 3.70 ns, and the
+sequencer is signed off at 4.4 ns.
 
 Energy
 ~~~~~~

@@ -1851,7 +1851,7 @@ write_spice lacks these, which the script adds:
   devices and are deleted before write_spice.
 
 Instances are named X0 onwards, because write_spice keeps no instance names,
-and a bus bit of an inner net is named like acc_3_. On the same
+and a bus bit of an inner net is named like ``acc_3_``. On the same
 ``6_final.v``, the former converter's netlist and this one hold the same 310
 instances with the same connections once the net names are matched.
 
@@ -2365,6 +2365,14 @@ Standby with the clamp control
    designs thus sit close to the limit on this machine, against 379 s for the
    bench in the earlier run above.
 
+   In the CI run of 0311d9b, with the 170 um header, its gate driver and
+   the clamp control together, the six runs asleep gave 3.122, 3.202,
+   2.531, 2.450, 2.786 and 2.866 uA in the order of the tables above: the
+   header 0.537 uA, the footer 0.482 uA and the worst 3.202 uA (all 15,
+   inputs high), 3.1 to 4.0 nA above the first table. Awake and idle the IP
+   leaked 19.765 uA. The bench took 1,765 CPU seconds of its 60-minute
+   limit.
+
 Sleep design failures
 ---------------------
 
@@ -2567,6 +2575,70 @@ highest at ff, -40 C, where both are fast. The current is drawn from ``vdd``
 and returns through ``vss`` almost whole, because the VSST decoupling sits
 between VDD and VSST and the footer empties it into VSS.
 
+The CI run of 0311d9b ran the same bench at the reltol of 5e-4 that it now
+keeps, with the clamp control in the IP, as the rows wake_function,
+wake_time, wake_peak_current, wake_peak_current_cold and wake_clamp_window
+(extracted array, schematic column, switches and clamp control, routed
+sequencer). The CPU time is ngspice's analysis time, with seven other runs
+sharing the 8 cores.
+
+.. list-table:: wake bench, CI run of 0311d9b
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns (ns)
+     - peak_ma, vdd (mA)
+     - ground_peak_ma, vss (mA)
+     - clamp_peak_pct (%), highest output
+     - errors
+     - CPU (s)
+   * - tt
+     - 9.652
+     - 8.026
+     - 7.996
+     - 1.14, IN8
+     - 0
+     - 499
+   * - ss
+     - 13.793
+     - 5.167
+     - 5.141
+     - 1.03, result7
+     - 0
+     - 778
+   * - ff
+     - 8.372
+     - 11.258
+     - 11.220
+     - 0.85, result1
+     - 0
+     - 389
+   * - sf
+     - 12.169
+     - 6.188
+     - 6.160
+     - 1.34, result1
+     - 0
+     - 1,304
+   * - fs
+     - 12.008
+     - 5.415
+     - 5.366
+     - 0.92, IN8
+     - 0
+     - 519
+   * - ff, -40 C
+     - 6.882
+     - 13.272
+     - 13.237
+     - 1.30, IN8
+     - 0
+     - 499
+
+The figures are within 0.03 ns and 0.16 mA of the runs at 1e-4 above. The
+window runs from SLEEP's fall at the IP's pin (2.07 to 2.12 ns, from a
+source edge at 2 ns) to rst_n's rise at the pin, 20.5 ns later.
+
 Before the driver (SLEEP on the header's gate, 140 um, netlist of 2041b55)
 the bench gave 4.09 to 6.07 ns and 12.5 to 26.3 mA over the five corners,
 and 31.7 mA at ff, -40 C. The first driver, one pull-down NMOS of 0.15 um x
@@ -2628,10 +2700,12 @@ The row wake_clamp_window holds the highest of IN0..IN15 (at the column's
 pins), result, busy and done below 10 % of VDD from SLEEP's fall to rst_n's
 rise. One run of ``signoff sim signoff/cim_column.toml wake --corner X --out
 build/wake_X`` at each corner, extracted array, schematic column, switches
-and clamp control, routed sequencer, gave these figures. The CPU time is the
+and clamp control, routed sequencer, gave these figures, with the 140 um
+header whose gate was still SLEEP itself (before section "Header gate
+driver"; the CI run with both is in section "Results"). The CPU time is the
 user time of the whole command, on a machine shared with other runs.
 
-.. list-table:: wake bench with the clamp control
+.. list-table:: wake bench with the clamp control, 140 um header on SLEEP
    :header-rows: 1
 
    * - Corner
@@ -2681,7 +2755,10 @@ Every row of the bench is met at every corner. The clamped outputs still
 rise while VDDS rises, by at most 30 mV (2.76 % of VDD at sf), and the
 highest is an IN pin at every corner. The window opens when SLEEP crosses
 half supply at the IP's pin (2.64 ns at ff to 2.92 ns at ss, from a source
-edge at 2 ns) and closes when rst_n does, 19.7 to 19.9 ns later.
+edge at 2 ns, while SLEEP itself still drove the header's 140 um gate) and
+closes when rst_n does, 19.7 to 19.9 ns later. With the header's gate
+driver SLEEP crosses at 2.07 to 2.12 ns and the window is 20.5 ns (section
+"Results" above).
 
 The same bench was run once at tt in a scratch copy of the project with the
 clamps on SLEEP alone (the column, the IP and the column fixture as before
@@ -2862,6 +2939,23 @@ was the same. With the sleep mode and the registered sequencer the bench took
 at ss, where the footer and the clamps were first in the deck. The mac bench,
 which times edges, keeps the project's tight settings.
 
+Port and read bench run time
+   The port bench checks sampled levels and a glitch peak, so it too runs
+   at the simulator's default reltol of 1e-3. At ss one run took 100 CPU
+   seconds against 163 s at 1e-4 (``signoff sim signoff/cim_column.toml
+   port --corner ss`` of the deck and of a copy at 1e-4, side by side), with
+   0 wrong bits in both and the glitch peak 0.5 mV apart. The read bench
+   times the access, which moved by about 80 ps at 1e-3 in a scratch run,
+   so it keeps 1e-4.
+
+Whole run, CI run of 0311d9b
+   ``make test`` took 27,848 CPU seconds on this machine, over the budget of
+   11,000 s as measured here. The decks that no change touched since the CI
+   run of 063b858 (mac, energy, write, rsnm, read) took 2.78 times as long as
+   there, so the machine, not the decks, accounts for most of it; divided by
+   that factor the run is about 10,000 s, an estimate and not a measurement.
+   The README's section "Run time" lists each deck.
+
 Entry into sleep
 ----------------
 
@@ -2908,6 +3002,18 @@ ff alone.
      - 257.6
      - 99
      - 117
+   * - CI run of 0311d9b, row sleep_entry
+     - 0
+     - 169.5
+     - 258.3
+     - 258.3
+     - 196
+   * - CI run of 0311d9b, fault check with the same patch
+     - 2
+     - never
+     - 258.7
+     - 99
+     - 223
 
 The switches turn off without a glitch on any clamped output and without
 disturbing a weight. SLEEP's edge couples VDDS about 1 mV above VDD through

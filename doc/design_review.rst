@@ -293,7 +293,12 @@ Status says what has been run, at which corners, and what has not.
        landed (213 to 413 CPU s), the column bench went from about 600 to
        about 200 to 480 s a corner, and the planted footer fault reruns one
        corner. ``make test`` took 10,724 CPU seconds (CI run of 063b858).
-       The macro and its self-test are not built.
+       After rows 25 to 28 the footer fault reruns the entry bench (196 s)
+       in place of a wake, and ``make test`` took 27,848 CPU seconds (CI run
+       of 0311d9b) on a slower machine, on which the unchanged decks took
+       2.78 times as long as in 063b858's run: over the budget as measured
+       here, about 10,000 s once divided by that factor (an estimate). The
+       macro and its self-test are not built.
    * - 25
      - The planted footer fault feeds the footer's gate driver from VSST. From
        an awake IP, where VSST sits at VSS, the driver holds the footer on,
@@ -307,7 +312,12 @@ Status says what has been run, at which corners, and what has not.
        stay low and rows 3 and 14 keep their weights. The fault is aimed at
        that row, and its patch says what the slip does from an awake state.
      - Row sleep_entry and ``tests/faults/footer_driver_input.patch``.
-     - STATUS25
+     - Met at ff (CI run of 0311d9b): 0 wrong bits, VSST out of its band
+       169.5 ns and VDDS 258.3 ns after SLEEP, at most 0.14 mA drawn. The
+       fault check applied the patch to a copy and the row failed with 2
+       wrong bits (the footer's gate still high at 12 ns, VSST still in its
+       band at 399 ns). The entry bench was run at ff only, where leakage
+       moves the rails within the run.
    * - 26
      - Inrush on waking. The header's gate was SLEEP itself, so refilling
        the 40 pF on VDDS followed SLEEP's edge: 26.3 mA at ff and 125 C and
@@ -319,7 +329,11 @@ Status says what has been run, at which corners, and what has not.
        at 16 mA at every corner and at ff with -40 C, with the wake time
        still within 20 ns.
      - Rows wake_peak_current, wake_peak_current_cold and wake_time.
-     - STATUS26
+     - Met at every corner and at ff with -40 C (CI run of 0311d9b): peak
+       13.27 mA at ff and -40 C, 11.26 mA at ff, 8.03 mA at tt, 6.19 mA at
+       sf, 5.41 mA at fs and 5.17 mA at ss, with SLEEP falling in 50 ps
+       behind 1 kOhm and two bench inverters. Wake time 6.88 ns (ff, -40 C)
+       to 13.79 ns (ss). No other SLEEP edge was run.
    * - 27
      - The header's drop was run at ss and -40 C only (26.0 mV), while a
        PMOS switch is weakest hot: 30.3 mV at ss and 125 C and 31.6 mV at fs,
@@ -335,7 +349,9 @@ Status says what has been run, at which corners, and what has not.
        (ss, 125 C) and 28.6 mV (fs), with a launch slowdown of 2.82, 2.59
        and 2.37 %. The ten mismatch samples span 3.602 to 3.699 ns. The flow
        at 4.4 ns, with a late derate of 1.0782 and a 3.70 ns MAC budget,
-       gives setup slack STATUS27.
+       gives setup slack 0.052 ns at slow and 0.033 ns at fast, hold slack
+       0.284 and 0.115 ns and no violation (CI run of 0311d9b, flow row);
+       at 4.3 ns it misses by 0.007 and 0.008 ns (scratch run).
    * - 28
      - The clamps released with SLEEP's fall, before the sequencer's reset
        held its outputs, and result8 rose to 365 mV at tt (busy 340 mV)
@@ -348,7 +364,11 @@ Status says what has been run, at which corners, and what has not.
        released. A check in ``benches/measure.py`` takes the highest clamped
        output from SLEEP's fall to rst_n's rise, against 10 % of VDD.
      - Row wake_clamp_window at every corner.
-     - STATUS28
+     - Met at every corner (CI run of 0311d9b): the highest clamped output
+       in the window is 1.14 % (tt), 1.03 % (ss), 0.85 % (ff), 1.34 % (sf)
+       and 0.92 % (fs) of VDD. A scratch copy with the clamps on SLEEP alone
+       gave 30.38 % at tt, which the row fails. No clamp fault is planted
+       against the row.
 
 Rows that do not apply
 ----------------------

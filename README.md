@@ -42,7 +42,7 @@ figure at every corner.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a fresh clone of
-commit 063b858, 2026-12-22), that is from `signoff run` on the three
+commit 0311d9b, 2026-12-23), that is from `signoff run` on the three
 configurations in `signoff/`, unless another run is named. "Extracted" means
 that the bench simulated the extracted layout of the bitcell or the array,
 while the drivers, the adder tree and the SRAM periphery stay schematic
@@ -62,14 +62,17 @@ samples.
 | Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 129.7 mV | ff, 125 C (mean 171 mV), ss, -40 C (sigma 10.4 mV) | met | extracted cell |
 | Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met | extracted cell |
 | Read access, clock edge to latched data (10 samples) | 3 ns | 1.96 ns | ss | met | extracted array |
-| Standby leakage of the IP asleep, ff, 1.32 V, 125 C | 5 uA | 3.10 uA | all weights 15, inputs high | met | extracted array, routed sequencer |
+| Standby leakage of the IP asleep, ff, 1.32 V, 125 C | 5 uA | 3.20 uA | all weights 15, inputs high | met | extracted array, routed sequencer |
 | Model MAC delay against the transistors | 15 % | 26.8 % | ff, sample 2 | missed, pending | model against extracted array |
 | Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,986 | ss | missed (stretch) | model |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 | Icarus | met | RTL |
 | Sequencer routing violations | 0 | 0 | | met | routed |
-| Sequencer setup and hold slack, slow and fast, 5 % derate and 5 % for the header | 0 ns | 0.044 and 0.117 ns | slow (setup), fast (hold) | met | routed |
+| Sequencer setup and hold slack, slow and fast, 5 % derate and 2.82 % for the header's drop | 0 ns | 0.033 and 0.115 ns | fast (both) | met | routed |
 | SRAM port function (project row) | 0 | 0 | every corner | met | extracted array |
-| Wake from sleep, wrong bits, and wake time (project rows, 0 and 20 ns) | 0, 20 ns | 0, 6.07 ns | every corner, fs | met | extracted array, routed sequencer |
+| Wake from sleep, wrong bits, and wake time (project rows, 0 and 20 ns) | 0, 20 ns | 0, 13.79 ns | every corner, ss | met | extracted array, routed sequencer |
+| Peak supply current while waking (project rows, every corner and ff at -40 C) | 16 mA | 13.27 mA | ff, -40 C | met | extracted array, routed sequencer |
+| Highest clamped output from SLEEP's fall to rst_n's rise (project row) | 10 % of VDD | 1.34 % | sf | met | extracted array, routed sequencer |
+| Entry into sleep from the awake IP, wrong bits (project row) | 0 | 0 | ff | met | extracted array, routed sequencer |
 | Model MAC delay of its worst pair at fs (project row) | 3 ns | 2.82 ns | fs, sample 2 | met | model |
 
 Two rows are not met, and each stands in `signoff/pending` with its reason.
@@ -84,9 +87,11 @@ with the sleep mode (section "Sleep").
 
 The project adds rows of its own on the SRAM port, on the model (its MAC
 delay at fs, which the planted carry fault moves) and on the wake from sleep
-(errors and wake time at every corner, and the wake time at ff, where the
-bench starts from that corner's own settled sleep and the planted footer
-fault is aimed). The all-ones MAC
+(errors, wake time, peak supply current and the clamped outputs' window at
+every corner, the peak current at ff and -40 C, the wake time at ff, where
+the bench starts from that corner's own settled sleep, and the entry into
+sleep at ff from the awake IP, at which the planted footer fault is aimed).
+The all-ones MAC
 with weight 15 in every row (240) is the mac bench's first run.
 
 | Corner | MAC delay, -40 / 125 C (ns) | Read access (ns) | Write (ns) | Model against transistors, samples 1 / 2 |
@@ -123,10 +128,12 @@ sequencer's routed netlist behind its header.
 
 | Figure | Value | Run |
 |---|---|---|
-| Standby leakage, ff, 1.32 V, 125 C, worst pattern (limit 5 uA) | 3.10 uA (all weights 15, inputs high) | CI run named above |
-| Leakage awake and idle, same corner | 21.5 uA | CI run named above (standby bench) |
-| Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 6.89 to 13.81 ns (ff at -40 C to ss) | `signoff sim signoff/cim_column.toml wake --corner X --at temp=T` at each corner's own temperature and at ff, -40 C |
-| Peak supply current while waking (project rows, 16 mA) | 13.22 mA (ff, -40 C), 11.10 mA (ff), 5.11 mA (ss) | the same runs |
+| Standby leakage, ff, 1.32 V, 125 C, worst pattern (limit 5 uA) | 3.20 uA (all weights 15, inputs high) | CI run named above |
+| Leakage awake and idle, same corner | 19.8 uA | CI run named above (standby bench) |
+| Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 6.88 to 13.79 ns (ff at -40 C to ss) | CI run named above (wake bench at each corner and at ff, -40 C) |
+| Peak supply current while waking (project rows, 16 mA) | 13.27 mA (ff, -40 C), 11.26 mA (ff), 5.17 mA (ss), with SLEEP falling in 50 ps behind 1 kOhm and two bench inverters | the same runs |
+| Highest clamped output from SLEEP's fall to rst_n's rise (project row, 10 % of VDD) | 0.85 % (ff) to 1.34 % (sf) | the same runs |
+| Entry into sleep at ff, 1.32 V, 125 C: VSST and VDDS out of their 5 % bands (project row, no wrong bit) | 169.5 and 258.3 ns after SLEEP, 0 wrong bits, at most 0.14 mA drawn | CI run named above (sleep_entry bench) |
 | Drop of VDDS at a clock edge of one MAC, ss at -40 C and 125 C, fs (budget 30 mV) | 23.2, 27.2 and 28.6 mV, launch 2.82, 2.59 and 2.37 % slower than on a direct supply | `make -j3 header-drop` |
 | MAC delay cost of the footer, mac bench's pair, ss, -40 C (budget 0.05 ns) | 0.036 ns (3.627 to 3.663 ns) | `signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40`, with and without the footer |
 
@@ -136,8 +143,11 @@ wake and the peak current, checks that every clamped output stays below 10 %
 of VDD until the reset is released, releases the reset, reads back two rows written
 before sleep and checks the first partial sum of a MAC. The planted fault
 `tests/faults/footer_driver_input.patch` feeds the footer's gate driver from
-VSST in place of SLEEP, so that the footer never turns on, and the wake bench
-catches it. All figures are from schematic switches on the extracted array.
+VSST in place of SLEEP. From the awake IP, where VSST sits at VSS, the driver
+then holds the footer on and SLEEP is ignored, and the entry bench
+(`benches/sleep_entry.sp`, row sleep_entry) catches it: the footer's gate
+stays high and VSST never leaves VSS. All figures are from schematic
+switches on the extracted array.
 
 ## Sequencer
 
@@ -176,8 +186,8 @@ ss, -40 C). At 4.3 ns the flow misses setup by 0.007 ns at slow and
 | slow, 1.08 V, 125 C | 0.052 | 0.284 | 0.668 | -0.101 |
 | fast, 1.32 V, -40 C | 0.033 | 0.115 | 0.291 | -0.053 |
 
-These come from `NUM_CORES=2 signoff sim signoff/cim_column.toml flow`, not
-from the CI run above. Capture is negative because the capture flip-flops'
+The CI run above gave these figures (its flow command), and
+`NUM_CORES=2 signoff sim signoff/cim_column.toml flow` gave the same before it. Capture is negative because the capture flip-flops'
 clock arrives through the clock tree after the clock port's edge.
 
 The routed sequencer holds 310 kit cells. `top/sequencer_netlist.sp` is its
@@ -201,7 +211,7 @@ the run's corner. The bench searches the model's worst vector pair, times it
 on the compute path with the extracted array, and prints the agreement
 `100 |t_model - t_transistor| / t_transistor`. It counts timing errors over
 100,000 random vectors at 400 MHz with the routed sequencer's launch
-(0.686 ns) and capture (-0.100 ns) at slow, which leave the column 1.91 ns at
+(0.668 ns) and capture (-0.101 ns) at slow, which leave the column 1.93 ns at
 that clock.
 
 The model's agreement is within 15 % at every corner but one mismatch
@@ -225,7 +235,7 @@ and Q and QB are labelled in the cell.
 
 | Figure, extracted layout | Value | Run |
 |---|---|---|
-| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 063b858, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
+| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 0311d9b, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
 | Area of the cell and of the array | 20.9 and 1,222.5 um2 | the same runs |
 | Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV (ff) | `signoff run signoff/bitcell.toml` in that CI run |
 | IN to P of the farthest cell, ss, -40 C (bound 0.27 ns) | 0.191 ns (0.176 ns in a `signoff sim` run on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` in that CI run |
@@ -242,15 +252,22 @@ redraws `doc/bitcell.png` and `doc/bitcell_array.png` from the GDS.
 ## Run time
 
 CI runs the stock ngspice build. In the CI run above, `make test` took
-1,762 s of wall time on 8 cores and 10,724 CPU seconds (10,620 user and 104
-system) over all its processes, within the 11,000 s that keep CI inside two
-hours on 2 cores, with little to spare. The ngspice decks of the column's
-configuration took 7,710 CPU seconds: mac 1,996, wake 1,426, column 1,292
-(480 s at its longest corner, ss), read 1,228, write 604, standby 505, port
-483, energy 98 and rsnm 79. The column bench runs at the simulator's default
-reltol and trtol, which took a run from about 600 to about 200 CPU seconds
-with the same sampled levels. The model bench and the flow are commands,
-which the bench report does not list, and are in the whole run's figure.
+4,391 s of wall time on 8 cores and 27,848 CPU seconds (27,674 user and 174
+system) over all its processes. That is over the 11,000 s that keep CI inside
+two hours on 2 cores, as measured on this machine, which is slower than the
+one of the previous CI run (063b858: 1,762 s of wall time and 10,724 CPU
+seconds). The ngspice decks of the column's configuration took 21,010 CPU
+seconds: mac 6,938, wake 3,989 (six runs, 1,304 s at its longest, sf),
+column 3,488, read 2,251, standby 1,765, write 1,433, port 424, energy 327,
+rsnm 200 and sleep_entry 196. The decks that no change touched since that
+run (mac, energy, write, rsnm and read) took 11,147 s against 4,005 s there,
+2.78 times as long, and the energy deck alone on the idle machine took 182 s
+against 98 s in that run. Divided by 2.78, the whole run is about 10,000 s:
+an estimate of the figure on the earlier machine, not a measurement. The
+column bench runs at the simulator's default reltol and trtol, the port
+bench at a reltol of 1e-3 (100 against 163 CPU s at ss in one side-by-side
+run, design notes) and the wake bench at 5e-4. The model bench and the flow are commands, which the bench report does
+not list, and are in the whole run's figure.
 CI prints the CPU time of every deck bench from the ngspice logs
 (`benches/cpu_report.py`) and the whole run's CPU time.
 
