@@ -78,28 +78,49 @@ def test_garbled_checks_fail(tmp_path, checks, message):
         measure.run_checks(folder)
 
 
-def test_garbled_waveform_fails(tmp_path):
-    print("checking that a cut waveform line fails")
-    folder = folder_with(tmp_path, "vdd 1.0\nsample glitch.txt mac 1e-9 0\n")
-    text = (folder / "glitch.txt").read_text().splitlines()
-    text[3] = text[3].rsplit(" ", 1)[0]
-    (folder / "glitch.txt").write_text("\n".join(text) + "\n")
+def cut_line(path, index):
+    """Drop the last field of one line of a waveform file."""
+    text = path.read_text().splitlines()
+    text[index] = text[index].rsplit(" ", 1)[0]
+    path.write_text("\n".join(text) + "\n")
+
+
+@pytest.mark.parametrize("kind", ["sample", "window"])
+def test_garbled_waveform_fails(tmp_path, kind):
+    print(f"checking that a {kind} check over a cut waveform line fails")
+    if kind == "sample":
+        folder = folder_with(tmp_path, "vdd 1.0\nsample glitch.txt mac 1e-9 0\n")
+        cut_line(folder / "glitch.txt", 3)
+    else:
+        folder = window_folder(tmp_path, "window window.txt sleep rst_n result\n")
+        cut_line(folder / "window.txt", 5)
     with pytest.raises(measure.MeasureError, match="fields"):
         measure.run_checks(folder)
 
 
-def test_script_exits_nonzero_with_failing_figures(tmp_path):
-    print("checking the script's own exit on a missing checks file")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), str(tmp_path)],
+def failing_script_output(folder):
+    """Run measure.py on a folder that it cannot measure; it must exit 1 with failing figures."""
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), str(folder)],
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "errors = 999" in result.stdout
+    return result.stdout
+
+
+def test_script_exits_nonzero_with_failing_figures(tmp_path):
+    print("checking the script's own exit on a missing checks file")
+    failing_script_output(tmp_path)
+
+
+def case_folder(tmp_path, checks, case, vdd="1.0"):
+    """Copy one waveform case into a run folder and write its checks."""
+    shutil.copy(CASES / case, tmp_path / case)
+    (tmp_path / "checks.txt").write_text(f"vdd {vdd}\n" + checks)
+    return tmp_path
 
 
 def launch_folder(tmp_path, checks):
-    shutil.copy(CASES / "launch.txt", tmp_path / "launch.txt")
-    (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
-    return tmp_path
+    return case_folder(tmp_path, checks, "launch.txt")
 
 
 def test_launch_runs_to_the_last_bit(tmp_path):
@@ -160,10 +181,8 @@ def test_garbled_launch_fails(tmp_path, checks, message):
 
 
 def wake_folder(tmp_path, checks):
-    shutil.copy(CASES / "wake.txt", tmp_path / "wake.txt")
     shutil.copy(CASES / "glitch.txt", tmp_path / "glitch.txt")
-    (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
-    return tmp_path
+    return case_folder(tmp_path, checks, "wake.txt")
 
 
 @pytest.mark.parametrize("fraction, expected", [("0.6", 0), ("0.3", 1), ("0.2", 2)])
@@ -222,9 +241,7 @@ def test_peak_takes_the_worst_window_in_either_order(tmp_path, windows):
 
 
 def entry_folder(tmp_path, checks):
-    shutil.copy(CASES / "entry.txt", tmp_path / "entry.txt")
-    (tmp_path / "checks.txt").write_text("vdd 1.0\n" + checks)
-    return tmp_path
+    return case_folder(tmp_path, checks, "entry.txt")
 
 
 def test_entry_times_the_later_rail_out_of_its_band(tmp_path):
@@ -262,17 +279,12 @@ def test_entry_before_the_rails_leave_counts_both(tmp_path):
 def test_script_fails_the_wake_time_when_it_cannot_measure(tmp_path):
     print("checking the script's failing figures for a wake with no waveform")
     (tmp_path / "checks.txt").write_text("vdd 1.08\nwake missing.txt sleep vdds vsst 7e-9\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), str(tmp_path)],
-                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
-    assert result.returncode == 1
-    assert "errors = 999" in result.stdout
-    assert f"wake_ns = {measure.FAIL_NS}" in result.stdout
+    stdout = failing_script_output(tmp_path)
+    assert f"wake_ns = {measure.FAIL_NS}" in stdout
 
 
 def window_folder(tmp_path, checks):
-    shutil.copy(CASES / "window.txt", tmp_path / "window.txt")
-    (tmp_path / "checks.txt").write_text("vdd 1.2\n" + checks)
-    return tmp_path
+    return case_folder(tmp_path, checks, "window.txt", vdd="1.2")
 
 
 def test_window_finds_the_highest_bit_and_its_time(tmp_path, capsys):
@@ -314,27 +326,14 @@ def test_window_takes_the_worst_line_in_either_order(tmp_path, order):
     assert measure.run_checks(folder)["clamp_peak_pct"] == pytest.approx(100 * 0.25 / 1.2, abs=1e-6)
 
 
-def test_garbled_window_waveform_fails(tmp_path):
-    print("checking that a window over a cut waveform line fails")
-    folder = window_folder(tmp_path, "window window.txt sleep rst_n result\n")
-    text = (folder / "window.txt").read_text().splitlines()
-    text[5] = text[5].rsplit(" ", 1)[0]
-    (folder / "window.txt").write_text("\n".join(text) + "\n")
-    with pytest.raises(measure.MeasureError, match="fields"):
-        measure.run_checks(folder)
-
-
 @pytest.mark.parametrize("waveform", ["missing", "garbled"])
 def test_script_fails_the_window_when_it_cannot_measure(tmp_path, waveform):
     print(f"checking the script's failing figures for a window over a {waveform} waveform")
     (tmp_path / "checks.txt").write_text("vdd 1.08\nwindow window.txt sleep rst_n clamp_in result flag\n")
     if waveform == "garbled":
         (tmp_path / "window.txt").write_text("time v(sleep)\n0 1.08\n1e-9 half\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), str(tmp_path)],
-                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
-    assert result.returncode == 1
-    assert "errors = 999" in result.stdout
-    assert f"clamp_peak_pct = {measure.FAIL_PCT}" in result.stdout
+    stdout = failing_script_output(tmp_path)
+    assert f"clamp_peak_pct = {measure.FAIL_PCT}" in stdout
 
 
 @pytest.mark.parametrize("make_folder, checks, message", [
