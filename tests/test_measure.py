@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 
-def folder_with(tmp_path, checks):
-    shutil.copy(CASES / "glitch.txt", tmp_path / "glitch.txt")
+def folder_with(tmp_path, checks, case="glitch.txt"):
+    """Copy one waveform case into a run folder and write its checks as given."""
+    shutil.copy(CASES / case, tmp_path / case)
     (tmp_path / "checks.txt").write_text(checks)
     return tmp_path
 
@@ -113,10 +114,8 @@ def test_script_exits_nonzero_with_failing_figures(tmp_path):
 
 
 def case_folder(tmp_path, checks, case, vdd="1.0"):
-    """Copy one waveform case into a run folder and write its checks."""
-    shutil.copy(CASES / case, tmp_path / case)
-    (tmp_path / "checks.txt").write_text(f"vdd {vdd}\n" + checks)
-    return tmp_path
+    """The same, with the supply line written ahead of the checks."""
+    return folder_with(tmp_path, f"vdd {vdd}\n" + checks, case)
 
 
 def launch_folder(tmp_path, checks):
