@@ -246,8 +246,9 @@ from the entry into sleep until rst_n is released, including the wake time,
 while the sequencer's supply is still rising. The order that holds the
 outputs is: rst_n low before SLEEP rises, and rst_n high only after SLEEP has
 fallen and the wake time has passed. The wake bench checks it at every
-corner: from SLEEP's fall to rst_n's rise no clamped output rises above 10 %
-of VDD.
+corner, with rst_n released 20.5 ns after SLEEP's fall: from SLEEP's fall to
+rst_n's rise no clamped output rises above 10 % of VDD. An earlier release
+of rst_n, right at the wake time, was not simulated.
 
 The header is a 170 um PMOS whose gate is driven through its own driver on
 VDD: an inverter, then a stage with a 0.3 um PMOS pull-up and a pull-down of
