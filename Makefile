@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac-pairs mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist clean
 
 all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -63,6 +63,10 @@ crossings:
 # Run the mac bench under mismatch in a configuration of its own, outside CI
 mac-mismatch:
 	signoff sim sweeps/mac_mismatch.toml mac -j $(JOBS) --corner ss --at temp=-40 --samples 10 --out build/mac_mismatch
+
+# Run every kept worst pair on the compute path at ss and -40 C, outside CI
+mac-pairs: layout
+	signoff sim sweeps/mac_pairs.toml pairs --corner ss --at temp=-40 --out build/mac_pairs
 
 # Run one 4-bit MAC of the column bench on the compute path at tt, outside CI
 mac4-energy:

@@ -139,69 +139,69 @@ cmac6 mac6 vss 3f
 xload7 mac7 sink7 vbench vss bench_inv
 cmac7 mac7 vss 3f
 
-* preload the weights
-.ic v(xarray.xr0b0.q)={vdd*bit(weight0,0)} v(xarray.xr0b0.qb)={vdd*(1-bit(weight0,0))}
-.ic v(xarray.xr0b1.q)={vdd*bit(weight0,1)} v(xarray.xr0b1.qb)={vdd*(1-bit(weight0,1))}
-.ic v(xarray.xr0b2.q)={vdd*bit(weight0,2)} v(xarray.xr0b2.qb)={vdd*(1-bit(weight0,2))}
-.ic v(xarray.xr0b3.q)={vdd*bit(weight0,3)} v(xarray.xr0b3.qb)={vdd*(1-bit(weight0,3))}
-.ic v(xarray.xr1b0.q)={vdd*bit(weight1,0)} v(xarray.xr1b0.qb)={vdd*(1-bit(weight1,0))}
-.ic v(xarray.xr1b1.q)={vdd*bit(weight1,1)} v(xarray.xr1b1.qb)={vdd*(1-bit(weight1,1))}
-.ic v(xarray.xr1b2.q)={vdd*bit(weight1,2)} v(xarray.xr1b2.qb)={vdd*(1-bit(weight1,2))}
-.ic v(xarray.xr1b3.q)={vdd*bit(weight1,3)} v(xarray.xr1b3.qb)={vdd*(1-bit(weight1,3))}
-.ic v(xarray.xr2b0.q)={vdd*bit(weight2,0)} v(xarray.xr2b0.qb)={vdd*(1-bit(weight2,0))}
-.ic v(xarray.xr2b1.q)={vdd*bit(weight2,1)} v(xarray.xr2b1.qb)={vdd*(1-bit(weight2,1))}
-.ic v(xarray.xr2b2.q)={vdd*bit(weight2,2)} v(xarray.xr2b2.qb)={vdd*(1-bit(weight2,2))}
-.ic v(xarray.xr2b3.q)={vdd*bit(weight2,3)} v(xarray.xr2b3.qb)={vdd*(1-bit(weight2,3))}
-.ic v(xarray.xr3b0.q)={vdd*bit(weight3,0)} v(xarray.xr3b0.qb)={vdd*(1-bit(weight3,0))}
-.ic v(xarray.xr3b1.q)={vdd*bit(weight3,1)} v(xarray.xr3b1.qb)={vdd*(1-bit(weight3,1))}
-.ic v(xarray.xr3b2.q)={vdd*bit(weight3,2)} v(xarray.xr3b2.qb)={vdd*(1-bit(weight3,2))}
-.ic v(xarray.xr3b3.q)={vdd*bit(weight3,3)} v(xarray.xr3b3.qb)={vdd*(1-bit(weight3,3))}
-.ic v(xarray.xr4b0.q)={vdd*bit(weight4,0)} v(xarray.xr4b0.qb)={vdd*(1-bit(weight4,0))}
-.ic v(xarray.xr4b1.q)={vdd*bit(weight4,1)} v(xarray.xr4b1.qb)={vdd*(1-bit(weight4,1))}
-.ic v(xarray.xr4b2.q)={vdd*bit(weight4,2)} v(xarray.xr4b2.qb)={vdd*(1-bit(weight4,2))}
-.ic v(xarray.xr4b3.q)={vdd*bit(weight4,3)} v(xarray.xr4b3.qb)={vdd*(1-bit(weight4,3))}
-.ic v(xarray.xr5b0.q)={vdd*bit(weight5,0)} v(xarray.xr5b0.qb)={vdd*(1-bit(weight5,0))}
-.ic v(xarray.xr5b1.q)={vdd*bit(weight5,1)} v(xarray.xr5b1.qb)={vdd*(1-bit(weight5,1))}
-.ic v(xarray.xr5b2.q)={vdd*bit(weight5,2)} v(xarray.xr5b2.qb)={vdd*(1-bit(weight5,2))}
-.ic v(xarray.xr5b3.q)={vdd*bit(weight5,3)} v(xarray.xr5b3.qb)={vdd*(1-bit(weight5,3))}
-.ic v(xarray.xr6b0.q)={vdd*bit(weight6,0)} v(xarray.xr6b0.qb)={vdd*(1-bit(weight6,0))}
-.ic v(xarray.xr6b1.q)={vdd*bit(weight6,1)} v(xarray.xr6b1.qb)={vdd*(1-bit(weight6,1))}
-.ic v(xarray.xr6b2.q)={vdd*bit(weight6,2)} v(xarray.xr6b2.qb)={vdd*(1-bit(weight6,2))}
-.ic v(xarray.xr6b3.q)={vdd*bit(weight6,3)} v(xarray.xr6b3.qb)={vdd*(1-bit(weight6,3))}
-.ic v(xarray.xr7b0.q)={vdd*bit(weight7,0)} v(xarray.xr7b0.qb)={vdd*(1-bit(weight7,0))}
-.ic v(xarray.xr7b1.q)={vdd*bit(weight7,1)} v(xarray.xr7b1.qb)={vdd*(1-bit(weight7,1))}
-.ic v(xarray.xr7b2.q)={vdd*bit(weight7,2)} v(xarray.xr7b2.qb)={vdd*(1-bit(weight7,2))}
-.ic v(xarray.xr7b3.q)={vdd*bit(weight7,3)} v(xarray.xr7b3.qb)={vdd*(1-bit(weight7,3))}
-.ic v(xarray.xr8b0.q)={vdd*bit(weight8,0)} v(xarray.xr8b0.qb)={vdd*(1-bit(weight8,0))}
-.ic v(xarray.xr8b1.q)={vdd*bit(weight8,1)} v(xarray.xr8b1.qb)={vdd*(1-bit(weight8,1))}
-.ic v(xarray.xr8b2.q)={vdd*bit(weight8,2)} v(xarray.xr8b2.qb)={vdd*(1-bit(weight8,2))}
-.ic v(xarray.xr8b3.q)={vdd*bit(weight8,3)} v(xarray.xr8b3.qb)={vdd*(1-bit(weight8,3))}
-.ic v(xarray.xr9b0.q)={vdd*bit(weight9,0)} v(xarray.xr9b0.qb)={vdd*(1-bit(weight9,0))}
-.ic v(xarray.xr9b1.q)={vdd*bit(weight9,1)} v(xarray.xr9b1.qb)={vdd*(1-bit(weight9,1))}
-.ic v(xarray.xr9b2.q)={vdd*bit(weight9,2)} v(xarray.xr9b2.qb)={vdd*(1-bit(weight9,2))}
-.ic v(xarray.xr9b3.q)={vdd*bit(weight9,3)} v(xarray.xr9b3.qb)={vdd*(1-bit(weight9,3))}
-.ic v(xarray.xr10b0.q)={vdd*bit(weight10,0)} v(xarray.xr10b0.qb)={vdd*(1-bit(weight10,0))}
-.ic v(xarray.xr10b1.q)={vdd*bit(weight10,1)} v(xarray.xr10b1.qb)={vdd*(1-bit(weight10,1))}
-.ic v(xarray.xr10b2.q)={vdd*bit(weight10,2)} v(xarray.xr10b2.qb)={vdd*(1-bit(weight10,2))}
-.ic v(xarray.xr10b3.q)={vdd*bit(weight10,3)} v(xarray.xr10b3.qb)={vdd*(1-bit(weight10,3))}
-.ic v(xarray.xr11b0.q)={vdd*bit(weight11,0)} v(xarray.xr11b0.qb)={vdd*(1-bit(weight11,0))}
-.ic v(xarray.xr11b1.q)={vdd*bit(weight11,1)} v(xarray.xr11b1.qb)={vdd*(1-bit(weight11,1))}
-.ic v(xarray.xr11b2.q)={vdd*bit(weight11,2)} v(xarray.xr11b2.qb)={vdd*(1-bit(weight11,2))}
-.ic v(xarray.xr11b3.q)={vdd*bit(weight11,3)} v(xarray.xr11b3.qb)={vdd*(1-bit(weight11,3))}
-.ic v(xarray.xr12b0.q)={vdd*bit(weight12,0)} v(xarray.xr12b0.qb)={vdd*(1-bit(weight12,0))}
-.ic v(xarray.xr12b1.q)={vdd*bit(weight12,1)} v(xarray.xr12b1.qb)={vdd*(1-bit(weight12,1))}
-.ic v(xarray.xr12b2.q)={vdd*bit(weight12,2)} v(xarray.xr12b2.qb)={vdd*(1-bit(weight12,2))}
-.ic v(xarray.xr12b3.q)={vdd*bit(weight12,3)} v(xarray.xr12b3.qb)={vdd*(1-bit(weight12,3))}
-.ic v(xarray.xr13b0.q)={vdd*bit(weight13,0)} v(xarray.xr13b0.qb)={vdd*(1-bit(weight13,0))}
-.ic v(xarray.xr13b1.q)={vdd*bit(weight13,1)} v(xarray.xr13b1.qb)={vdd*(1-bit(weight13,1))}
-.ic v(xarray.xr13b2.q)={vdd*bit(weight13,2)} v(xarray.xr13b2.qb)={vdd*(1-bit(weight13,2))}
-.ic v(xarray.xr13b3.q)={vdd*bit(weight13,3)} v(xarray.xr13b3.qb)={vdd*(1-bit(weight13,3))}
-.ic v(xarray.xr14b0.q)={vdd*bit(weight14,0)} v(xarray.xr14b0.qb)={vdd*(1-bit(weight14,0))}
-.ic v(xarray.xr14b1.q)={vdd*bit(weight14,1)} v(xarray.xr14b1.qb)={vdd*(1-bit(weight14,1))}
-.ic v(xarray.xr14b2.q)={vdd*bit(weight14,2)} v(xarray.xr14b2.qb)={vdd*(1-bit(weight14,2))}
-.ic v(xarray.xr14b3.q)={vdd*bit(weight14,3)} v(xarray.xr14b3.qb)={vdd*(1-bit(weight14,3))}
-.ic v(xarray.xr15b0.q)={vdd*bit(weight15,0)} v(xarray.xr15b0.qb)={vdd*(1-bit(weight15,0))}
-.ic v(xarray.xr15b1.q)={vdd*bit(weight15,1)} v(xarray.xr15b1.qb)={vdd*(1-bit(weight15,1))}
-.ic v(xarray.xr15b2.q)={vdd*bit(weight15,2)} v(xarray.xr15b2.qb)={vdd*(1-bit(weight15,2))}
-.ic v(xarray.xr15b3.q)={vdd*bit(weight15,3)} v(xarray.xr15b3.qb)={vdd*(1-bit(weight15,3))}
+* preload the weights by the extracted array's flat names, which the model bench also reads
+.ic v(xarray.xr0b0_q)={vdd*bit(weight0,0)} v(xarray.xr0b0_qb)={vdd*(1-bit(weight0,0))}
+.ic v(xarray.xr0b1_q)={vdd*bit(weight0,1)} v(xarray.xr0b1_qb)={vdd*(1-bit(weight0,1))}
+.ic v(xarray.xr0b2_q)={vdd*bit(weight0,2)} v(xarray.xr0b2_qb)={vdd*(1-bit(weight0,2))}
+.ic v(xarray.xr0b3_q)={vdd*bit(weight0,3)} v(xarray.xr0b3_qb)={vdd*(1-bit(weight0,3))}
+.ic v(xarray.xr1b0_q)={vdd*bit(weight1,0)} v(xarray.xr1b0_qb)={vdd*(1-bit(weight1,0))}
+.ic v(xarray.xr1b1_q)={vdd*bit(weight1,1)} v(xarray.xr1b1_qb)={vdd*(1-bit(weight1,1))}
+.ic v(xarray.xr1b2_q)={vdd*bit(weight1,2)} v(xarray.xr1b2_qb)={vdd*(1-bit(weight1,2))}
+.ic v(xarray.xr1b3_q)={vdd*bit(weight1,3)} v(xarray.xr1b3_qb)={vdd*(1-bit(weight1,3))}
+.ic v(xarray.xr2b0_q)={vdd*bit(weight2,0)} v(xarray.xr2b0_qb)={vdd*(1-bit(weight2,0))}
+.ic v(xarray.xr2b1_q)={vdd*bit(weight2,1)} v(xarray.xr2b1_qb)={vdd*(1-bit(weight2,1))}
+.ic v(xarray.xr2b2_q)={vdd*bit(weight2,2)} v(xarray.xr2b2_qb)={vdd*(1-bit(weight2,2))}
+.ic v(xarray.xr2b3_q)={vdd*bit(weight2,3)} v(xarray.xr2b3_qb)={vdd*(1-bit(weight2,3))}
+.ic v(xarray.xr3b0_q)={vdd*bit(weight3,0)} v(xarray.xr3b0_qb)={vdd*(1-bit(weight3,0))}
+.ic v(xarray.xr3b1_q)={vdd*bit(weight3,1)} v(xarray.xr3b1_qb)={vdd*(1-bit(weight3,1))}
+.ic v(xarray.xr3b2_q)={vdd*bit(weight3,2)} v(xarray.xr3b2_qb)={vdd*(1-bit(weight3,2))}
+.ic v(xarray.xr3b3_q)={vdd*bit(weight3,3)} v(xarray.xr3b3_qb)={vdd*(1-bit(weight3,3))}
+.ic v(xarray.xr4b0_q)={vdd*bit(weight4,0)} v(xarray.xr4b0_qb)={vdd*(1-bit(weight4,0))}
+.ic v(xarray.xr4b1_q)={vdd*bit(weight4,1)} v(xarray.xr4b1_qb)={vdd*(1-bit(weight4,1))}
+.ic v(xarray.xr4b2_q)={vdd*bit(weight4,2)} v(xarray.xr4b2_qb)={vdd*(1-bit(weight4,2))}
+.ic v(xarray.xr4b3_q)={vdd*bit(weight4,3)} v(xarray.xr4b3_qb)={vdd*(1-bit(weight4,3))}
+.ic v(xarray.xr5b0_q)={vdd*bit(weight5,0)} v(xarray.xr5b0_qb)={vdd*(1-bit(weight5,0))}
+.ic v(xarray.xr5b1_q)={vdd*bit(weight5,1)} v(xarray.xr5b1_qb)={vdd*(1-bit(weight5,1))}
+.ic v(xarray.xr5b2_q)={vdd*bit(weight5,2)} v(xarray.xr5b2_qb)={vdd*(1-bit(weight5,2))}
+.ic v(xarray.xr5b3_q)={vdd*bit(weight5,3)} v(xarray.xr5b3_qb)={vdd*(1-bit(weight5,3))}
+.ic v(xarray.xr6b0_q)={vdd*bit(weight6,0)} v(xarray.xr6b0_qb)={vdd*(1-bit(weight6,0))}
+.ic v(xarray.xr6b1_q)={vdd*bit(weight6,1)} v(xarray.xr6b1_qb)={vdd*(1-bit(weight6,1))}
+.ic v(xarray.xr6b2_q)={vdd*bit(weight6,2)} v(xarray.xr6b2_qb)={vdd*(1-bit(weight6,2))}
+.ic v(xarray.xr6b3_q)={vdd*bit(weight6,3)} v(xarray.xr6b3_qb)={vdd*(1-bit(weight6,3))}
+.ic v(xarray.xr7b0_q)={vdd*bit(weight7,0)} v(xarray.xr7b0_qb)={vdd*(1-bit(weight7,0))}
+.ic v(xarray.xr7b1_q)={vdd*bit(weight7,1)} v(xarray.xr7b1_qb)={vdd*(1-bit(weight7,1))}
+.ic v(xarray.xr7b2_q)={vdd*bit(weight7,2)} v(xarray.xr7b2_qb)={vdd*(1-bit(weight7,2))}
+.ic v(xarray.xr7b3_q)={vdd*bit(weight7,3)} v(xarray.xr7b3_qb)={vdd*(1-bit(weight7,3))}
+.ic v(xarray.xr8b0_q)={vdd*bit(weight8,0)} v(xarray.xr8b0_qb)={vdd*(1-bit(weight8,0))}
+.ic v(xarray.xr8b1_q)={vdd*bit(weight8,1)} v(xarray.xr8b1_qb)={vdd*(1-bit(weight8,1))}
+.ic v(xarray.xr8b2_q)={vdd*bit(weight8,2)} v(xarray.xr8b2_qb)={vdd*(1-bit(weight8,2))}
+.ic v(xarray.xr8b3_q)={vdd*bit(weight8,3)} v(xarray.xr8b3_qb)={vdd*(1-bit(weight8,3))}
+.ic v(xarray.xr9b0_q)={vdd*bit(weight9,0)} v(xarray.xr9b0_qb)={vdd*(1-bit(weight9,0))}
+.ic v(xarray.xr9b1_q)={vdd*bit(weight9,1)} v(xarray.xr9b1_qb)={vdd*(1-bit(weight9,1))}
+.ic v(xarray.xr9b2_q)={vdd*bit(weight9,2)} v(xarray.xr9b2_qb)={vdd*(1-bit(weight9,2))}
+.ic v(xarray.xr9b3_q)={vdd*bit(weight9,3)} v(xarray.xr9b3_qb)={vdd*(1-bit(weight9,3))}
+.ic v(xarray.xr10b0_q)={vdd*bit(weight10,0)} v(xarray.xr10b0_qb)={vdd*(1-bit(weight10,0))}
+.ic v(xarray.xr10b1_q)={vdd*bit(weight10,1)} v(xarray.xr10b1_qb)={vdd*(1-bit(weight10,1))}
+.ic v(xarray.xr10b2_q)={vdd*bit(weight10,2)} v(xarray.xr10b2_qb)={vdd*(1-bit(weight10,2))}
+.ic v(xarray.xr10b3_q)={vdd*bit(weight10,3)} v(xarray.xr10b3_qb)={vdd*(1-bit(weight10,3))}
+.ic v(xarray.xr11b0_q)={vdd*bit(weight11,0)} v(xarray.xr11b0_qb)={vdd*(1-bit(weight11,0))}
+.ic v(xarray.xr11b1_q)={vdd*bit(weight11,1)} v(xarray.xr11b1_qb)={vdd*(1-bit(weight11,1))}
+.ic v(xarray.xr11b2_q)={vdd*bit(weight11,2)} v(xarray.xr11b2_qb)={vdd*(1-bit(weight11,2))}
+.ic v(xarray.xr11b3_q)={vdd*bit(weight11,3)} v(xarray.xr11b3_qb)={vdd*(1-bit(weight11,3))}
+.ic v(xarray.xr12b0_q)={vdd*bit(weight12,0)} v(xarray.xr12b0_qb)={vdd*(1-bit(weight12,0))}
+.ic v(xarray.xr12b1_q)={vdd*bit(weight12,1)} v(xarray.xr12b1_qb)={vdd*(1-bit(weight12,1))}
+.ic v(xarray.xr12b2_q)={vdd*bit(weight12,2)} v(xarray.xr12b2_qb)={vdd*(1-bit(weight12,2))}
+.ic v(xarray.xr12b3_q)={vdd*bit(weight12,3)} v(xarray.xr12b3_qb)={vdd*(1-bit(weight12,3))}
+.ic v(xarray.xr13b0_q)={vdd*bit(weight13,0)} v(xarray.xr13b0_qb)={vdd*(1-bit(weight13,0))}
+.ic v(xarray.xr13b1_q)={vdd*bit(weight13,1)} v(xarray.xr13b1_qb)={vdd*(1-bit(weight13,1))}
+.ic v(xarray.xr13b2_q)={vdd*bit(weight13,2)} v(xarray.xr13b2_qb)={vdd*(1-bit(weight13,2))}
+.ic v(xarray.xr13b3_q)={vdd*bit(weight13,3)} v(xarray.xr13b3_qb)={vdd*(1-bit(weight13,3))}
+.ic v(xarray.xr14b0_q)={vdd*bit(weight14,0)} v(xarray.xr14b0_qb)={vdd*(1-bit(weight14,0))}
+.ic v(xarray.xr14b1_q)={vdd*bit(weight14,1)} v(xarray.xr14b1_qb)={vdd*(1-bit(weight14,1))}
+.ic v(xarray.xr14b2_q)={vdd*bit(weight14,2)} v(xarray.xr14b2_qb)={vdd*(1-bit(weight14,2))}
+.ic v(xarray.xr14b3_q)={vdd*bit(weight14,3)} v(xarray.xr14b3_qb)={vdd*(1-bit(weight14,3))}
+.ic v(xarray.xr15b0_q)={vdd*bit(weight15,0)} v(xarray.xr15b0_qb)={vdd*(1-bit(weight15,0))}
+.ic v(xarray.xr15b1_q)={vdd*bit(weight15,1)} v(xarray.xr15b1_qb)={vdd*(1-bit(weight15,1))}
+.ic v(xarray.xr15b2_q)={vdd*bit(weight15,2)} v(xarray.xr15b2_qb)={vdd*(1-bit(weight15,2))}
+.ic v(xarray.xr15b3_q)={vdd*bit(weight15,3)} v(xarray.xr15b3_qb)={vdd*(1-bit(weight15,3))}
 

@@ -17,15 +17,21 @@ import timing  # noqa: E402
 import tree  # noqa: E402
 
 FAIL = {"agreement_pct": 999, "timing_errors": 100000, "delay_ns": 99, "transistor_ns": 99}
+PAIRS_FAIL = {"worst_ns": 99}
 GLITCH_FAIL = {"glitch_model_ns": 99, "glitch_transistor_ns": 99, "glitch_moves": 0, "agreement_pct": 999}
 PAIR_STEP_PS = 20
-PAIR_EDGE_NS = 0.1
+# the compute fixture moves its sources 0 -> mid at 2 ns
+PAIR_EDGE_NS = 2.0
 PAIR_WINDOW_NS = 4.0
 GLITCH_PAIR = ([8, 7, 1] + [0] * 13, [1] + [0] * 15, [0, 1, 1] + [0] * 13)
+PAIR_CASES = ROOT / "tests" / "cases" / "mac_pairs"
 ERROR_VECTORS = 100000
 ERROR_SEED = 1
 DIE_SEED = 1
 SEARCH_SEED = 1
+
+# the array comes extracted in the netlist
+FIXTURE_ARRAY = re.compile(r"^\.include \S*/top/bitcell_array\.sp\n", re.M)
 
 # ngspice lines that void a run
 LOG_ERRORS = re.compile(r"IC on non-existent node|^Error|error:|Timestep too small|"
@@ -97,38 +103,20 @@ def characterise(settings, folder):
 
 # Compute path
 
-def pair_deck(settings, model, pair, reference_row):
-    """The compute path of the mac bench, with one pair moving at PAIR_EDGE_NS."""
+def pair_deck(settings, network, pair, reference_row, name="pair"):
+    """The mac bench's compute path, with one pair moving at PAIR_EDGE_NS."""
     weights, before, after = pair
-    header, netlist, root = settings["header"], settings["netlist"], ROOT
-    lines = ["Compute path, one vector pair", f".include {header}", f".include {netlist}"]
-    lines += [f".include {root}/top/{name}.sp" for name in ("adder4", "adder5", "adder6", "adder7", "adder_tree")]
-    lines += [f".include {root}/benches/bench_inv.sp", "",
-              "vdd vcc 0 {vdd}", "vss vss 0 0", "vbench vbench 0 {vdd}", "vbl bl vcc 0", "vwl wl vss 0", "",
-              "vsleep s_sleep 0 0", "rs_sleep s_sleep t_sleep 1k", "xs_sleep t_sleep u_sleep vbench vss bench_inv",
-              "xi_sleep u_sleep sleep vbench vss bench_inv", "xfooter sleep vsst vcc vss tree_footer", ""]
-    start = PAIR_EDGE_NS
-    for row in range(tree.ROWS):
-        lines += [f"vs{row} s{row} 0 pwl(0 {{vdd*{before[row]}}} {start}n {{vdd*{before[row]}}} "
-                  f"{start + stages.SOURCE_RAMP_NS}n {{vdd*{after[row]}}})",
-                  f"rs{row} s{row} t{row} 1k", f"xs{row} t{row} u{row} vbench vss bench_inv",
-                  f"xi{row} u{row} in{row} vbench vss bench_inv", f"xin{row} in{row} inb{row} vcc vss input_driver"]
-    products = " ".join(f"p{row}_{bit}" for row in range(tree.ROWS) for bit in range(tree.BITS))
-    lines.append("xarray vcc vss " + " ".join(["bl"] * 8) + " " + " ".join(["wl"] * 16) + " "
-                 + " ".join(f"inb{row}" for row in range(tree.ROWS)) + " " + products + " bitcell_array")
-    lines.append("xtree " + products + " " + " ".join(f"mac{bit}" for bit in range(8)) + " vcc vss vsst adder_tree")
-    for bit in range(8):
-        lines += [f"xload{bit} mac{bit} sink{bit} vbench vss bench_inv", f"cmac{bit} mac{bit} vss 3f"]
-    lines.append("")
+    fixture = (ROOT / "benches" / "compute_fixture.sp").read_text().replace("$ROOT", str(ROOT))
+    fixture = FIXTURE_ARRAY.sub("", fixture)
+    lines = ["Compute path, one vector pair", f".include {settings['header']}", f".include {settings['netlist']}",
+             fixture, "* set the pair"]
+    lines += [f".param weight{row}={weights[row]} in_start{row}={before[row]} in_mid{row}={after[row]}"
+              for row in range(tree.ROWS)]
 
-    # preload the weights and hold every logic net for the operating point
-    lines.append("* The weights are preloaded, and every logic net is held at its level for")
-    lines.append("* the operating point, which then takes a fifth of the gmin steps.")
-    for row in range(tree.ROWS):
-        for bit in range(tree.BITS):
-            q = (weights[row] >> bit) & 1
-            lines.append(f".ic v(xarray.xr{row}b{bit}_q)={{vdd*{q}}} v(xarray.xr{row}b{bit}_qb)={{vdd*{1 - q}}}")
-    values = model.network.values(weights, before)
+    # hold every logic net at its level for the operating point
+    lines.append("* Every logic net is held at its level for the operating point, which then")
+    lines.append("* takes a fifth of the gmin steps.")
+    values = network.values(weights, before)
     for row in range(tree.ROWS):
         level = before[row]
         lines.append(f".ic v(t{row})={{vdd*{level}}} v(u{row})={{vdd*{1 - level}}} "
@@ -136,16 +124,17 @@ def pair_deck(settings, model, pair, reference_row):
     for net, value in sorted(values.items()):
         if net in ("vdd", "vss", "vsst"):
             continue
-        node = net if net in model.network.products or net in model.network.outputs else f"xtree.{net}"
+        node = net if net in network.products or net in network.outputs else f"xtree.{net}"
         lines.append(f".ic v({node})={{vdd*{value}}}")
-    for bit, net in enumerate(model.network.outputs):
+    for bit, net in enumerate(network.outputs):
         lines.append(f".ic v(sink{bit})={{vdd*{1 - values[net]}}}")
 
     saved = [f"in{reference_row}"] + [f"mac{bit}" for bit in range(8)]
-    stop = start + PAIR_WINDOW_NS
+    # run two steps past the window, so that its end lies inside the waveform
+    stop = PAIR_EDGE_NS + PAIR_WINDOW_NS + 2 * PAIR_STEP_PS / 1000
     lines += ["", f".tran {PAIR_STEP_PS}p {stop:.2f}n", ".save " + " ".join(f"v({net})" for net in saved), "",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage time",
-              "wrdata pair.txt " + " ".join(f"v({net})" for net in saved), ".endc", ".end", ""]
+              f"wrdata {name}.txt " + " ".join(f"v({net})" for net in saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -168,15 +157,15 @@ def transistor_settle(columns, reference_row, mac_before, mac_after, vdd, stop_n
     return measure.settle_time(columns, "mac", edge, stop_ns * 1e-9, threshold) * 1e9
 
 
-def simulate_pair(settings, folder, model, pair):
+def simulate_pair(settings, folder, network, pair, name="pair"):
     """Run a pair on the compute path. Return its waveforms, reference row and settle time."""
     weights, before, after = pair
     changed = [row for row in range(tree.ROWS) if before[row] != after[row]]
     if not changed:
         raise PairError("the pair moves no input")
     reference_row = changed[0]
-    run_ngspice(folder, "pair", pair_deck(settings, model, pair, reference_row))
-    columns = measure.read_waveforms(Path(folder) / "pair.txt")
+    run_ngspice(folder, name, pair_deck(settings, network, pair, reference_row, name))
+    columns = measure.read_waveforms(Path(folder) / f"{name}.txt")
     stop = PAIR_EDGE_NS + PAIR_WINDOW_NS
     settle = transistor_settle(columns, reference_row, tree.reference_mac(weights, before),
                                tree.reference_mac(weights, after), float(settings["vdd"]), stop)
@@ -203,7 +192,7 @@ def glitch(settings, folder, model):
     if not outputs["mac3"]:
         raise PairError("MAC3 does not move in the model")
     model_ns = outputs["mac3"][-1][0]
-    columns, reference_row, settle = simulate_pair(settings, folder, model, GLITCH_PAIR)
+    columns, reference_row, settle = simulate_pair(settings, folder, model.network, GLITCH_PAIR)
     log(f"bus settled {settle:.3f} ns after IN{reference_row} on transistors")
     moves, transistor_ns = last_move(columns, 3, reference_row, float(settings["vdd"]))
     log(f"MAC3 crossed half supply {moves} times on transistors")
@@ -225,7 +214,7 @@ def worst(settings, folder, model, tables, figures):
         f"and capture {timing.CAPTURE_NS} ns")
 
     # time the pair on transistors against the model, from the same IN pin
-    _, reference_row, transistor_ns = simulate_pair(settings, folder, model, pair)
+    _, reference_row, transistor_ns = simulate_pair(settings, folder, model.network, pair)
     reference = "rise" if after[reference_row] else "fall"
     model_ns = timing.Events(model).settle(weights, before, after, reference)[0]
     figures["delay_ns"] = model_ns
@@ -233,21 +222,65 @@ def worst(settings, folder, model, tables, figures):
     figures["agreement_pct"] = timing.agreement_pct(model_ns, transistor_ns)
 
 
+# Kept pairs
+
+def read_pair_case(path):
+    """Weights and IN bits before and after, from a pair case file."""
+    fields = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, separator, value = line.partition("=")
+        if not separator:
+            raise ValueError(f"{path}: unparsed line: {line}")
+        fields[key.strip()] = value.split()
+    missing = {"weights", "in_before", "in_after"} - set(fields)
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(sorted(missing))}")
+    weights = [int(value) for value in fields["weights"]]
+    before = [int(bit) for bit in "".join(fields["in_before"])]
+    after = [int(bit) for bit in "".join(fields["in_after"])]
+    tree.check_vector(weights, before)
+    tree.check_vector(weights, after)
+    return weights, before, after
+
+
+def kept_pairs(settings, folder, figures, cases=PAIR_CASES):
+    """Time every kept pair on the compute path; the worst is the figure."""
+    network = timing.Network(tree.load_tree(ROOT))
+    paths = sorted(Path(cases).glob("*.txt"))
+    if not paths:
+        raise PairError(f"no pair cases in {cases}")
+    times = {}
+    for path in paths:
+        pair = read_pair_case(path)
+        _, _, settle = simulate_pair(settings, folder, network, pair, f"pair_{path.stem}")
+        log(f"{path.stem}: MAC {tree.reference_mac(pair[0], pair[1])} -> {tree.reference_mac(pair[0], pair[2])}, "
+            f"settled {settle:.4f} ns after the IN edge")
+        times[f"{path.stem}_ns"] = settle
+    figures.update(times)
+    figures["worst_ns"] = max(times.values())
+
+
 def main(argv):
     glitch_pair = "--glitch" in argv
-    failing = GLITCH_FAIL if glitch_pair else FAIL
+    pairs_only = "--pairs" in argv
+    failing = GLITCH_FAIL if glitch_pair else PAIRS_FAIL if pairs_only else FAIL
     figures = dict(failing)
     status = 0
     try:
         settings = environment()
         folder = Path(settings["dir"])
         log(f"corner {settings['corner']}, {settings['vdd']} V, sample {os.environ.get('SIGNOFF_SEED', '')}")
-        tables = characterise(settings, folder)
-        model = timing.load_model(tables)
-        if glitch_pair:
-            figures.update(glitch(settings, folder, model))
+        if pairs_only:
+            kept_pairs(settings, folder, figures)
         else:
-            worst(settings, folder, model, tables, figures)
+            tables = characterise(settings, folder)
+            model = timing.load_model(tables)
+            if glitch_pair:
+                figures.update(glitch(settings, folder, model))
+            else:
+                worst(settings, folder, model, tables, figures)
     except (PairError, stages.StageError, timing.TableError, measure.MeasureError, ValueError) as error:
         log(f"measurement failed: {error}")
         figures = dict(failing)
