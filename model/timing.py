@@ -1,6 +1,6 @@
 """Timing model of the MAC path"""
 
-import heapq
+import itertools
 import json
 import math
 from pathlib import Path
@@ -307,14 +307,14 @@ class Model:
 
 
 class Events:
-    """Event-driven run of the model.
+    """Event run of the model, gate by gate in the tree's order.
 
-    Every transition of a gate input reaches the gate after its own transport
-    delay, which is the arc delay of the output edge it causes. A later input
-    transition that is due no later than a pending one on the same pin removes
-    it, so a pulse shorter than the difference of the two delays vanishes. The
-    gate's output is its function of the delayed inputs, and every transition
-    of every net is kept.
+    An input transition reaches its gate after the arc delay of the output
+    edge it causes, and a later transition on the same pin that is due no
+    later removes it. The gate's output follows its function of the delayed
+    inputs, but a new output level stands only if it then holds for longer
+    than the arc delay that made it (the gate's inertia). A narrower pulse is
+    swallowed with both its edges. Every transition of every net is kept.
     """
 
     def __init__(self, model, frozen=None):
@@ -322,80 +322,74 @@ class Events:
         self.network = model.network
         self.frozen = frozen
 
-    def run(self, weights, in_before, in_after, reference="rise"):
-        """Return (transitions {net: [(ps, value, slew)]}, MAC before, MAC after)."""
-        network = self.network
-        model = self.model
-        tree.check_vector(weights, in_after)
-        start = network.values(weights, in_before)
-        value = dict(start)
-        pin_value = [[start[net] for net in gate.inputs] for gate in network.gates]
-        pending = [[[] for _ in gate.inputs] for gate in network.gates]
-        transitions = {net: [] for net in network.nets}
-        queue = []
-        sequence = 0
-        changed = [row for row in range(tree.ROWS) if in_before[row] != in_after[row]]
+    def arc(self, gate_number, pin, edge, slew):
+        if self.frozen is not None:
+            return self.frozen[gate_number][pin][edge]
+        return self.model.pin_delay(gate_number, pin, edge, slew)
 
-        def schedule(gate_number, pin, time, new, slew):
-            nonlocal sequence
-            waiting = pending[gate_number][pin]
-            while waiting and waiting[-1][0] >= time:
-                waiting.pop()[2][0] = False
-            projected = waiting[-1][1] if waiting else pin_value[gate_number][pin]
-            if new != projected:
-                alive = [True]
-                waiting.append((time, new, alive))
-                heapq.heappush(queue, (time, sequence, gate_number, pin, new, slew, alive))
-                sequence += 1
-
-        def launch(net, time, new, slew):
-            value[net] = new
-            transitions[net].append((time, new, slew))
-            edge = "rise" if new else "fall"
-            for gate_number, pin in network.fanout[net]:
-                if self.frozen is not None:
-                    delay, out_slew = self.frozen[gate_number][pin][edge]
-                else:
-                    delay, out_slew = model.pin_delay(gate_number, pin, edge, slew)
-                schedule(gate_number, pin, time + delay, new, out_slew)
-
-        # start the products from the rows that move
-        firsts = []
-        for row in changed:
+    def product_moves(self, weights, in_before, in_after, reference):
+        moves = {}
+        for row in range(tree.ROWS):
+            if in_before[row] == in_after[row]:
+                continue
             edge = "rise" if in_after[row] else "fall"
-            shift, in_slew = model.input_edge(edge, reference)
+            shift, in_slew = self.model.input_edge(edge, reference)
             for bit in range(tree.BITS):
                 if (weights[row] >> bit) & 1:
                     name = f"p{row}_{bit}"
                     if self.frozen is not None:
                         time, slew = self.frozen.products[name][edge]
                     else:
-                        delay, slew = model.product_edge(name, edge, in_slew)
+                        delay, slew = self.model.product_edge(name, edge, in_slew)
                         time = shift + delay
-                    firsts.append((time, name, in_after[row], slew))
-        for time, name, new, slew in sorted(firsts):
-            launch(name, time, new, slew)
+                    moves[name] = [(time, in_after[row], slew)]
+        return moves
 
-        # propagate in time order; events due at one time reach a gate together
-        while queue:
-            time = queue[0][0]
-            touched = {}
-            while queue and queue[0][0] == time:
-                _, _, gate_number, pin, new, slew, alive = heapq.heappop(queue)
-                if not alive[0]:
-                    continue
-                pending[gate_number][pin].pop(0)
-                pin_value[gate_number][pin] = new
-                touched.setdefault(gate_number, slew)
-            for gate_number, slew in sorted(touched.items()):
-                gate = network.gates[gate_number]
-                new = gate.function(pin_value[gate_number])
-                if new != value[gate.output]:
-                    launch(gate.output, time, new, slew)
+    def arrivals(self, gate_number, pin, level, moves):
+        """Transitions of one pin as they reach the gate: (time, value, output slew, delay)."""
+        arrived = []
+        for time, new, slew in moves:
+            delay, out_slew = self.arc(gate_number, pin, "rise" if new else "fall", slew)
+            due = time + delay
+            while arrived and arrived[-1][0] >= due:
+                arrived.pop()
+            if new != (arrived[-1][1] if arrived else level):
+                arrived.append((due, new, out_slew, delay))
+        return arrived
 
-        mac_before = mac_of(start, network.outputs)
-        mac_after = mac_of(value, network.outputs)
-        return transitions, mac_before, mac_after
+    def gate_moves(self, gate_number, start, moves):
+        """Output transitions of one gate from the transitions of its input nets."""
+        gate = self.network.gates[gate_number]
+        levels = [start[net] for net in gate.inputs]
+        arrived = sorted((due, pin, new, slew, delay)
+                         for pin, net in enumerate(gate.inputs)
+                         for due, new, slew, delay in self.arrivals(gate_number, pin, levels[pin], moves.get(net, ())))
+
+        # follow the function, taking each output edge from the fastest input that caused it
+        output = start[gate.output]
+        candidates = []
+        for due, group in itertools.groupby(arrived, key=lambda item: item[0]):
+            group = list(group)
+            for _, pin, new, _, _ in group:
+                levels[pin] = new
+            value = gate.function(levels)
+            if value != output:
+                delay, slew = min((delay, slew) for _, _, new, slew, delay in group if new != value)
+                candidates.append((due, value, slew, delay))
+                output = value
+        return inertial(candidates, start[gate.output])
+
+    def run(self, weights, in_before, in_after, reference="rise"):
+        """Return (transitions {net: [(ps, value, slew)]}, MAC before, MAC after)."""
+        network = self.network
+        tree.check_vector(weights, in_after)
+        start = network.values(weights, in_before)
+        transitions = {net: [] for net in network.nets}
+        transitions.update(self.product_moves(weights, in_before, in_after, reference))
+        for number, gate in enumerate(network.gates):
+            transitions[gate.output] = self.gate_moves(number, start, transitions)
+        final = {net: moves[-1][1] if moves else start[net] for net, moves in transitions.items()}
+        return transitions, mac_of(start, network.outputs), mac_of(final, network.outputs)
 
     def settle(self, weights, in_before, in_after, reference="rise"):
         """Return (settle ns, MAC before, MAC after, {output: [(ns, value)]})."""
@@ -404,6 +398,18 @@ class Events:
                    for net in self.network.outputs}
         last = max((events[-1][0] for events in outputs.values() if events), default=0.0)
         return last, mac_before, mac_after, outputs
+
+
+def inertial(candidates, level):
+    """Keep each (time, value, slew, delay) candidate whose value then holds
+    for longer than its delay. Return the kept ones as (time, value, slew)."""
+    kept = []
+    for number, (time, value, slew, delay) in enumerate(candidates):
+        following = candidates[number + 1][0] if number + 1 < len(candidates) else math.inf
+        if value != level and following - time > delay:
+            kept.append((time, value, slew))
+            level = value
+    return kept
 
 
 def transition_counts(events, weights, in_before, in_after, reference="rise"):
@@ -481,16 +487,26 @@ def shifted(wave, steps):
     return moved
 
 
-def window(wave, length, combine):
-    """Combine each step with the length - 1 steps before it."""
+def advanced(wave, steps):
+    """Move a waveform [steps, words] earlier by whole steps, holding its last value."""
+    if steps <= 0:
+        return wave
+    moved = np.empty_like(wave)
+    moved[:-steps] = wave[steps:]
+    moved[-steps:] = wave[-1]
+    return moved
+
+
+def window(wave, length, combine, move=shifted):
+    """Combine each step with the length - 1 steps before it (after it with advanced)."""
     if length <= 1:
         return wave
     span = 1
     result = wave
     while span * 2 <= length:
-        result = combine(result, shifted(result, span))
+        result = combine(result, move(result, span))
         span *= 2
-    return combine(result, shifted(result, length - span))
+    return combine(result, move(result, length - span))
 
 
 def delayed(wave, rise_steps, fall_steps):
@@ -503,6 +519,36 @@ def delayed(wave, rise_steps, fall_steps):
     if rise_steps >= fall_steps:
         return shifted(window(wave, rise_steps - fall_steps + 1, np.bitwise_and), fall_steps)
     return shifted(window(wave, fall_steps - rise_steps + 1, np.bitwise_or), rise_steps)
+
+
+def inertial_words(out, moving):
+    """The event run's inertial rule on whole waveforms: an output edge stands
+    only if the output then holds for longer than the delay of an input that
+    moved against it at the same step. Between the edges that stand the
+    output keeps its level."""
+    before = shifted(out, 1)
+    rose = out & ~before
+    fell = before & ~out
+    kept_rise = np.zeros_like(out)
+    kept_fall = np.zeros_like(out)
+    for wave, delays in moving:
+        wave_before = shifted(wave, 1)
+        kept_rise |= rose & wave_before & ~wave & window(out, delays["fall"] + 1, np.bitwise_and, advanced)
+        kept_fall |= fell & wave & ~wave_before & window(~out, delays["rise"] + 1, np.bitwise_and, advanced)
+    if not np.any((rose & ~kept_rise) | (fell & ~kept_fall)):
+        return out
+
+    # carry each kept level forward over the swallowed edges
+    known = kept_rise | kept_fall
+    known[0] = ONES
+    level = kept_rise
+    level[0] = out[0]
+    span = 1
+    while not np.all(known == ONES):
+        level |= ~known & shifted(level, span)
+        known |= shifted(known, span)
+        span *= 2
+    return level
 
 
 def gate_words(kind, ins):
@@ -527,7 +573,8 @@ class Grid:
                                      for edge in EDGES} for name in self.network.products}
         self.pin_steps = [[{edge: self._steps(pin[edge][0]) for edge in EDGES} for pin in gate]
                           for gate in self.frozen]
-        self.length = self._bound() + 4
+        self.spans = self._spans()
+        self.length = max(self.spans[net][1] for net in self.network.outputs) + 4
         remaining = {}
         for gate in self.network.gates:
             for net in gate.inputs:
@@ -537,13 +584,15 @@ class Grid:
     def _steps(self, delay_ps):
         return max(int(round(delay_ps / self.step_ps)), 0)
 
-    def _bound(self):
-        arrival = {name: max(self.product_steps[name].values()) for name in self.network.products}
-        arrival["vdd"] = arrival["vss"] = 0
+    def _spans(self):
+        """First and last step at which each net can move; supplies never move."""
+        spans = {name: (min(steps.values()), max(steps.values())) for name, steps in self.product_steps.items()}
         for number, gate in enumerate(self.network.gates):
-            arrival[gate.output] = max(arrival[net] + max(self.pin_steps[number][pin].values())
-                                       for pin, net in enumerate(gate.inputs))
-        return max(arrival[net] for net in self.network.outputs)
+            moving = [(spans[net], self.pin_steps[number][pin].values())
+                      for pin, net in enumerate(gate.inputs) if net in spans]
+            spans[gate.output] = (min(first + min(steps) for (first, _), steps in moving),
+                                  max(last + max(steps) for (_, last), steps in moving))
+        return spans
 
     def frozen_events(self):
         """An event-driven run with the same delays, rounded to the same grid."""
@@ -584,6 +633,7 @@ class Grid:
         readers = dict(self.readers)
         for number, gate in enumerate(self.network.gates):
             ins = []
+            moving = []
             for pin, net in enumerate(gate.inputs):
                 source = wave[net]
                 if source.shape[0] == 1:
@@ -591,10 +641,15 @@ class Grid:
                 else:
                     steps = self.pin_steps[number][pin]
                     ins.append(delayed(source, steps["rise"], steps["fall"]))
+                    moving.append((ins[-1], steps))
                 readers[net] -= 1
                 if readers[net] == 0 and net not in self.network.outputs and net not in ("vdd", "vss"):
                     del wave[net]
-            wave[gate.output] = gate_words(gate.kind, ins)
+            out = gate_words(gate.kind, ins)
+            first, last = self.spans[gate.output]
+            rows = slice(max(first - 1, 0), last + 1)
+            out[rows] = inertial_words(out[rows], [(pin[rows], steps) for pin, steps in moving])
+            wave[gate.output] = out
 
         # find the last move of any output
         words = wave[self.network.outputs[0]].shape[1]
