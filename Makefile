@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs crossings mac-mismatch mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist clean
 
 all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -87,9 +87,6 @@ header-drop-ss-hot:
 
 header-drop-fs:
 	$(HEADER_DROP) --corner fs --out build/header_drop/fs
-
-pair:
-	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
 
 SEQUENCER_DIR := $(or $(SIGNOFF_DIR),build/sequencer)
 SEQUENCER_SOURCES := rtl/sequencer.sv tb/column_model.sv tb/sequencer_bench.sv

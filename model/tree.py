@@ -1,7 +1,6 @@
 """Adder tree netlist evaluation"""
 
 import argparse
-import heapq
 import random
 import re
 import sys
@@ -22,21 +21,6 @@ LEAF_PORTS = {
 }
 # Leaf grounds sit on VSST, the footer's switched ground, and logic 0 is VSS
 SUPPLY_PINS = {"VDD": "vdd", "VSS": "vsst"}
-
-# Arc delays in ns as (output rise, output fall), from the slow-corner budget.
-# The input path covers the input driver and the NOR gate, IN edge to product.
-ARC_DELAYS_NS = {
-    ("input_path", "IN", "P"): (0.40, 0.40),
-    ("product_driver", "P", "PN"): (0.07, 0.07),
-    ("full_adder", "A", "CON"): (0.15, 0.15),
-    ("full_adder", "B", "CON"): (0.15, 0.15),
-    ("full_adder", "CI", "CON"): (0.15, 0.15),
-    ("full_adder", "A", "SN"): (0.30, 0.30),
-    ("full_adder", "B", "SN"): (0.30, 0.30),
-    ("full_adder", "CI", "SN"): (0.30, 0.30),
-    ("full_adder", "SN", "S"): (0.07, 0.07),
-    ("full_adder", "CON", "CO"): (0.07, 0.07),
-}
 
 # Stages of each leaf: output pin, input pins, function
 LEAF_STAGES = {
@@ -261,12 +245,9 @@ class Tree:
         self.stages = ordered
         index = {net: number for number, net in enumerate(self.nets)}
         self.index = index
-        self.fanout = [[] for _ in self.nets]
-        for number, stage in enumerate(self.stages):
+        for stage in self.stages:
             stage["output_index"] = index[stage["output"]]
             stage["input_indices"] = [index[net] for net in stage["inputs"]]
-            for pin_number, net in enumerate(stage["input_indices"]):
-                self.fanout[net].append((number, pin_number))
 
     # Static evaluation
 
@@ -309,9 +290,6 @@ class Tree:
     def mac(self, weights, in_bits):
         return self.mac_many([(weights, in_bits)])[0]
 
-    def net_values(self, weights, in_bits):
-        return self.evaluate_lanes(product_bits(weights, in_bits), 1)
-
 
 def check_vector(weights, in_bits):
     if len(weights) != ROWS or len(in_bits) != ROWS:
@@ -320,204 +298,12 @@ def check_vector(weights, in_bits):
         raise ValueError("weights must be 0..15 and IN bits 0 or 1")
 
 
-def product_bits(weights, in_bits):
-    check_vector(weights, in_bits)
-    return {f"p{row}_{bit}": (weights[row] >> bit) & in_bits[row]
-            for row in range(ROWS) for bit in range(BITS)}
-
-
 def load_tree(root=ROOT):
     return Tree(read_tree(root))
 
 
 def reference_mac(weights, in_bits):
     return sum(w * b for w, b in zip(weights, in_bits))
-
-
-# Event-driven timing
-
-def delay_table_ps(delays_ns):
-    return {key: (round(rise * 1000), round(fall * 1000)) for key, (rise, fall) in delays_ns.items()}
-
-
-class Timing:
-    """Transport-delay event run of the tree. Every net keeps all its transitions."""
-
-    def __init__(self, tree, delays_ns=ARC_DELAYS_NS):
-        self.tree = tree
-        table = delay_table_ps(delays_ns)
-        try:
-            self.input_delay = table[("input_path", "IN", "P")]
-            self.delays = [[table[(stage["cell"], pin, stage["output_pin"])]
-                            for pin in stage["input_pins"]] for stage in tree.stages]
-        except KeyError as missing:
-            raise KeyError(f"no arc delay for {missing}") from None
-        self.output_indices = [tree.index[name] for name in tree.outputs]
-
-    def run(self, weights, in_before, in_after):
-        """Return (transitions per net index in ps, MAC before, MAC after)."""
-        tree = self.tree
-        check_vector(weights, in_after)
-        values = tree.net_values(weights, in_before)
-        start = list(values)
-        transitions = [[] for _ in tree.nets]
-        pending = [[] for _ in tree.nets]
-        queue = []
-        sequence = 0
-
-        def schedule(net, time, value):
-            nonlocal sequence
-            waiting = pending[net]
-            while waiting and waiting[-1][0] >= time:
-                waiting.pop()[2][0] = False
-            projected = waiting[-1][1] if waiting else values[net]
-            if value != projected:
-                event = [True]
-                waiting.append((time, value, event))
-                heapq.heappush(queue, (time, sequence, net, value, event))
-                sequence += 1
-
-        for row in range(ROWS):
-            if in_before[row] != in_after[row]:
-                for bit in range(BITS):
-                    if (weights[row] >> bit) & 1:
-                        value = in_after[row]
-                        delay = self.input_delay[0 if value else 1]
-                        schedule(tree.index[f"p{row}_{bit}"], delay, value)
-
-        stages = tree.stages
-        stage_delays = self.delays
-        fanout = tree.fanout
-        while queue:
-            time, _, net, value, event = heapq.heappop(queue)
-            if not event[0]:
-                continue
-            pending[net].pop(0)
-            values[net] = value
-            transitions[net].append((time, value))
-            for number, pin in fanout[net]:
-                stage = stages[number]
-                ins = [values[i] for i in stage["input_indices"]]
-                function = stage["function"]
-                if function == "inv":
-                    out = 1 - ins[0]
-                elif function == "xnor3":
-                    out = 1 - (ins[0] ^ ins[1] ^ ins[2])
-                else:
-                    out = 1 - ((ins[0] & ins[1]) | (ins[0] & ins[2]) | (ins[1] & ins[2]))
-                delay = stage_delays[number][pin][0 if out else 1]
-                schedule(stage["output_index"], time + delay, out)
-
-        mac_before = sum(start[i] << bit for bit, i in enumerate(self.output_indices))
-        mac_after = sum(values[i] << bit for bit, i in enumerate(self.output_indices))
-        return transitions, mac_before, mac_after
-
-    def settle(self, weights, in_before, in_after):
-        """Return (settle time in ns, MAC before, MAC after, output transitions in ns)."""
-        transitions, mac_before, mac_after = self.run(weights, in_before, in_after)
-        outputs = {name: [(time / 1000, value) for time, value in transitions[i]]
-                   for name, i in zip(self.tree.outputs, self.output_indices)}
-        last = max((events[-1][0] for events in outputs.values() if events), default=0.0)
-        return last, mac_before, mac_after, outputs
-
-    def longest_route(self):
-        """Static longest route in ns from an IN edge to any MAC output, logic ignored."""
-        arrival = [None] * len(self.tree.nets)
-        for name in self.tree.inputs:
-            arrival[self.tree.index[name]] = max(self.input_delay)
-        for stage, delays in zip(self.tree.stages, self.delays):
-            times = [arrival[i] + max(d) for i, d in zip(stage["input_indices"], delays)
-                     if arrival[i] is not None]
-            if times:
-                arrival[stage["output_index"]] = max(times)
-        return max(arrival[i] for i in self.output_indices) / 1000
-
-
-# Longest pair search
-
-def random_pair(generator):
-    weights = [generator.randrange(16) for _ in range(ROWS)]
-    before = [generator.randrange(2) for _ in range(ROWS)]
-    after = [generator.randrange(2) for _ in range(ROWS)]
-    return weights, before, after
-
-
-def mutate(pair, generator):
-    weights, before, after = (list(part) for part in pair)
-    choice = generator.randrange(3)
-    row = generator.randrange(ROWS)
-    if choice == 0:
-        weights[row] ^= 1 << generator.randrange(BITS)
-    elif choice == 1:
-        before[row] ^= 1
-    else:
-        after[row] ^= 1
-    return weights, before, after
-
-
-def search_longest(timing, pairs=20000, seed=1, report=None):
-    """Return (settle ns, pair) of the longest pair found in a fixed number of pairs."""
-    generator = random.Random(seed)
-    full = [15] * ROWS
-    candidates = [(full, [0] * ROWS, [1] * ROWS), (full, [1] * ROWS, [0] * ROWS)]
-    best = None
-    best_time = -1.0
-    random_count = (pairs - len(candidates)) // 2
-    greedy_count = pairs - len(candidates) - random_count
-    for pair in candidates + [random_pair(generator) for _ in range(random_count)]:
-        time = timing.settle(*pair)[0]
-        if time > best_time:
-            best, best_time = pair, time
-    if report:
-        report(f"random phase: {len(candidates) + random_count} pairs, longest {best_time:.3f} ns")
-    for _ in range(greedy_count):
-        pair = mutate(best, generator)
-        time = timing.settle(*pair)[0]
-        if time >= best_time:
-            if report and time > best_time:
-                report(f"greedy: {time:.3f} ns")
-            best, best_time = pair, time
-    if report:
-        report(f"greedy phase: {greedy_count} pairs, longest {best_time:.3f} ns")
-    return best_time, best
-
-
-def format_pair(command, timing, pair):
-    time, mac_before, mac_after, _ = timing.settle(*pair)
-    weights, before, after = pair
-    lines = [
-        f"# generated by: {command}",
-        "weights = " + " ".join(str(w) for w in weights),
-        "in_before = " + " ".join(str(b) for b in before),
-        "in_after = " + " ".join(str(b) for b in after),
-        f"mac_before = {mac_before}",
-        f"mac_after = {mac_after}",
-        f"settle_ns = {time:.3f}",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def read_pair(path):
-    """Read a pair file. Return a dict with the command, lists and numbers."""
-    fields = {}
-    lines = Path(path).read_text().splitlines()
-    if not lines or not lines[0].startswith("# generated by: "):
-        raise ValueError(f"{path}: first line must name the generating command")
-    fields["command"] = lines[0][len("# generated by: "):]
-    for line in lines[1:]:
-        key, separator, value = line.partition("=")
-        if not separator:
-            raise ValueError(f"{path}: unparsable line: {line}")
-        fields[key.strip()] = value.split()
-    result = {"command": fields["command"]}
-    for key in ("weights", "in_before", "in_after"):
-        result[key] = [int(v) for v in fields[key]]
-        if len(result[key]) != ROWS:
-            raise ValueError(f"{path}: {key} needs {ROWS} values")
-    for key in ("mac_before", "mac_after"):
-        result[key] = int(fields[key][0])
-    result["settle_ns"] = float(fields["settle_ns"][0])
-    return result
 
 
 # Command line
@@ -534,33 +320,6 @@ def command_check(args):
     return 1 if errors else 0
 
 
-def command_settle(args):
-    timing = Timing(load_tree(args.root))
-    full = [15] * ROWS
-    for name, before, after in (("0 -> 240", [0] * ROWS, [1] * ROWS),
-                                ("240 -> 0", [1] * ROWS, [0] * ROWS)):
-        time, mac_before, mac_after, _ = timing.settle(full, before, after)
-        print(f"{name}: MAC {mac_before} -> {mac_after}, settles at {time:.3f} ns")
-    print(f"longest route, logic ignored: {timing.longest_route():.3f} ns")
-    return 0
-
-
-def command_search(args):
-    timing = Timing(load_tree(args.root))
-    command = f"python3 model/tree.py search --pairs {args.pairs} --seed {args.seed}"
-    if args.out:
-        command += f" --out {args.out}"
-    time, pair = search_longest(timing, args.pairs, args.seed,
-                                report=lambda text: print(text, file=sys.stderr))
-    text = format_pair(command, timing, pair)
-    if args.out:
-        Path(args.out).write_text(text)
-        print(f"longest pair, {time:.3f} ns, written to {args.out}", file=sys.stderr)
-    else:
-        sys.stdout.write(text)
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Evaluate the adder tree netlist.")
     parser.add_argument("--root", default=str(ROOT), help="project folder holding top/")
@@ -569,13 +328,6 @@ def main(argv=None):
     check.add_argument("--vectors", type=int, default=10000)
     check.add_argument("--seed", type=int, default=1)
     check.set_defaults(run=command_check)
-    settle = commands.add_parser("settle", help="settle times of 0 -> 240 and 240 -> 0")
-    settle.set_defaults(run=command_settle)
-    search = commands.add_parser("search", help="search the longest sensitised pair")
-    search.add_argument("--pairs", type=int, default=20000)
-    search.add_argument("--seed", type=int, default=1)
-    search.add_argument("--out", help="pair file to write, stdout if not given")
-    search.set_defaults(run=command_search)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

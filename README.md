@@ -305,7 +305,6 @@ means that every failing item is listed in `signoff/pending`.
 | `make header-drop` | runs one MAC of the routed sequencer through its sleep header at ss at -40 C and 125 C and at fs, and prints the drop of VDDS and the launch slowdown, outside CI (`-j3` runs the three points together) |
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
-| `make pair` | repeats the unit-delay search of the longest sensitised pair, which the tree's test reads |
 | `make crossings JOBS=3` | runs each block's shortest bench at the supply and temperature crossings, outside CI |
 | `make mac-mismatch JOBS=3` | runs the mac bench at ss and -40 C over 10 mismatch samples, outside CI |
 
