@@ -646,9 +646,11 @@ class Grid:
                 if readers[net] == 0 and net not in self.network.outputs and net not in ("vdd", "vss"):
                     del wave[net]
             out = gate_words(gate.kind, ins)
+            # a net that moves after the last output is read by none of them
             first, last = self.spans[gate.output]
-            rows = slice(max(first - 1, 0), last + 1)
-            out[rows] = inertial_words(out[rows], [(pin[rows], steps) for pin, steps in moving])
+            if first < length:
+                rows = slice(max(first - 1, 0), last + 1)
+                out[rows] = inertial_words(out[rows], [(pin[rows], steps) for pin, steps in moving])
             wave[gate.output] = out
 
         # find the last move of any output

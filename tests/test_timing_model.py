@@ -53,6 +53,61 @@ class ChainTree:
                                     "inputs": [], "input_pins": []})
 
 
+class OneAdder:
+    """One adder on rows 0 and 1 (bit 0), with its carry input tied and CO as output."""
+
+    inputs = ChainTree.inputs
+    outputs = ["co"]
+
+    def __init__(self, carry_in):
+        pins = {"A": "p0_0", "B": "p1_0", "CI": carry_in, "SN": "sn", "CON": "con", "S": "s", "CO": "co"}
+        self.stages = [{"cell": "full_adder", "path": "x1", "output": "sn", "output_pin": "SN",
+                        "inputs": [pins["A"], pins["B"], pins["CI"]], "input_pins": ["A", "B", "CI"]}]
+        for pin in ("CON", "S", "CO"):
+            self.stages.append({"cell": "full_adder", "path": "x1", "output": pins[pin], "output_pin": pin,
+                                "inputs": [], "input_pins": []})
+
+
+# Arcs of the pulse tests in ps: CON rises after A in 100 and falls after B in
+# 160, and falls after A in 70 and rises after B in 130. IN to P is set per case.
+PULSE_DELAYS = dict(DELAYS, source_in=(50, 50), a_con=(100, 70), b_con=(130, 160), con_co=(20, 25))
+
+
+@pytest.mark.parametrize("carry_in, p_rise, p_fall, con, width, passed", [
+    # CI high: CON is NOR(A, B), and A falling before B rises makes it rise, then fall
+    ("vdd", 290, 200, [(300, 1), (450, 0)], 150, True),
+    ("vdd", 230, 200, [], 90, False),
+    # CI low: CON is NAND(A, B), and A rising before B falls makes it fall, then rise
+    ("vss", 200, 235, [(270, 0), (365, 1)], 95, True),
+    ("vss", 200, 200, [], 60, False),
+])
+def test_gate_swallows_a_pulse_no_wider_than_its_arc(carry_in, p_rise, p_fall, con, width, passed):
+    print(f"checking a {width} ps pulse on the carry core with CI on {carry_in}")
+    delays = dict(PULSE_DELAYS, in_p_adder=(p_rise, p_fall))
+    model = timing.Model(timing.Network(OneAdder(carry_in)), flat_tables(delays))
+    weights = [1, 1] + [0] * 14
+    if carry_in == "vdd":
+        before, after, reference = [1, 0] + [0] * 14, [0, 1] + [0] * 14, "fall"
+    else:
+        before, after, reference = [0, 1] + [0] * 14, [1, 0] + [0] * 14, "rise"
+    moves = timing.Events(model).run(weights, before, after, reference)[0]
+    assert [(time, value) for time, value, _ in moves["con"]] == [(pytest.approx(t), v) for t, v in con]
+    assert len(moves["co"]) == (2 if passed else 0)
+
+    # the grid keeps or drops the same pulse, seen at CO
+    settle, _ = timing.Grid(model).settle_ns([weights], [before], [after])
+    expected = (con[-1][0] + (20 if carry_in == "vdd" else 25)) / 1000 if passed else 0.0
+    assert settle[0] == pytest.approx(expected)
+
+
+def test_inertia_keeps_the_level_after_a_swallowed_pulse():
+    print("checking that a pulse swallowed between two kept edges leaves the level alone")
+    candidates = [(100.0, 1, 50.0, 40.0), (300.0, 0, 50.0, 60.0), (330.0, 1, 50.0, 40.0), (500.0, 0, 50.0, 60.0)]
+    assert timing.inertial(candidates, 0) == [(100.0, 1, 50.0), (500.0, 0, 50.0)]
+    assert timing.inertial(candidates[:2], 0) == [(100.0, 1, 50.0), (300.0, 0, 50.0)]
+    assert timing.inertial([(100.0, 1, 50.0, 200.0), (300.0, 0, 50.0, 60.0)], 0) == []
+
+
 def one_row(row, weight):
     weights = [0] * 16
     weights[row] = weight
