@@ -191,7 +191,6 @@ class Network:
     """The tree as inverting gates: carry core, sum core, inverters and product drivers."""
 
     def __init__(self, tree_netlist):
-        self.tree = tree_netlist
         adders = {}
         gates = []
         for stage in tree_netlist.stages:
@@ -202,6 +201,8 @@ class Network:
                 pins[stage["output_pin"]] = stage["output"]
                 if stage["output_pin"] == "SN":
                     pins.update(zip(stage["input_pins"], stage["inputs"]))
+        # The tree's stages come in evaluation order, so its adders, taken in the
+        # order of their first stage, follow the drivers of their inputs.
         for path, pins in adders.items():
             gates.append(Gate(path + ".con", "con", pins["CON"], [pins["A"], pins["B"], pins["CI"]],
                               ["a_con", "b_con", "ci_con"]))
@@ -209,37 +210,11 @@ class Network:
                               ["a_sn", "b_sn", "ci_sn", "con_sn"]))
             gates.append(Gate(path + ".s", "inv", pins["S"], [pins["SN"]], ["sn_s"]))
             gates.append(Gate(path + ".co", "inv", pins["CO"], [pins["CON"]], ["con_co"]))
-        self.gates = self._order(gates)
-        self.nets = sorted({net for gate in self.gates for net in gate.inputs + [gate.output]}
+        self.gates = gates
+        self.nets = sorted({net for gate in gates for net in gate.inputs + [gate.output]}
                            | set(tree_netlist.inputs) | {"vdd", "vss"})
-        self.index = {net: number for number, net in enumerate(self.nets)}
-        self.fanout = {net: [] for net in self.nets}
-        for number, gate in enumerate(self.gates):
-            for pin, net in enumerate(gate.inputs):
-                self.fanout[net].append((number, pin))
         self.outputs = list(tree_netlist.outputs)
         self.products = list(tree_netlist.inputs)
-
-    @staticmethod
-    def _order(gates):
-        by_output = {gate.output: gate for gate in gates}
-        done = set()
-        ordered = []
-
-        def visit(gate, stack):
-            if gate.output in done:
-                return
-            if gate.output in stack:
-                raise tree.TreeNetlistError(f"combinational loop through {gate.output}")
-            for net in gate.inputs:
-                if net in by_output:
-                    visit(by_output[net], stack | {gate.output})
-            done.add(gate.output)
-            ordered.append(gate)
-
-        for gate in gates:
-            visit(gate, set())
-        return ordered
 
     def values(self, weights, in_bits):
         """Static value of every net for one vector."""
@@ -270,7 +245,6 @@ class Model:
     def __init__(self, network, tables, seed=None):
         self.network = network
         self.tables = tables
-        self.seed = seed
         generator = np.random.default_rng(seed) if seed is not None else None
 
         # draw one offset for each gate pin and edge, and for each product's input path
@@ -294,16 +268,15 @@ class Model:
         table = self.tables[(arc, edge)]
         return table.delay(slew) + self.offsets[gate_number][pin][edge], table.out_slew(slew)
 
-    def input_edge(self, edge, reference):
-        """IN crossing of a row moving in edge, against the reference row's crossing, and its slew."""
-        table = self.tables[("source_in", edge)]
-        shift = table.delay(table.slew[0]) - self.tables[("source_in", reference)].delay(table.slew[0])
-        return shift, table.out_slew(table.slew[0])
-
-    def product_edge(self, name, edge, in_slew):
-        bit = int(name.split("_")[1])
-        table = self.tables[(product_kind(bit), edge)]
-        return table.delay(in_slew) + self.product_offsets[name][edge], table.out_slew(in_slew)
+    def product_edge(self, name, edge, reference):
+        """Crossing of a product whose row's IN moves in edge, against the IN
+        crossing of a row moving in the reference edge, and its slew."""
+        source = self.tables[("source_in", edge)]
+        slew = source.slew[0]
+        shift = source.delay(slew) - self.tables[("source_in", reference)].delay(slew)
+        table = self.tables[(product_kind(int(name.split("_")[1])), edge)]
+        in_slew = source.out_slew(slew)
+        return shift + table.delay(in_slew) + self.product_offsets[name][edge], table.out_slew(in_slew)
 
 
 class Events:
@@ -333,15 +306,13 @@ class Events:
             if in_before[row] == in_after[row]:
                 continue
             edge = "rise" if in_after[row] else "fall"
-            shift, in_slew = self.model.input_edge(edge, reference)
             for bit in range(tree.BITS):
                 if (weights[row] >> bit) & 1:
                     name = f"p{row}_{bit}"
                     if self.frozen is not None:
                         time, slew = self.frozen.products[name][edge]
                     else:
-                        delay, slew = self.model.product_edge(name, edge, in_slew)
-                        time = shift + delay
+                        time, slew = self.model.product_edge(name, edge, reference)
                     moves[name] = [(time, in_after[row], slew)]
         return moves
 
@@ -428,21 +399,15 @@ class Frozen(list):
     products = None
 
 
-def freeze(model, reference="rise"):
+def freeze(model):
     """Fix each net's slew at the output slew of its driver's first pin, worked
-    through the tree in order, and take every delay at those slews."""
+    through the tree in order, and take every delay at those slews. Time zero
+    is the IN crossing of a rising row."""
     network = model.network
-    slews = {}
     frozen = Frozen()
-    frozen.products = {}
-    for name in network.products:
-        frozen.products[name] = {}
-        slews[name] = {}
-        for edge in EDGES:
-            shift, in_slew = model.input_edge(edge, reference)
-            delay, slew = model.product_edge(name, edge, in_slew)
-            frozen.products[name][edge] = (shift + delay, slew)
-            slews[name][edge] = slew
+    frozen.products = {name: {edge: model.product_edge(name, edge, "rise") for edge in EDGES}
+                       for name in network.products}
+    slews = {name: {edge: frozen.products[name][edge][1] for edge in EDGES} for name in network.products}
     for supply in ("vdd", "vss"):
         slews[supply] = {"rise": 50.0, "fall": 50.0}
     for number, gate in enumerate(network.gates):
@@ -564,10 +529,10 @@ def gate_words(kind, ins):
 class Grid:
     """Time-stepped bit-parallel run of the model with frozen delays, one vector a lane."""
 
-    def __init__(self, model, frozen=None, step_ps=5.0, reference="rise"):
+    def __init__(self, model, step_ps=5.0):
         self.model = model
         self.network = model.network
-        self.frozen = frozen if frozen is not None else freeze(model, reference)
+        self.frozen = freeze(model)
         self.step_ps = step_ps
         self.product_steps = {name: {edge: self._steps(self.frozen.products[name][edge][0])
                                      for edge in EDGES} for name in self.network.products}
@@ -603,7 +568,7 @@ class Grid:
             frozen.append([{edge: (pin[edge] * self.step_ps, 0.0) for edge in EDGES} for pin in gate])
         return Events(self.model, frozen=frozen)
 
-    def run(self, weights, in_before, in_after, reference="rise"):
+    def run(self, weights, in_before, in_after):
         """Return the last step at which any MAC output moves (-1 if none), and MAC after, per lane."""
         weights = np.asarray(weights, dtype=np.int64)
         in_before = np.asarray(in_before, dtype=np.int64)
@@ -666,8 +631,8 @@ class Grid:
         mac_after = sum(bits.astype(np.int64) << bit for bit, bits in enumerate(after))
         return last, mac_after
 
-    def settle_ns(self, weights, in_before, in_after, reference="rise"):
-        last, mac_after = self.run(weights, in_before, in_after, reference)
+    def settle_ns(self, weights, in_before, in_after):
+        last, mac_after = self.run(weights, in_before, in_after)
         return np.where(last >= 0, last * self.step_ps / 1000, 0.0), mac_after
 
 
