@@ -39,6 +39,11 @@ ARCS = {
 MIN_SAMPLES = 8
 TABLE_POINTS = 5
 
+# A gate swallows an output pulse no wider than this share of the arc delay
+# that made it. With the whole arc, pulses of 0.98 times the arc were lost at
+# tt that the transistors pass at full swing (design notes, "Inertial model").
+INERTIA = 0.75
+
 
 class TableError(Exception):
     """Raised for a characterisation table that is missing, incomplete or garbled."""
@@ -286,7 +291,7 @@ class Events:
     edge it causes, and a later transition on the same pin that is due no
     later removes it. The gate's output follows its function of the delayed
     inputs, but a new output level stands only if it then holds for longer
-    than the arc delay that made it (the gate's inertia). A narrower pulse is
+    than INERTIA times the arc delay that made it. A narrower pulse is
     swallowed with both its edges. Every transition of every net is kept.
     """
 
@@ -373,11 +378,11 @@ class Events:
 
 def inertial(candidates, level):
     """Keep each (time, value, slew, delay) candidate whose value then holds
-    for longer than its delay. Return the kept ones as (time, value, slew)."""
+    for longer than INERTIA times its delay. Return the kept ones as (time, value, slew)."""
     kept = []
     for number, (time, value, slew, delay) in enumerate(candidates):
         following = candidates[number + 1][0] if number + 1 < len(candidates) else math.inf
-        if value != level and following - time > delay:
+        if value != level and following - time > INERTIA * delay:
             kept.append((time, value, slew))
             level = value
     return kept
@@ -488,9 +493,9 @@ def delayed(wave, rise_steps, fall_steps):
 
 def inertial_words(out, moving):
     """The event run's inertial rule on whole waveforms: an output edge stands
-    only if the output then holds for longer than the delay of an input that
-    moved against it at the same step. Between the edges that stand the
-    output keeps its level."""
+    only if the output then holds for longer than INERTIA times the delay of
+    an input that moved against it at the same step. Between the edges that
+    stand the output keeps its level."""
     before = shifted(out, 1)
     rose = out & ~before
     fell = before & ~out
@@ -498,8 +503,8 @@ def inertial_words(out, moving):
     kept_fall = np.zeros_like(out)
     for wave, delays in moving:
         wave_before = shifted(wave, 1)
-        kept_rise |= rose & wave_before & ~wave & window(out, delays["fall"] + 1, np.bitwise_and, advanced)
-        kept_fall |= fell & wave & ~wave_before & window(~out, delays["rise"] + 1, np.bitwise_and, advanced)
+        kept_rise |= rose & wave_before & ~wave & window(out, held(delays["fall"]), np.bitwise_and, advanced)
+        kept_fall |= fell & wave & ~wave_before & window(~out, held(delays["rise"]), np.bitwise_and, advanced)
     if not np.any((rose & ~kept_rise) | (fell & ~kept_fall)):
         return out
 
@@ -514,6 +519,11 @@ def inertial_words(out, moving):
         known |= shifted(known, span)
         span *= 2
     return level
+
+
+def held(delay_steps):
+    """Steps a new level must hold, counting its first, to stand against a delay."""
+    return math.floor(INERTIA * delay_steps) + 1
 
 
 def gate_words(kind, ins):

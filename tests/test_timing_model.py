@@ -69,19 +69,20 @@ class OneAdder:
 
 
 # Arcs of the pulse tests in ps: CON rises after A in 100 and falls after B in
-# 160, and falls after A in 70 and rises after B in 130. IN to P is set per case.
+# 160, and falls after A in 70 and rises after B in 130. IN to P is set per
+# case. A pulse must be wider than 75 ps (rise first) or 52.5 ps (fall first).
 PULSE_DELAYS = dict(DELAYS, source_in=(50, 50), a_con=(100, 70), b_con=(130, 160), con_co=(20, 25))
 
 
 @pytest.mark.parametrize("carry_in, p_rise, p_fall, con, width, passed", [
     # CI high: CON is NOR(A, B), and A falling before B rises makes it rise, then fall
-    ("vdd", 290, 200, [(300, 1), (450, 0)], 150, True),
-    ("vdd", 230, 200, [], 90, False),
+    ("vdd", 240, 200, [(300, 1), (400, 0)], 100, True),
+    ("vdd", 205, 200, [], 65, False),
     # CI low: CON is NAND(A, B), and A rising before B falls makes it fall, then rise
-    ("vss", 200, 235, [(270, 0), (365, 1)], 95, True),
-    ("vss", 200, 200, [], 60, False),
+    ("vss", 200, 210, [(270, 0), (340, 1)], 70, True),
+    ("vss", 220, 200, [], 40, False),
 ])
-def test_gate_swallows_a_pulse_no_wider_than_its_arc(carry_in, p_rise, p_fall, con, width, passed):
+def test_gate_swallows_a_pulse_within_its_inertia(carry_in, p_rise, p_fall, con, width, passed):
     print(f"checking a {width} ps pulse on the carry core with CI on {carry_in}")
     delays = dict(PULSE_DELAYS, in_p_adder=(p_rise, p_fall))
     model = timing.Model(timing.Network(OneAdder(carry_in)), flat_tables(delays))
@@ -105,7 +106,8 @@ def test_inertia_keeps_the_level_after_a_swallowed_pulse():
     candidates = [(100.0, 1, 50.0, 40.0), (300.0, 0, 50.0, 60.0), (330.0, 1, 50.0, 40.0), (500.0, 0, 50.0, 60.0)]
     assert timing.inertial(candidates, 0) == [(100.0, 1, 50.0), (500.0, 0, 50.0)]
     assert timing.inertial(candidates[:2], 0) == [(100.0, 1, 50.0), (300.0, 0, 50.0)]
-    assert timing.inertial([(100.0, 1, 50.0, 200.0), (300.0, 0, 50.0, 60.0)], 0) == []
+    assert timing.inertial([(100.0, 1, 50.0, 260.0), (300.0, 0, 50.0, 60.0)], 0) == [(100.0, 1, 50.0), (300.0, 0, 50.0)]
+    assert timing.inertial([(100.0, 1, 50.0, 270.0), (300.0, 0, 50.0, 60.0)], 0) == []
 
 
 def one_row(row, weight):

@@ -214,12 +214,11 @@ on the compute path with the extracted array, and prints the agreement
 (0.668 ns) and capture (-0.101 ns) at slow, which leave the column 1.93 ns at
 that clock.
 
-The model's agreement is within 15 % at every corner but one mismatch
-sample at ff, where the model times a MAC6 pulse that on the transistors
-rises only to 0.46 V. The 8/7/1 glitch pair (`make glitch-pair`) shows the
-same weakness: the model pulses MAC3, and the transistors move no output.
-The model passes every pulse and takes its arcs one input at a time, so it
-is pessimistic where two inputs of a gate move together.
+Each gate has an inertial delay: an output edge stands only if the output
+then holds its new level for longer than the arc delay that made it, so a
+narrower pulse is swallowed with both its edges. The event run and the
+bit-parallel grid apply the same rule. The agreement of each corner and
+sample is in the design notes (section "Inertial model").
 
 ## Layout
 
