@@ -3041,3 +3041,122 @@ the patched copy, however, it settled the faulted driver in its other state,
 with VSST at 1.26 V and the footer off while awake, so the bench keeps the
 gmin-stepping operating point, which finds the awake state the fault is
 meant to start from.
+
+Inertial model
+--------------
+
+Every gate of the timing model now has an inertial delay. An input
+transition still reaches its gate after the arc delay of the output edge it
+causes, and the gate's output follows its function of the delayed inputs.
+A new output level stands only if the output then holds it for longer than
+a share of the arc delay that made it (``INERTIA`` in ``model/timing.py``,
+with the fastest input that moved against the output taken as its cause).
+A narrower pulse is swallowed with both its edges. The event run and the
+bit-parallel grid apply the same rule, and on the nominal model they agree
+to the grid step (``tests/test_timing_model.py``). The stage run is
+unchanged. It still takes its arcs one input at a time, and no case of two
+inputs moving together was added.
+
+Runs
+~~~~
+
+Every run below is ``signoff sim signoff/cim_column.toml model --corner X
+--samples 2 -j 2`` in this branch, so the model comes from each run's own
+stage run and the transistor figure from the compute path with the extracted
+array and the schematic tree, on the model's own worst pair. Attempt 1 takes
+the whole arc (``INERTIA`` of 1) and attempt 2 three quarters of it. Times
+are in ns from the IN crossing to the last MAC crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner, sample
+     - Model (ns)
+     - Transistors (ns)
+     - Agreement
+   * - 1
+     - ff, 1
+     - 1.616
+     - 1.562
+     - 3.5 %
+   * - 1
+     - ff, 2
+     - 1.614
+     - 1.618
+     - 0.2 %
+   * - 1
+     - ss, 1
+     - 3.422
+     - 3.595
+     - 4.8 %
+   * - 1
+     - ss, 2
+     - 3.420
+     - 3.611
+     - 5.3 %
+   * - 1
+     - tt, 1
+     - 2.172
+     - 2.257
+     - 3.8 %
+   * - 1
+     - tt, 2
+     - 1.883
+     - 2.248
+     - 16.2 %
+   * - 1
+     - sf, 1
+     - 2.112
+     - 2.338
+     - 9.7 %
+   * - 1
+     - sf, 2
+     - 2.684
+     - 2.763
+     - 2.9 %
+   * - 2
+     - tt, 1
+     - 2.135
+     - 1.809
+     - 18.0 %
+   * - 2
+     - tt, 2
+     - 2.168
+     - 2.248
+     - 3.6 %
+
+The row ``model_agreement`` was missed at ff, sample 2, by 26.3 to 26.8 %
+before. Attempt 1 meets it there (0.2 %) and at ss and sf, and misses it at
+tt, sample 2. fs was not run in either attempt, and ff, ss and sf were not
+run again with attempt 2.
+
+Attempt 1 lost pulses at tt, sample 2, that the transistors pass. The
+model swallowed the pulses on the sum cores of ``xlevel2_0.xb1`` (214 ps
+against a 217 ps arc) and ``xlevel4.xb6`` (223 ps against 225 ps), so MAC1,
+MAC2 and MAC6 did not pulse and MAC3 settled at 1.654 ns, while on the
+transistors all of them pulse at full swing and MAC5 settles at 2.248 ns.
+Attempt 2 passes those pulses, but its search at tt, sample 1, chose a pair
+whose nominal figure (2.135 ns) rests on MAC5 and MAC6 pulses that the
+transistors do not show (MAC5 falls once at 1.554 ns). The search ranked
+that pair at 1.887 ns over its mismatch draws, closer to the transistors'
+1.809 ns, so the nominal figure was decided by a race.
+
+Re-timing the pairs of these runs offline with their own tables shows the
+same fragility. A threshold of 0.9 or 0.85 of the leading arc puts the pair
+of ff, sample 2, 22 to 32 % from its transistor figure, while 1.0, 0.75 and
+0.7 keep it within 1 %. Over nine mismatch draws the pairs' settle times
+spread by 0.3 to 1.1 ns at every corner. A threshold taken against the arc
+of the pulse's trailing edge at 0.8 kept all eleven pairs on hand within
+12 %, but it was not run through the bench.
+
+Glitch pair
+~~~~~~~~~~~
+
+``make glitch-pair`` with attempt 2 (ss, -40 C, no mismatch, its own stage
+run) gives the model's MAC3 falling at 1.798 ns and rising at 2.451 ns after
+the IN0 crossing, as before. On the transistors no MAC output crosses, so
+the bench prints failing figures (``agreement_pct = 999``). This pulse is
+about 650 ps wide, a carry that ripples through the 5-bit adder behind a sum
+bit that moves straight, so no threshold near one gate delay removes it.
+Its cause on the transistors is not yet traced.

@@ -215,8 +215,8 @@ on the compute path with the extracted array, and prints the agreement
 that clock.
 
 Each gate has an inertial delay: an output edge stands only if the output
-then holds its new level for longer than the arc delay that made it, so a
-narrower pulse is swallowed with both its edges. The event run and the
+then holds its new level for longer than three quarters of the arc delay
+that made it, so a narrower pulse is swallowed with both its edges. The event run and the
 bit-parallel grid apply the same rule. The agreement of each corner and
 sample is in the design notes (section "Inertial model").
 
