@@ -214,12 +214,11 @@ on the compute path with the extracted array, and prints the agreement
 (0.668 ns) and capture (-0.101 ns) at slow, which leave the column 1.93 ns at
 that clock.
 
-The model's agreement is within 15 % at every corner but one mismatch
-sample at ff, where the model times a MAC6 pulse that on the transistors
-rises only to 0.46 V. The 8/7/1 glitch pair (`make glitch-pair`) shows the
-same weakness: the model pulses MAC3, and the transistors move no output.
-The model passes every pulse and takes its arcs one input at a time, so it
-is pessimistic where two inputs of a gate move together.
+Each gate has an inertial delay: an output edge stands only if the output
+then holds its new level for longer than three quarters of the arc delay
+that made it, so a narrower pulse is swallowed with both its edges. The event run and the
+bit-parallel grid apply the same rule. The agreement of each corner and
+sample is in the design notes (section "Inertial model").
 
 ## Layout
 
@@ -305,7 +304,6 @@ means that every failing item is listed in `signoff/pending`.
 | `make header-drop` | runs one MAC of the routed sequencer through its sleep header at ss at -40 C and 125 C and at fs, and prints the drop of VDDS and the launch slowdown, outside CI (`-j3` runs the three points together) |
 | `make arcs` | measures the full adder's arcs at ss (-40 and 125 C), fs and tt |
 | `make tables` | rewrites `doc/device_table.txt` |
-| `make pair` | repeats the unit-delay search of the longest sensitised pair, which the tree's test reads |
 | `make crossings JOBS=3` | runs each block's shortest bench at the supply and temperature crossings, outside CI |
 | `make mac-mismatch JOBS=3` | runs the mac bench at ss and -40 C over 10 mismatch samples, outside CI |
 
