@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs pair crossings mac-mismatch mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs tg-compare tg-compare-ss tg-compare-tt sequencer-bench flow sequencer-netlist clean
 
 all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -87,6 +87,18 @@ header-drop-ss-hot:
 
 header-drop-fs:
 	$(HEADER_DROP) --corner fs --out build/header_drop/fs
+
+# Run the transmission-gate tree and the mirror tree on the compute path, outside CI
+# Each point is a target of its own, so that make -j2 tg-compare runs them together.
+TG_COMPARE := signoff sim sweeps/tg_compare.toml tg_mac mirror_mac -j 1
+
+tg-compare: tg-compare-ss tg-compare-tt
+
+tg-compare-ss: layout
+	$(TG_COMPARE) --corner ss --at temp=-40 --out build/tg-tree/ss_cold
+
+tg-compare-tt: layout
+	$(TG_COMPARE) --corner tt --out build/tg-tree/tt
 
 pair:
 	$(PYTHON) model/tree.py search --pairs 20000 --seed 1 --out tests/cases/mac_longest_pair.txt
