@@ -21,7 +21,7 @@ XMsp2 S CI H VDD sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
 XMsn2 S CI HN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pass CI to CO while H is high, A while H is low
-* 1.0/1.6 um: the carry ripples through one gate a bit, so it matches the S gates (device table)
+* 1.0/1.6 um, as the S gates: the carry passes one gate in every bit (device table)
 XMcn1 CO H CI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcp1 CO HN CI VDD sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
 XMcn2 CO HN A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Adder tree figures of one run: MAC delay, slowest output edge, lowest sum swing."""
+"""Adder tree comparison figures."""
 
 import os
 import sys
