@@ -3041,3 +3041,206 @@ the patched copy, however, it settled the faulted driver in its other state,
 with VSST at 1.26 V and the footer off while awake, so the bench keeps the
 gmin-stepping operating point, which finds the awake state the fault is
 meant to start from.
+
+Transmission-gate tree for comparison
+-------------------------------------
+
+Many published columns sum their products with 14T transmission-gate full
+adders, whose S and CO are pass outputs with no restoring stage. To show what
+the mirror tree gains over them, a tree of such cells was simulated on the
+compute path beside the mirror tree. It is not a product block, and its
+files stay in ``sweeps/``, outside CI.
+
+The cell (``sweeps/tg_full_adder.sp``) forms H = A xor B in four devices (two
+PMOS that pass A and B, a two-high NMOS stack), inverts it to HN, and then
+takes S and CO from transmission gates controlled by H and HN. S is CI while
+H is low and the complement of CI, passed from H and HN, while H is high. CO
+is CI while H is high and A while H is low. The widths follow the mirror
+cell's carry core (NMOS 1.0 um, PMOS 1.6 um, L 0.13 um), so the cell holds
+18.2 um of channel width against about 25 um in the mirror cell.
+
+.. list-table:: 14T cell
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Widths, NMOS / PMOS (um)
+   * - XOR of A and B
+     - 2 PMOS pass, 2 NMOS in series
+     - 1.0 / 1.6
+   * - HN inverter
+     - 1 NMOS, 1 PMOS
+     - 1.0 / 1.6
+   * - S: gate on CI, inverter on CI from H and HN
+     - 2 NMOS, 2 PMOS
+     - 1.0 / 1.6
+   * - CO: gates on CI and A
+     - 2 NMOS, 2 PMOS
+     - 1.0 / 1.6
+
+Note that H only falls to the PMOS threshold when A and B are both low,
+because the PMOS pair passes the low level.
+
+The tree (``sweeps/tg_adder_tree.sp``) has the mirror tree's structure and
+ports: eight 4-bit, four 5-bit, two 6-bit and one 7-bit ripple adder, 71
+cells. Every bit is true, every carry-in of bit 0 is VSS, and MAC0 to MAC6
+come from S of the 7-bit adder and MAC7 from its CO. The products enter the
+level-1 adders directly, with no buffer, and keep the mirror tree's wire
+loads (1 fF from the array's edge, and 0.5 fF more on bits 1 and 3, where the
+mirror tree's product driver sits). The links carry 2, 3 and 5 fF and the
+ripple links 0.5 fF, as in the mirror tree, and every cell returns to VSST
+through the same footer. A bit-level evaluation of the netlist gave the exact
+sum on 3,000 random vectors.
+
+To put another tree on the compute path, the compute fixture was split. The
+drivers, the array, the footer and the output loads moved unchanged into
+``benches/compute_path.sp``, and ``benches/compute_fixture.sp`` now holds only
+the includes of the mirror tree (``top/adder4.sp`` to ``top/adder_tree.sp``)
+and of ``benches/compute_path.sp``. Once flattened, the mac bench's deck holds
+the same lines as before, apart from one comment and the order of the subcircuit
+definitions. The transmission-gate deck (``sweeps/tg_mac.sp``) includes
+``benches/compute_path.sp`` and binds the new tree to the name adder_tree. Its
+twin (``sweeps/tg_mirror_mac.sp``) includes the compute fixture. Both decks
+run the same runs (``sweeps/tree_runs.sp``), and ``sweeps/tree_measure.py``
+measures both.
+
+Running the comparison
+~~~~~~~~~~~~~~~~~~~~~~
+
+You run both points with ``make -j2 tg-compare``, or one point with
+``make tg-compare-ss`` (ss, 1.08 V, -40 C) or ``make tg-compare-tt``. Each
+point runs ``signoff sim sweeps/tg_compare.toml tg_mac mirror_mac -j 1`` on the
+extracted array, with the adder trees, drivers and footer schematic. A point
+whose tree returns a wrong sum exits non-zero.
+
+Run 1 is the mac bench's step from 0 to 240 (weight 15 in every row, every
+input rising at 2 ns). The inputs then stay high, so the window runs to
+13.9 ns. Run 2 is the mac bench's worst pair (MAC 97 to 63). Its first vector
+is applied at 2 ns from all inputs low, and the pair's edge comes at 8 ns.
+The run reports these figures:
+
+- MAC delay: from IN0 crossing half of VDD to the last crossing of half of
+  VDD by any MAC bit up to the end of the window. The run fails (99 ns) if
+  MAC is wrong just before the edge (1.9 and 7.9 ns) or at the end (13.9 and
+  19.9 ns).
+- Slowest output edge: the longest 20 to 80 % transition of any MAC bit after
+  the edge, in either direction. A pulse that turns back before the far level
+  is no edge.
+- Lowest sum swing: over SN of every mirror cell and S of every
+  transmission-gate cell (71 nodes each), a node toggles when its values just
+  before the edge and at the end differ by more than 25 % of VDD. Its swing is
+  its maximum less its minimum over that window, and the figure is the
+  smallest swing of a toggling node.
+
+Results
+~~~~~~~
+
+All figures below are from the schematic trees on the extracted array, from
+the runs of ``make tg-compare-ss`` and ``make tg-compare-tt`` on c853e53.
+
+.. list-table:: Adder trees on the compute path, schematic trees, extracted array
+   :header-rows: 1
+
+   * - Tree, run
+     - ss, -40 C: MAC delay (ns)
+     - Slowest edge (ns)
+     - Lowest sum swing (mV)
+     - tt: MAC delay (ns)
+     - Slowest edge (ns)
+     - Lowest sum swing (mV)
+   * - Mirror, step 0 to 240
+     - 2.938
+     - 0.598
+     - 1080
+     - 1.798
+     - 0.358
+     - 1200
+   * - Mirror, pair 97 to 63
+     - 3.625
+     - 0.224
+     - 1081
+     - 2.271
+     - 0.531
+     - 1201
+   * - Transmission gate, step 0 to 240
+     - 3.561
+     - 3.480
+     - 1081
+     - 1.794
+     - 2.105
+     - 1201
+   * - Transmission gate, pair 97 to 63
+     - fails (MAC 1 before the edge, 95 at the end)
+     - 5.059
+     - 293
+     - 4.439
+     - 2.662
+     - 1071
+
+At tt the two trees take the same time for the step, where every product is
+1 and no carry ripples far, and the transmission-gate tree needs twice the
+mirror tree's time for the pair (4.44 against 2.27 ns). Its outputs are pass
+nodes driven through chains of gates from the products, so its edges are 4
+to 15 times slower, and MAC4 to MAC6 of the step cross half of VDD only after
+a long slope (0.49 V 3.4 ns after the edge, 1.03 V at 5.9 ns, ss).
+
+At ss and -40 C the transmission-gate tree fails the pair. 5.9 ns after the
+first vector, MAC reads 1 in place of 97, and 11.8 ns after the edge it reads
+95 in place of 63. The sums of these cells are wrong:
+
+.. list-table:: Wrong S of the transmission-gate tree, pair, ss, -40 C
+   :header-rows: 1
+
+   * - Time
+     - Cells (expected level)
+   * - 7.9 ns, before the edge
+     - level 3 adder 0 bits 3 and 5, level 3 adder 1 bit 4, level 4 bits 5
+       (MAC5) and 6 (MAC6), all expected high, at 0.01 to 0.46 V
+   * - 19.9 ns, end of the window
+     - level 3 adder 1 bit 5 (0.56 V) and MAC6 (0.57 V), expected low, and
+       MAC5 (0.00 V), expected high
+
+These nodes are not stuck. They creep at mid-level for several ns (MAC6 goes
+from 0.45 V at 7.9 ns to 0.57 V at 19.9 ns) while the controls H and HN of
+the cells below them sit between the rails. The step passes at ss and every
+cell of the tree settles to its right sum there. At tt every cell's S is
+right in both runs.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+The first runs started the pair from the operating point of its first
+vector, as the mac bench does. The transmission-gate tree found none: gmin
+stepping, source stepping and the transient operating point all failed at
+ss (373 CPU s) and at tt, with a 1 TOhm shunt on every node as well. The
+cause is the tree's DC network. S, CO and H of many cells hang on pass
+devices whose gates are themselves mid-level nodes, and the products feed
+them through up to three levels with no restoring stage. As a fix, both
+trees now start the pair from the all-low operating point of run 1 and reach
+the first vector by a transient. The mirror tree's pair took 3.664 ns at ss
+and 2.287 ns at tt from the operating point (3.663 ns in the mac bench) and
+takes 3.625 and 2.271 ns from the all-low start, so the start state moves its
+figure by less than 0.04 ns.
+
+Run time
+~~~~~~~~
+
+.. list-table:: CPU time, one run a point, ``-j 1``
+   :header-rows: 1
+
+   * - Command
+     - User and system (s)
+     - Transmission-gate deck, step and pair (s)
+     - Mirror deck, step and pair (s)
+   * - ``make tg-compare-ss``
+     - 801 and 2
+     - 91 and 119
+     - 269 and 277
+   * - ``make tg-compare-tt``
+     - 630 and 2
+     - 79 and 111
+     - 165 and 222
+
+The deck figures are ngspice's analysis times. The first runs, which started
+the pair from its own operating point, took 1,147 s at ss and 999 s at tt,
+where the transmission-gate deck was stopped in its failing operating point.
