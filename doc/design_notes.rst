@@ -3180,8 +3180,8 @@ the runs of ``make tg-compare-ss`` and ``make tg-compare-tt`` on c853e53.
 At tt the two trees take the same time for the step, where every product is
 1 and no carry ripples far, and the transmission-gate tree needs twice the
 mirror tree's time for the pair (4.44 against 2.27 ns). Its outputs are pass
-nodes driven through chains of gates from the products, so its edges are 4
-to 15 times slower, and MAC4 to MAC6 of the step cross half of VDD only after
+nodes driven through chains of gates from the products, so its edges are 5
+to 23 times slower, and MAC4 to MAC6 of the step cross half of VDD only after
 a long slope (0.49 V 3.4 ns after the edge, 1.03 V at 5.9 ns, ss).
 
 At ss and -40 C the transmission-gate tree fails the pair. 5.9 ns after the
@@ -3195,7 +3195,7 @@ first vector, MAC reads 1 in place of 97, and 11.8 ns after the edge it reads
      - Cells (expected level)
    * - 7.9 ns, before the edge
      - level 3 adder 0 bits 3 and 5, level 3 adder 1 bit 4, level 4 bits 5
-       (MAC5) and 6 (MAC6), all expected high, at 0.01 to 0.46 V
+       (MAC5) and 6 (MAC6), all expected high, at 0.46 V or below
    * - 19.9 ns, end of the window
      - level 3 adder 1 bit 5 (0.56 V) and MAC6 (0.57 V), expected low, and
        MAC5 (0.00 V), expected high
@@ -3212,10 +3212,11 @@ Design failures
 The first runs started the pair from the operating point of its first
 vector, as the mac bench does. The transmission-gate tree found none: gmin
 stepping, source stepping and the transient operating point all failed at
-ss (373 CPU s) and at tt, with a 1 TOhm shunt on every node as well. The
+ss (373 CPU s). At tt gmin stepping failed, and a 1 TOhm shunt on every
+node did not help gmin or source stepping either. The
 cause is the tree's DC network. S, CO and H of many cells hang on pass
 devices whose gates are themselves mid-level nodes, and the products feed
-them through up to three levels with no restoring stage. As a fix, both
+them through every level with no restoring stage. As a fix, both
 trees now start the pair from the all-low operating point of run 1 and reach
 the first vector by a transient. The mirror tree's pair took 3.664 ns at ss
 and 2.287 ns at tt from the operating point (3.663 ns in the mac bench) and
