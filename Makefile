@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.to
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs crossings mac-mismatch mac-pairs mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist clean
+.PHONY: all test setup pytest signoff cosim layout layout-png tables arcs crossings mac-mismatch mac-pairs mac4-energy glitch-pair header-drop header-drop-ss-cold header-drop-ss-hot header-drop-fs sequencer-bench flow sequencer-netlist tg-compare tg-compare-ss tg-compare-tt clean
 
 all: setup layout cosim
 	signoff sim signoff/cim_column.toml column --corner tt
@@ -91,6 +91,18 @@ header-drop-ss-hot:
 
 header-drop-fs:
 	$(HEADER_DROP) --corner fs --out build/header_drop/fs
+
+# Run the transmission-gate tree and the mirror tree on the compute path, outside CI
+# Each point is a target of its own, so that make -j2 tg-compare runs them together.
+TG_COMPARE := signoff sim sweeps/tg_compare.toml tg_mac mirror_mac -j 1
+
+tg-compare: tg-compare-ss tg-compare-tt
+
+tg-compare-ss: layout
+	$(TG_COMPARE) --corner ss --at temp=-40 --out build/tg-tree/ss_cold
+
+tg-compare-tt: layout
+	$(TG_COMPARE) --corner tt --out build/tg-tree/tt
 
 SEQUENCER_DIR := $(or $(SIGNOFF_DIR),build/sequencer)
 SEQUENCER_SOURCES := rtl/sequencer.sv tb/column_model.sv tb/sequencer_bench.sv

@@ -30,8 +30,8 @@ ERROR_SEED = 1
 DIE_SEED = 1
 SEARCH_SEED = 1
 
-# the array comes extracted in the netlist
-FIXTURE_ARRAY = re.compile(r"^\.include \S*/top/bitcell_array\.sp\n", re.M)
+# the array comes extracted in the netlist, and the compute path is read in place
+FIXTURE_ARRAY = re.compile(r"^\.include \S*/(top/bitcell_array|benches/compute_path)\.sp\n", re.M)
 
 # ngspice lines that void a run
 LOG_ERRORS = re.compile(r"IC on non-existent node|^Error|error:|Timestep too small|"
@@ -106,8 +106,8 @@ def characterise(settings, folder):
 def pair_deck(settings, network, pair, reference_row, name="pair"):
     """The mac bench's compute path, with one pair moving at PAIR_EDGE_NS."""
     weights, before, after = pair
-    fixture = (ROOT / "benches" / "compute_fixture.sp").read_text().replace("$ROOT", str(ROOT))
-    fixture = FIXTURE_ARRAY.sub("", fixture)
+    fixture = "".join((ROOT / "benches" / name).read_text() for name in ("compute_fixture.sp", "compute_path.sp"))
+    fixture = FIXTURE_ARRAY.sub("", fixture.replace("$ROOT", str(ROOT)))
     lines = ["Compute path, one vector pair", f".include {settings['header']}", f".include {settings['netlist']}",
              fixture, "* set the pair"]
     lines += [f".param weight{row}={weights[row]} in_start{row}={before[row]} in_mid{row}={after[row]}"

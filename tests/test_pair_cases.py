@@ -44,7 +44,7 @@ def test_pair_deck_sets_the_pair_on_the_compute_fixture():
     pair = model_bench.read_pair_case(CASES / "mac_pairs" / "model_ss_97_63.txt")
     settings = {"header": "header.spice", "netlist": "cells.spice"}
     deck = model_bench.pair_deck(settings, network, pair, 0, "pair_b")
-    fixture = (ROOT / "benches" / "compute_fixture.sp").read_text()
+    fixture = (ROOT / "benches" / "compute_path.sp").read_text()
     assert "xtree p0_0 p0_1" in deck and "xtree p0_0 p0_1" in fixture
     assert "top/bitcell_array.sp" not in deck
     assert "$ROOT" not in deck
