@@ -562,15 +562,27 @@ The routed design has no violation and holds 310 cells, 41 of them
 flip-flops. The testbench (200 MACs) and the reset test report no failure and
 no unknown output. col_in leaves flip-flops, so it changes once a bit.
 
+Against a transmission-gate tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the tree built from 14-transistor transmission-gate full adders,
+whose sum and carry nodes have no path to a supply, was run on the same
+compute path with ``make tg-compare`` (schematic trees, extracted array, runs
+of commit c853e53). On the mac bench's pair at tt it settles in 4.44 ns
+against 2.27 ns for this column's tree, 1.96 times as long, and at ss and
+-40 C it ends on a wrong sum (95 in place of 63), with sums creeping at 0.3 to
+0.6 V. Its slowest output edge (20 to 80 %) takes 2.1 to 5.1 ns against 0.2 to
+0.6 ns here.
+
 Timing model
 ~~~~~~~~~~~~
 
 The timing model is characterised in its own bench at each corner, so its
-figures follow the silicon corner. It is pessimistic where two inputs of one
-gate move within a gate delay of each other, because it passes every pulse.
-At ff, sample 2, it times a MAC6 pulse that on the transistors reaches only
-0.46 V, and it predicts a MAC3 pulse for the 8/7/1 pair (weights 8, 7 and 1,
-IN0 falling while IN1 and IN2 rise) that the transistors do not show.
+figures follow the silicon corner. Each gate has an inertial delay: an output
+edge stands only when the output then holds for longer than 0.75 times the
+arc that made it. The model still predicts a MAC3 pulse for the 8/7/1 pair
+(weights 8, 7 and 1, IN0 falling while IN1 and IN2 rise) that the transistors
+do not show.
 
 .. list-table::
    :header-rows: 1
@@ -653,9 +665,10 @@ The glitch share comes from the timing model (``python3 model/glitch_share.py``
 on the tables of the CI run's model bench at tt, sample 1). It counts every
 transition of every net in each step and takes as needed one transition for
 each net whose value changes. The glitch energy is estimated as that share of
-the step's energy, as if every transition cost the same. The model passes
-every pulse, so it counts more glitches than the transistors show (section
-Timing model), and the estimate is on the high side.
+the step's energy, as if every transition cost the same. These figures were
+taken before the model's gates had an inertial delay, when it passed every
+pulse, so it counted more glitches than the transistors show and the
+estimate is on the high side. They have not been taken again.
 
 .. list-table::
    :header-rows: 1

@@ -3042,6 +3042,211 @@ with VSST at 1.26 V and the footer off while awake, so the bench keeps the
 gmin-stepping operating point, which finds the awake state the fault is
 meant to start from.
 
+MAC delay staircase on the extracted array
+------------------------------------------
+
+The mac bench's pair (MAC 97 to 63, ``tests/cases/mac_pairs/model_ss_97_63.txt``)
+was probed node by node at ss, 1.08 V and -40 C without mismatch, on the
+extracted array and the schematic tree, with the model bench's pair deck and
+every net of the tree saved (a scratch copy of the deck, not committed). The
+bus settled 3.669 ns after the IN0 crossing, against 3.664 ns in the mac bench.
+The table traces the last crossing of each net back from MAC5, taking at each
+gate the input that crossed last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Step (ps)
+     - Net
+     - Arc
+   * - 0.554
+     - 
+     - level 1, adder 0, CON of bit 0
+     - product to CON
+   * - 0.836
+     - 282
+     - level 1, adder 0, SN of bit 0
+     - CON to SN (sum)
+   * - 1.126
+     - 290
+     - level 2, adder 0, CON of bit 0
+     - A to CON (link)
+   * - 1.429
+     - 303
+     - level 2, adder 0, SN of bit 0
+     - CON to SN (sum)
+   * - 1.715
+     - 286
+     - level 3, adder 0, CON of bit 0
+     - A to CON (link)
+   * - 1.932
+     - 217
+     - level 3, adder 0, CON of bit 1
+     - CI to CON (ripple)
+   * - 2.158
+     - 226
+     - level 3, adder 0, CON of bit 2
+     - ripple
+   * - 2.353
+     - 195
+     - level 3, adder 0, CON of bit 3
+     - ripple
+   * - 2.664
+     - 311
+     - level 3, adder 0, SN of bit 3
+     - CON to SN (sum)
+   * - 2.920
+     - 256
+     - level 4, CON of bit 3
+     - A to CON (link)
+   * - 3.163
+     - 243
+     - level 4, CON of bit 4
+     - ripple
+   * - 3.341
+     - 178
+     - level 4, CON of bit 5
+     - ripple
+   * - 3.500
+     - 159
+     - level 4, SN of bit 5
+     - CON to SN, second crossing
+   * - 3.669
+     - 169
+     - MAC5
+     - S inverter
+
+The route holds three link steps of 0.26 to 0.29 ns, five ripple steps of
+0.18 to 0.24 ns, four sum steps of 0.16 to 0.31 ns and the S inverter. The
+sum and link steps, not the ripple, carry most of it: the sum core drives a
+level link of 8.4 um of gate (5.2 um in the next carry core and 3.2 um in its
+sum core) from 0.6 um NMOS in a two-high stack.
+
+MAC delay attempts 4 and 5
+--------------------------
+
+Each trial below changed the full adder alone and ran the kept pairs on the
+compute path (scratch copies of the pair deck, extracted array, ss, 1.08 V,
+-40 C, no mismatch). Pair B is the mac bench's pair, C the model's worst pair
+at ff, sample 1, and E its worst pair at sf (``tests/cases/mac_pairs``). The
+other kept pairs settle earlier. Widths are NMOS/PMOS in um. The pull-ups of
+the sum core's parallel part keep their 0.15 um length.
+
+Attempt 4 gave the devices on CI and CON their own widths, apart from those on
+A and B, in both cores. Attempt 5 then resized the sum core's stacks, turned
+its series stack round and tried larger output inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, full adder
+     - Pair B (ns)
+     - Pair C (ns)
+     - Pair E (ns)
+   * - as it stands
+     - 3.669
+     - 3.596
+     - 3.157
+   * - 4: sum core CON and parallel A, B devices 1.2/2.0
+     - 3.646
+     -
+     -
+   * - 4: the same, carry core CI devices 1.5/2.4
+     - 3.635
+     -
+     -
+   * - 4: the same as the first, carry core A and B devices 0.8/1.2
+     - 3.788
+     -
+     -
+   * - 4: the same as the first, sum core CI devices 0.4/0.7
+     - 3.667
+     -
+     -
+   * - 4: carry core CI devices 1.5/2.4 alone
+     - 3.712
+     -
+     -
+   * - 4: sum core CI devices 0.4/0.7 alone
+     - 3.616
+     -
+     -
+   * - 5: sum core series stack 0.9/1.5 alone
+     - 3.420
+     -
+     -
+   * - 5: sum core 0.9/1.5 except its CI devices
+     - 3.261
+     - 3.794
+     - 3.440
+   * - 5: the same, sum core CI devices 0.4/0.7
+     - 2.760
+     - 3.926
+     - 3.214
+   * - 5: the same as the last but one, series stack turned round (A next to SN)
+     - 3.371
+     -
+     -
+   * - 5: the same as the last but two, carry core CI devices 1.3/2.0
+     - 3.298
+     -
+     -
+   * - 5: the same as the last but three, carry core A and B devices 1.2/1.9
+     - 3.287
+     -
+     -
+   * - 5: sum core 1.2/2.0 except its CI devices
+     - 3.373
+     -
+     -
+   * - 5: S inverter 0.3/0.45 and CO inverter 0.3/0.6
+     - 3.663
+     -
+     -
+
+A wider sum core takes 0.4 to 0.9 ns off the mac bench's pair, and in the same
+step adds 0.2 to 0.33 ns to the ff pair C, which then settles later than any
+pair did before. The larger sum core speeds the level links but its wider A
+and B devices load the sum core of the level below, so a pair whose route runs
+through the straight sum arcs of level 1 and 2 (C) slows down while one that
+runs through the CON to SN arcs (B) gains. No trial lowered the latest of the
+kept pairs, and the full adder stays as it was. The model bench's search was
+not rerun on these sizings, because each already lost on a kept pair.
+
+Bound of the MAC delay with identical cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In logical-effort terms the inverter of the device table has a fan-out-of-four
+delay of 72 ps at ss and -40 C, so tau is about 14 ps with a parasitic delay
+of one. The staircase holds 13 gate steps after the products (0.3 ns):
+
+* five ripple steps, each a carry core driven on CI (logical effort 2, a
+  two-high stack) whose CON carries the next cell's CI in both cores, its own
+  sum core's CON devices and the CO inverter, an electrical effort of about 3
+  and a parasitic delay of about 3, so 9 tau or 0.13 ns at best and 0.20 ns
+  measured;
+* three link steps, a carry core driven on A (logical effort 2) with the same
+  load, 0.13 ns at best and 0.28 ns measured;
+* four sum steps, a sum core driven on CON (logical effort 2, parasitic delay
+  about 4 from the six devices on SN) that drives a level link of 8.4 um from
+  an input of 1.6 um, an electrical effort of about 6, so 16 tau or 0.22 ns,
+  and 0.30 ns measured;
+* the S inverter into the 4.5 fF of the output, 0.17 ns measured.
+
+With every step at the effort that its own loads allow, the route takes about
+0.3 + 5 x 0.13 + 3 x 0.13 + 4 x 0.22 + 0.1, or 2.3 ns. Identical cells stop
+the sizing from reaching it: the devices on A and B are the load of one step
+and the drive of the next, and the devices on CI and CON sit on both the
+ripple and the sum, so a width that lowers one step's effort raises the
+other's. The trials above show this directly, since each gain on one pair is
+paid on another, and the sizings so far level out between 3.2 and 3.7 ns on
+the latest of the kept pairs. Reaching 3 ns on every pair needs a shorter
+staircase (fewer ripple steps in the upper levels, as a carry-select or
+carry-skip upper adder would give) or cells sized by their place in the tree,
+both of which the specification's 71 identical cells exclude. This bound is an
+estimate from the table's figures, not a simulated design.
+
 Inertial model
 --------------
 
