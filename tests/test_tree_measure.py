@@ -66,21 +66,14 @@ def test_pulse_short_of_the_far_level_is_no_edge():
     assert tree_measure.slowest_edge(times, signal, 0.5, 4.0, 1.0) is None
 
 
-def test_wrong_sum_fails_the_delay(tmp_path):
-    print("checking that a wrong final sum fails the run")
-    folder = run_folder(tmp_path, "vdd 1.0\nrun step outputs.txt sums.txt 0.5e-9 0 5.9e-9 7\n")
+@pytest.mark.parametrize("sums, what", [("0 5.9e-9 7", "final sum"), ("4 5.9e-9 5", "sum before the edge")])
+def test_wrong_sum_fails_the_delay(tmp_path, sums, what):
+    print(f"checking that a wrong {what} fails the run")
+    folder = run_folder(tmp_path, f"vdd 1.0\nrun step outputs.txt sums.txt 0.5e-9 {sums}\n")
     figures = tree_measure.run_checks(folder)
     assert figures["errors"] == 1
     assert figures["step_delay_ns"] == FAIL_NS
     assert tree_measure.main(["tree_measure.py", str(folder)]) == 1
-
-
-def test_wrong_start_fails_the_delay(tmp_path):
-    print("checking that a wrong sum before the edge fails the run")
-    folder = run_folder(tmp_path, "vdd 1.0\nrun step outputs.txt sums.txt 0.5e-9 4 5.9e-9 5\n")
-    figures = tree_measure.run_checks(folder)
-    assert figures["errors"] == 1
-    assert figures["step_delay_ns"] == FAIL_NS
 
 
 @pytest.mark.parametrize("checks, message", [
