@@ -306,6 +306,8 @@ means that every failing item is listed in `signoff/pending`.
 | `make tables` | rewrites `doc/device_table.txt` |
 | `make crossings JOBS=3` | runs each block's shortest bench at the supply and temperature crossings, outside CI |
 | `make mac-mismatch JOBS=3` | runs the mac bench at ss and -40 C over 10 mismatch samples, outside CI |
+| `make mac-pairs` | runs every kept worst pair of `tests/cases/mac_pairs/` on the compute path at ss and -40 C and prints the latest, outside CI |
+| `make tg-compare` | runs the mac bench's pair and the 0 to 240 step on this tree and on a tree of 14-transistor transmission-gate adders at ss (-40 C) and tt, outside CI (`-j2` runs both points together) |
 
 `python3 doc/plot_datasheet.py build/signoff/cim_column/spec --run NAME`
 redraws the datasheet's plots from a sign-off run's folders.
