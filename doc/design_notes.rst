@@ -3366,6 +3366,15 @@ about 650 ps wide, a carry that ripples through the 5-bit adder behind a sum
 bit that moves straight, so no threshold near one gate delay removes it.
 Its cause on the transistors is not yet traced.
 
+With attempt 2 merged, ``signoff sim signoff/cim_column.toml model --corner fs
+--samples 2 -j 2`` gave 2.768 ns in the model against 2.763 ns on the
+transistors (0.2 %) for sample 1, and 2.808 ns against 3.005 ns (6.6 %) for
+sample 2, so the row ``model_mac_delay`` (3 ns at fs) holds with 2.81 ns. The
+planted carry fault (``tests/faults/carry_pullup_digit.patch``), applied to a
+scratch copy and run the same way, took the model's figure at fs to 3.118 ns
+in the first sample to finish, so the row still catches it. The second
+sample was stopped before it finished.
+
 Transmission-gate tree for comparison
 -------------------------------------
 
