@@ -3375,6 +3375,14 @@ scratch copy and run the same way, took the model's figure at fs to 3.118 ns
 in the first sample to finish, so the row still catches it. The second
 sample was stopped before it finished.
 
+In the CI run of c775ab3 (the whole sign-off, extracted array) the model
+bench with attempt 2 gave these agreements for samples 1 and 2: tt 17.9 and
+3.2 %, ss 17.1 and 10.0 %, ff 3.0 and 0.9 %, sf 22.4 and 5.5 %, fs 0.2 and
+6.6 %. The row stays unmet at sf, tt and ss, in sample 1 each. The third
+attempt (a threshold of 0.8 times the arc of the pulse's trailing edge, which
+kept eleven stored pairs within 12 % when they were timed again offline) has
+not been run through the bench.
+
 Transmission-gate tree for comparison
 -------------------------------------
 
