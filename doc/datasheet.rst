@@ -582,7 +582,8 @@ figures follow the silicon corner. Each gate has an inertial delay: an output
 edge stands only when the output then holds for longer than 0.75 times the
 arc that made it. The model still predicts a MAC3 pulse for the 8/7/1 pair
 (weights 8, 7 and 1, IN0 falling while IN1 and IN2 rise) that the transistors
-do not show.
+do not show. The table gives the CI run of c775ab3 (extracted array). The
+agreement row is missed at sf, tt and ss in one sample each.
 
 .. list-table::
    :header-rows: 1
@@ -592,28 +593,28 @@ do not show.
      - Transistors (ns)
      - Agreement (%)
    * - tt, 1 / 2
-     - 2.179 / 2.173
-     - 2.284 / 2.186
-     - 4.6 / 0.6
+     - 2.135 / 2.168
+     - 1.811 / 2.240
+     - 17.9 / 3.2
    * - ss, 1 / 2
-     - 3.433 / 3.426
-     - 3.648 / 3.624
-     - 5.9 / 5.5
+     - 3.409 / 3.400
+     - 2.912 / 3.090
+     - 17.1 / 10.0
    * - ff, 1 / 2
-     - 1.619 / 1.616
-     - 1.630 / 1.274
-     - 0.7 / 26.8
+     - 1.619 / 1.607
+     - 1.670 / 1.593
+     - 3.0 / 0.9
    * - sf, 1 / 2
-     - 2.719 / 2.707
-     - 2.424 / 2.717
-     - 12.1 / 0.4
+     - 2.111 / 2.133
+     - 2.719 / 2.021
+     - 22.4 / 5.5
    * - fs, 1 / 2
-     - 2.597 / 2.819
-     - 2.951 / 2.927
-     - 12.0 / 3.7
+     - 2.768 / 2.808
+     - 2.763 / 3.005
+     - 0.2 / 6.6
 
 At 400 MHz the clock less the launch (0.668 ns) and capture (-0.101 ns) at
-slow leaves the column 1.93 ns, so the model counts 99,986 of 100,000 random
+slow leaves the column 1.93 ns, so the model counts 99,507 of 100,000 random
 vectors as errors at ss. The column needs a period of at least 4.23 ns at ss
 (3.66 ns of MAC delay with the footer, plus launch and capture) for the worst
 vector pair, 4.27 ns with the worst mismatch sample's 3.70 ns, and the
