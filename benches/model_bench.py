@@ -106,7 +106,7 @@ def characterise(settings, folder):
 def pair_deck(settings, network, pair, reference_row, name="pair"):
     """The mac bench's compute path, with one pair moving at PAIR_EDGE_NS."""
     weights, before, after = pair
-    fixture = "".join((ROOT / "benches" / name).read_text() for name in ("compute_fixture.sp", "compute_path.sp"))
+    fixture = "".join((ROOT / "benches" / part).read_text() for part in ("compute_fixture.sp", "compute_path.sp"))
     fixture = FIXTURE_ARRAY.sub("", fixture.replace("$ROOT", str(ROOT)))
     lines = ["Compute path, one vector pair", f".include {settings['header']}", f".include {settings['netlist']}",
              fixture, "* set the pair"]
