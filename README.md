@@ -63,8 +63,8 @@ samples.
 | Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met | extracted cell |
 | Read access, clock edge to latched data (10 samples) | 3 ns | 1.96 ns | ss | met | extracted array |
 | Standby leakage of the IP asleep, ff, 1.32 V, 125 C | 5 uA | 3.20 uA | all weights 15, inputs high | met | extracted array, routed sequencer |
-| Model MAC delay against the transistors | 15 % | 26.8 % | ff, sample 2 | missed, pending | model against extracted array |
-| Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,986 | ss | missed (stretch) | model |
+| Model MAC delay against the transistors | 15 % | 22.4 % | sf, sample 1 (CI run of c775ab3, inertial model) | missed, pending | model against extracted array |
+| Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,507 | ss (CI run of c775ab3) | missed (stretch) | model |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 | Icarus | met | RTL |
 | Sequencer routing violations | 0 | 0 | | met | routed |
 | Sequencer setup and hold slack, slow and fast, 5 % derate and 2.82 % for the header's drop | 0 ns | 0.033 and 0.115 ns | fast (both) | met | routed |
