@@ -19,68 +19,71 @@ vbench vbench 0 {vdd}
 vbl bl vcc 0
 vwl wl vss 0
 
+* move the sources at mid_at and end_at, which a bench may set later in its deck
+.param mid_at=2n end_at=8n
+
 * drive each row through a source resistor and two inverters
-vs0 s0 0 pwl(0 {vdd*in_start0} 2n {vdd*in_start0} 2.05n {vdd*in_mid0} 8n {vdd*in_mid0} 8.05n {vdd*in_end0})
+vs0 s0 0 pwl(0 {vdd*in_start0} {mid_at} {vdd*in_start0} {mid_at+50p} {vdd*in_mid0} {end_at} {vdd*in_mid0} {end_at+50p} {vdd*in_end0})
 rs0 s0 t0 1k
 xs0 t0 u0 vbench vss bench_inv
 xi0 u0 in0 vbench vss bench_inv
-vs1 s1 0 pwl(0 {vdd*in_start1} 2n {vdd*in_start1} 2.05n {vdd*in_mid1} 8n {vdd*in_mid1} 8.05n {vdd*in_end1})
+vs1 s1 0 pwl(0 {vdd*in_start1} {mid_at} {vdd*in_start1} {mid_at+50p} {vdd*in_mid1} {end_at} {vdd*in_mid1} {end_at+50p} {vdd*in_end1})
 rs1 s1 t1 1k
 xs1 t1 u1 vbench vss bench_inv
 xi1 u1 in1 vbench vss bench_inv
-vs2 s2 0 pwl(0 {vdd*in_start2} 2n {vdd*in_start2} 2.05n {vdd*in_mid2} 8n {vdd*in_mid2} 8.05n {vdd*in_end2})
+vs2 s2 0 pwl(0 {vdd*in_start2} {mid_at} {vdd*in_start2} {mid_at+50p} {vdd*in_mid2} {end_at} {vdd*in_mid2} {end_at+50p} {vdd*in_end2})
 rs2 s2 t2 1k
 xs2 t2 u2 vbench vss bench_inv
 xi2 u2 in2 vbench vss bench_inv
-vs3 s3 0 pwl(0 {vdd*in_start3} 2n {vdd*in_start3} 2.05n {vdd*in_mid3} 8n {vdd*in_mid3} 8.05n {vdd*in_end3})
+vs3 s3 0 pwl(0 {vdd*in_start3} {mid_at} {vdd*in_start3} {mid_at+50p} {vdd*in_mid3} {end_at} {vdd*in_mid3} {end_at+50p} {vdd*in_end3})
 rs3 s3 t3 1k
 xs3 t3 u3 vbench vss bench_inv
 xi3 u3 in3 vbench vss bench_inv
-vs4 s4 0 pwl(0 {vdd*in_start4} 2n {vdd*in_start4} 2.05n {vdd*in_mid4} 8n {vdd*in_mid4} 8.05n {vdd*in_end4})
+vs4 s4 0 pwl(0 {vdd*in_start4} {mid_at} {vdd*in_start4} {mid_at+50p} {vdd*in_mid4} {end_at} {vdd*in_mid4} {end_at+50p} {vdd*in_end4})
 rs4 s4 t4 1k
 xs4 t4 u4 vbench vss bench_inv
 xi4 u4 in4 vbench vss bench_inv
-vs5 s5 0 pwl(0 {vdd*in_start5} 2n {vdd*in_start5} 2.05n {vdd*in_mid5} 8n {vdd*in_mid5} 8.05n {vdd*in_end5})
+vs5 s5 0 pwl(0 {vdd*in_start5} {mid_at} {vdd*in_start5} {mid_at+50p} {vdd*in_mid5} {end_at} {vdd*in_mid5} {end_at+50p} {vdd*in_end5})
 rs5 s5 t5 1k
 xs5 t5 u5 vbench vss bench_inv
 xi5 u5 in5 vbench vss bench_inv
-vs6 s6 0 pwl(0 {vdd*in_start6} 2n {vdd*in_start6} 2.05n {vdd*in_mid6} 8n {vdd*in_mid6} 8.05n {vdd*in_end6})
+vs6 s6 0 pwl(0 {vdd*in_start6} {mid_at} {vdd*in_start6} {mid_at+50p} {vdd*in_mid6} {end_at} {vdd*in_mid6} {end_at+50p} {vdd*in_end6})
 rs6 s6 t6 1k
 xs6 t6 u6 vbench vss bench_inv
 xi6 u6 in6 vbench vss bench_inv
-vs7 s7 0 pwl(0 {vdd*in_start7} 2n {vdd*in_start7} 2.05n {vdd*in_mid7} 8n {vdd*in_mid7} 8.05n {vdd*in_end7})
+vs7 s7 0 pwl(0 {vdd*in_start7} {mid_at} {vdd*in_start7} {mid_at+50p} {vdd*in_mid7} {end_at} {vdd*in_mid7} {end_at+50p} {vdd*in_end7})
 rs7 s7 t7 1k
 xs7 t7 u7 vbench vss bench_inv
 xi7 u7 in7 vbench vss bench_inv
-vs8 s8 0 pwl(0 {vdd*in_start8} 2n {vdd*in_start8} 2.05n {vdd*in_mid8} 8n {vdd*in_mid8} 8.05n {vdd*in_end8})
+vs8 s8 0 pwl(0 {vdd*in_start8} {mid_at} {vdd*in_start8} {mid_at+50p} {vdd*in_mid8} {end_at} {vdd*in_mid8} {end_at+50p} {vdd*in_end8})
 rs8 s8 t8 1k
 xs8 t8 u8 vbench vss bench_inv
 xi8 u8 in8 vbench vss bench_inv
-vs9 s9 0 pwl(0 {vdd*in_start9} 2n {vdd*in_start9} 2.05n {vdd*in_mid9} 8n {vdd*in_mid9} 8.05n {vdd*in_end9})
+vs9 s9 0 pwl(0 {vdd*in_start9} {mid_at} {vdd*in_start9} {mid_at+50p} {vdd*in_mid9} {end_at} {vdd*in_mid9} {end_at+50p} {vdd*in_end9})
 rs9 s9 t9 1k
 xs9 t9 u9 vbench vss bench_inv
 xi9 u9 in9 vbench vss bench_inv
-vs10 s10 0 pwl(0 {vdd*in_start10} 2n {vdd*in_start10} 2.05n {vdd*in_mid10} 8n {vdd*in_mid10} 8.05n {vdd*in_end10})
+vs10 s10 0 pwl(0 {vdd*in_start10} {mid_at} {vdd*in_start10} {mid_at+50p} {vdd*in_mid10} {end_at} {vdd*in_mid10} {end_at+50p} {vdd*in_end10})
 rs10 s10 t10 1k
 xs10 t10 u10 vbench vss bench_inv
 xi10 u10 in10 vbench vss bench_inv
-vs11 s11 0 pwl(0 {vdd*in_start11} 2n {vdd*in_start11} 2.05n {vdd*in_mid11} 8n {vdd*in_mid11} 8.05n {vdd*in_end11})
+vs11 s11 0 pwl(0 {vdd*in_start11} {mid_at} {vdd*in_start11} {mid_at+50p} {vdd*in_mid11} {end_at} {vdd*in_mid11} {end_at+50p} {vdd*in_end11})
 rs11 s11 t11 1k
 xs11 t11 u11 vbench vss bench_inv
 xi11 u11 in11 vbench vss bench_inv
-vs12 s12 0 pwl(0 {vdd*in_start12} 2n {vdd*in_start12} 2.05n {vdd*in_mid12} 8n {vdd*in_mid12} 8.05n {vdd*in_end12})
+vs12 s12 0 pwl(0 {vdd*in_start12} {mid_at} {vdd*in_start12} {mid_at+50p} {vdd*in_mid12} {end_at} {vdd*in_mid12} {end_at+50p} {vdd*in_end12})
 rs12 s12 t12 1k
 xs12 t12 u12 vbench vss bench_inv
 xi12 u12 in12 vbench vss bench_inv
-vs13 s13 0 pwl(0 {vdd*in_start13} 2n {vdd*in_start13} 2.05n {vdd*in_mid13} 8n {vdd*in_mid13} 8.05n {vdd*in_end13})
+vs13 s13 0 pwl(0 {vdd*in_start13} {mid_at} {vdd*in_start13} {mid_at+50p} {vdd*in_mid13} {end_at} {vdd*in_mid13} {end_at+50p} {vdd*in_end13})
 rs13 s13 t13 1k
 xs13 t13 u13 vbench vss bench_inv
 xi13 u13 in13 vbench vss bench_inv
-vs14 s14 0 pwl(0 {vdd*in_start14} 2n {vdd*in_start14} 2.05n {vdd*in_mid14} 8n {vdd*in_mid14} 8.05n {vdd*in_end14})
+vs14 s14 0 pwl(0 {vdd*in_start14} {mid_at} {vdd*in_start14} {mid_at+50p} {vdd*in_mid14} {end_at} {vdd*in_mid14} {end_at+50p} {vdd*in_end14})
 rs14 s14 t14 1k
 xs14 t14 u14 vbench vss bench_inv
 xi14 u14 in14 vbench vss bench_inv
-vs15 s15 0 pwl(0 {vdd*in_start15} 2n {vdd*in_start15} 2.05n {vdd*in_mid15} 8n {vdd*in_mid15} 8.05n {vdd*in_end15})
+vs15 s15 0 pwl(0 {vdd*in_start15} {mid_at} {vdd*in_start15} {mid_at+50p} {vdd*in_mid15} {end_at} {vdd*in_mid15} {end_at+50p} {vdd*in_end15})
 rs15 s15 t15 1k
 xs15 t15 u15 vbench vss bench_inv
 xi15 u15 in15 vbench vss bench_inv

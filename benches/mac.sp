@@ -1,15 +1,21 @@
 MAC delay of the column's compute path
 .csparam vsup={vdd}
 .include $ROOT/benches/compute_fixture.sp
+.include $ROOT/benches/compute_levels.sp
 
-* Run 1 holds weight 15 in every row and moves every input 0 -> 1 -> 0 at 2 ns
-* and 8 ns.
+* Run 1 holds weight 15 in every row and moves every input 0 -> 1 -> 0 at
+* 0.5 ns and 5.3 ns.
 * Run 2 holds the worst pair that the timing model's own search found at ss
 * and -40 C (signoff sim signoff/cim_column.toml model --corner ss, once the
 * carry-out inverter was resized), whose MAC goes from 97 to 63. It took the
 * place of the unit-delay search's pair (64 to 111), which sees no hazard.
 
-.tran 10p 14n
+* The operating point starts from the held logic levels, so the first edge
+* needs only a short lead. Each settle window closes at least 4.5 ns (1.5 times
+* the 3 ns row) after the IN0 crossing, which comes up to 0.11 ns after its
+* source at ss and -40 C, so a late edge still lands inside it and fails.
+.param mid_at=0.5n end_at=5.3n
+.tran 10p 10n
 .save v(in0) v(in1) v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(vsst)
 
 .control
@@ -20,16 +26,16 @@ echo "vdd $&vsup" > checks.txt
 
 * run 1: 0 -> 240 -> 0 with weight 15 everywhere
 run
-rusage time
-meas tran rise_edge when v(in0)=$&half rise=1 td=1.5n
-meas tran fall_edge when v(in0)=$&half fall=1 td=1.5n
+rusage all
+meas tran rise_edge when v(in0)=$&half rise=1 td=0.3n
+meas tran fall_edge when v(in0)=$&half fall=1 td=0.3n
 wrdata full.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-echo "sample full.txt mac 1.9e-9 0" >> checks.txt
-echo "settle full.txt mac $&rise_edge 7.9e-9 240" >> checks.txt
-echo "settle full.txt mac $&fall_edge 14e-9 0" >> checks.txt
+echo "sample full.txt mac 0.4e-9 0" >> checks.txt
+echo "settle full.txt mac $&rise_edge 5.2e-9 240" >> checks.txt
+echo "settle full.txt mac $&fall_edge 9.95e-9 0" >> checks.txt
 
 * peak bounce of the tree's switched ground
-meas tran vsst_peak max v(vsst) from=1.5n to=14n
+meas tran vsst_peak max v(vsst) from=0.3n to=10n
 let vsst_mv = vsst_peak * 1e3
 echo "vsst_mv = $&vsst_mv"
 
@@ -101,14 +107,14 @@ alterparam in_end15=1
 reset
 
 * stop once the pair's window has closed
-tran 10p 8n
-rusage time
+tran 10p 5.2n
+rusage all
 * row 0 moves 0 -> 1 in this pair, so its pin marks the input edge
-meas tran pair_edge when v(in0)=$&half rise=1 td=1.5n
+meas tran pair_edge when v(in0)=$&half rise=1 td=0.3n
 wrdata pair.txt v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7)
-echo "sample pair.txt mac 1.9e-9 97" >> checks.txt
-echo "settle pair.txt mac $&pair_edge 7.9e-9 63" >> checks.txt
-meas tran vsst_peak max v(vsst) from=1.5n to=8n
+echo "sample pair.txt mac 0.4e-9 97" >> checks.txt
+echo "settle pair.txt mac $&pair_edge 5.15e-9 63" >> checks.txt
+meas tran vsst_peak max v(vsst) from=0.3n to=5.2n
 let vsst_mv = vsst_peak * 1e3
 echo "vsst_mv = $&vsst_mv"
 .endc

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import compute_levels  # noqa: E402
 import measure  # noqa: E402
 import stages  # noqa: E402
 import timing  # noqa: E402
@@ -20,8 +21,8 @@ FAIL = {"agreement_pct": 999, "timing_errors": 100000, "delay_ns": 99, "transist
 PAIRS_FAIL = {"worst_ns": 99}
 GLITCH_FAIL = {"glitch_model_ns": 99, "glitch_transistor_ns": 99, "glitch_moves": 0, "agreement_pct": 999}
 PAIR_STEP_PS = 20
-# the compute fixture moves its sources 0 -> mid at 2 ns
-PAIR_EDGE_NS = 2.0
+# the pair deck moves the compute fixture's sources 0 -> mid at 0.5 ns
+PAIR_EDGE_NS = 0.5
 PAIR_WINDOW_NS = 4.0
 GLITCH_PAIR = ([8, 7, 1] + [0] * 13, [1] + [0] * 15, [0, 1, 1] + [0] * 13)
 PAIR_CASES = ROOT / "tests" / "cases" / "mac_pairs"
@@ -106,34 +107,29 @@ def characterise(settings, folder):
 def pair_deck(settings, network, pair, reference_row, name="pair"):
     """The mac bench's compute path, with one pair moving at PAIR_EDGE_NS."""
     weights, before, after = pair
-    fixture = "".join((ROOT / "benches" / part).read_text() for part in ("compute_fixture.sp", "compute_path.sp"))
+    parts = ("compute_fixture.sp", "compute_path.sp", "compute_levels.sp")
+    fixture = "".join((ROOT / "benches" / part).read_text() for part in parts)
     fixture = FIXTURE_ARRAY.sub("", fixture.replace("$ROOT", str(ROOT)))
     lines = ["Compute path, one vector pair", f".include {settings['header']}", f".include {settings['netlist']}",
              fixture, "* set the pair"]
     lines += [f".param weight{row}={weights[row]} in_start{row}={before[row]} in_mid{row}={after[row]}"
               for row in range(tree.ROWS)]
 
-    # hold every logic net at its level for the operating point
-    lines.append("* Every logic net is held at its level for the operating point, which then")
-    lines.append("* takes a fifth of the gmin steps.")
+    # The holds of compute_levels.sp take their levels from the pair's first vector.
+    # Check those levels here, so that a holds file left behind by a change of the
+    # tree fails before the run.
     values = network.values(weights, before)
-    for row in range(tree.ROWS):
-        level = before[row]
-        lines.append(f".ic v(t{row})={{vdd*{level}}} v(u{row})={{vdd*{1 - level}}} "
-                     f"v(in{row})={{vdd*{level}}} v(inb{row})={{vdd*{1 - level}}}")
-    for net, value in sorted(values.items()):
-        if net in ("vdd", "vss", "vsst"):
-            continue
-        node = net if net in network.products or net in network.outputs else f"xtree.{net}"
-        lines.append(f".ic v({node})={{vdd*{value}}}")
-    for bit, net in enumerate(network.outputs):
-        lines.append(f".ic v(sink{bit})={{vdd*{1 - values[net]}}}")
+    levels = compute_levels.levels(network, weights, before)
+    wrong = sorted(net for net in values if net not in ("vdd", "vss", "vsst") and levels.get(net) != values[net])
+    if wrong:
+        raise PairError(f"compute_levels.sp disagrees with the tree on {', '.join(wrong[:5])}")
+    lines.append(f".param mid_at={PAIR_EDGE_NS}n")
 
     saved = [f"in{reference_row}"] + [f"mac{bit}" for bit in range(8)]
     # run two steps past the window, so that its end lies inside the waveform
     stop = PAIR_EDGE_NS + PAIR_WINDOW_NS + 2 * PAIR_STEP_PS / 1000
     lines += ["", f".tran {PAIR_STEP_PS}p {stop:.2f}n", ".save " + " ".join(f"v({net})" for net in saved), "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage time",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"wrdata {name}.txt " + " ".join(f"v({net})" for net in saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -281,7 +277,8 @@ def main(argv):
                 figures.update(glitch(settings, folder, model))
             else:
                 worst(settings, folder, model, tables, figures)
-    except (PairError, stages.StageError, timing.TableError, measure.MeasureError, ValueError) as error:
+    except (PairError, stages.StageError, timing.TableError, measure.MeasureError, compute_levels.LevelError,
+            ValueError) as error:
         log(f"measurement failed: {error}")
         figures = dict(failing)
     except (BenchError, OSError) as error:

@@ -52,4 +52,4 @@ def test_pair_deck_sets_the_pair_on_the_compute_fixture():
     assert ".param weight15=13 in_start15=1 in_mid15=1" in deck
     assert deck.index(".param weight0=15") < deck.index(".param weight0=7")
     assert "wrdata pair_b.txt v(in0) v(mac0)" in deck
-    assert f".tran {model_bench.PAIR_STEP_PS}p 6.04n" in deck
+    assert f".tran {model_bench.PAIR_STEP_PS}p 4.54n" in deck
