@@ -109,6 +109,10 @@ def levels(network, weights, in_bits, path=OUTPUT):
         found = PARAMETER.match(line)
         if not found or not re.fullmatch(r"[\w\s.,()*+-]*", found.group(2)):
             raise LevelError(f"{path}:{number}: unparsed line: {line}")
+        unknown = [name for name in re.findall(r"[A-Za-z_]\w*", found.group(2))
+                   if name not in FUNCTIONS and name not in values]
+        if unknown:
+            raise LevelError(f"{path}:{number}: unknown name {unknown[0]}")
         try:
             values[found.group(1)] = eval(found.group(2), {"__builtins__": {}}, {**FUNCTIONS, **values})
         except (NameError, SyntaxError, TypeError) as error:

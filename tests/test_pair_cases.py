@@ -53,3 +53,13 @@ def test_pair_deck_sets_the_pair_on_the_compute_fixture():
     assert deck.index(".param weight0=15") < deck.index(".param weight0=7")
     assert "wrdata pair_b.txt v(in0) v(mac0)" in deck
     assert f".tran {model_bench.PAIR_STEP_PS}p 4.54n" in deck
+
+
+def test_pair_deck_holds_the_first_vector_and_moves_early():
+    print("checking that the pair deck holds its logic nets and moves its sources at 0.5 ns")
+    network = timing.Network(tree.load_tree(ROOT))
+    pair = model_bench.read_pair_case(CASES / "mac_pairs" / "model_ss_97_63.txt")
+    deck = model_bench.pair_deck({"header": "header.spice", "netlist": "cells.spice"}, network, pair, 0)
+    assert "bhold_xtree_xlevel4_con5 xtree.xlevel4.con5 0" in deck
+    assert ".ic v(t0)" not in deck
+    assert deck.index(".param mid_at=2n") < deck.index(".param mid_at=0.5n") < deck.index(".tran")
