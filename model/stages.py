@@ -235,9 +235,8 @@ def deck(plan, header, netlist, root, step_ps=50):
                   f"xsink{i} x{i}_s sink{i} vbench vss bench_inv", f"cs{i} x{i}_s vss 3f"]
     lines.append("")
 
-    # KLU gave the same time points and tables as the default solver in a third less time
     saved = saved_nets(plan)
-    lines += [".option klu", f".tran {step_ps}p {plan.stop_ns():.3f}n", ".save " + " ".join(f"v({net})" for net in saved), "",
+    lines += [f".tran {step_ps}p {plan.stop_ns():.3f}n", ".save " + " ".join(f"v({net})" for net in saved), "",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               "wrdata stages.txt " + " ".join(f"v({net})" for net in saved), ".endc", ".end", ""]
     return "\n".join(lines)
