@@ -12,8 +12,9 @@ MAC delay of the column's compute path
 
 * The operating point starts from the held logic levels, so the first edge
 * needs only a short lead. Each settle window closes at least 4.5 ns (1.5 times
-* the 3 ns row) after the IN0 crossing, which comes up to 0.11 ns after its
-* source at ss and -40 C, so a late edge still lands inside it and fails.
+* the 3 ns row) after the IN0 crossing, so that a late edge still lands inside
+* it and fails. IN0 crosses 0.11 ns after its source at ss and -40 C, the
+* slowest point (signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40).
 .param mid_at=0.5n end_at=5.3n
 .tran 10p 10n
 .save v(in0) v(in1) v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(vsst)
