@@ -237,7 +237,7 @@ def deck(plan, header, netlist, root, step_ps=50):
 
     saved = saved_nets(plan)
     lines += [f".tran {step_ps}p {plan.stop_ns():.3f}n", ".save " + " ".join(f"v({net})" for net in saved), "",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage time",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               "wrdata stages.txt " + " ".join(f"v({net})" for net in saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
