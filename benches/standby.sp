@@ -5,6 +5,14 @@ Standby leakage of the IP in sleep
 * time of the default solver, to the same figures.
 .option klu
 
+* start Newton from the logic levels
+* The project's noopiter sends every operating point straight to gmin stepping, which took
+* 560 to 660 iterations a run here. From the levels of benches/ip_nodesets.sp plain Newton
+* converged in 37 iterations at ff to the same VDDS, VSST and supply current. A run whose
+* Newton fails still falls back to gmin stepping.
+.option noopiter=0
+.include $ROOT/benches/ip_nodesets.sp
+
 .include $ROOT/top/bitcell_array.sp
 .include $ROOT/top/adder4.sp
 .include $ROOT/top/adder5.sp
@@ -29,6 +37,8 @@ Standby leakage of the IP in sleep
 * checks that they stay there, and the mean currents are taken over 4 to 6 ns. Both clocks
 * are stopped low. The host inputs are held at one level in each run, because an input that
 * moves in sleep drives displacement current into the sequencer's domain for many ns.
+* The currents asleep are flat, so those runs take steps of up to 0.5 ns; the run awake
+* keeps 50 ps, since its mean moved from 19.75 to 17.88 uA at 0.5 ns.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -163,7 +173,7 @@ echo "vdd $&vsup" > checks.txt
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
 
 * run 1: asleep, weight 15 in every row, inputs low
-tran 50p 6n
+tran 50p 6n 0 0.5n
 rusage time
 meas tran supply avg i(vdd) from=4n to=6n
 let pin_current = i(vsleep) + i(vclk) + i(vsram_clk) + i(vrst) + i(vx) + i(vstart) + i(vport)
@@ -200,7 +210,7 @@ alterparam level=1
 reset
 * reset drops the saved device currents, so save them again
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
-tran 50p 6n
+tran 50p 6n 0 0.5n
 rusage time
 meas tran supply avg i(vdd) from=4n to=6n
 let pin_current = i(vsleep) + i(vclk) + i(vsram_clk) + i(vrst) + i(vx) + i(vstart) + i(vport)
@@ -252,7 +262,7 @@ alterparam weight15=0
 reset
 * reset drops the saved device currents, so save them again
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
-tran 50p 6n
+tran 50p 6n 0 0.5n
 rusage time
 meas tran supply avg i(vdd) from=4n to=6n
 let pin_current = i(vsleep) + i(vclk) + i(vsram_clk) + i(vrst) + i(vx) + i(vstart) + i(vport)
@@ -289,7 +299,7 @@ alterparam level=0
 reset
 * reset drops the saved device currents, so save them again
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
-tran 50p 6n
+tran 50p 6n 0 0.5n
 rusage time
 meas tran supply avg i(vdd) from=4n to=6n
 let pin_current = i(vsleep) + i(vclk) + i(vsram_clk) + i(vrst) + i(vx) + i(vstart) + i(vport)
@@ -341,7 +351,7 @@ alterparam weight15=2
 reset
 * reset drops the saved device currents, so save them again
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
-tran 50p 6n
+tran 50p 6n 0 0.5n
 rusage time
 meas tran supply avg i(vdd) from=4n to=6n
 let pin_current = i(vsleep) + i(vclk) + i(vsram_clk) + i(vrst) + i(vx) + i(vstart) + i(vport)
@@ -378,7 +388,7 @@ alterparam level=1
 reset
 * reset drops the saved device currents, so save them again
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
-tran 50p 6n
+tran 50p 6n 0 0.5n
 rusage time
 meas tran supply avg i(vdd) from=4n to=6n
 let pin_current = i(vsleep) + i(vclk) + i(vsram_clk) + i(vrst) + i(vx) + i(vstart) + i(vport)
@@ -430,6 +440,9 @@ alterparam weight15=15
 alterparam asleep=0
 alterparam release=1
 reset
+* The nodesets leave the sequencer out, and from them Newton failed on the awake IP
+* before falling back to gmin stepping, so this run goes straight to gmin stepping.
+option noopiter
 * reset drops the saved device currents, so save them again
 save i(vdd) i(vsleep) i(vclk) i(vsram_clk) i(vrst) i(vx) i(vstart) i(vport) v(xip.vdds) v(xip.xcol.vsst) @n.xip.xheader.xmh.nsg13_lv_pmos[ids] @n.xip.xcol.xfooter.xmf.nsg13_lv_nmos[ids]
 tran 50p 6n

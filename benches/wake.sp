@@ -46,12 +46,22 @@ v_d s_d 0 0
 * start asleep
 * At ss, -40 C the operating point of a domain held at a partial level by leakage
 * alone did not converge within 17 CPU minutes. A 100 MOhm shunt on every node
-* (10 nA at 1 V, below 0.5 % of the wake current) gives each node a path, and the
-* operating point then takes about 150 CPU s there. KLU solves the IP about
-* twice as fast as the default solver.
+* (10 nA at 1 V, below 0.5 % of the wake current) gives each node a path. KLU solves
+* the IP about twice as fast as the default solver.
 .ic v(xip.vdds)={vdds_sleep} v(xip.xcol.vsst)={vsst_sleep}
 
 .option klu rshunt=1e8
+
+* hold the logic levels of the sleeping IP in the operating point
+* Gmin stepping took 3,900 Newton iterations and 330 of the 490 CPU s of a run at sf,
+* -40 C. The tree, the port and the drivers now start from their logic levels asleep
+* (benches/ip_sleep_ic.sp: the tree at VDD above its collapsed ground, the port idle
+* with every register and sense amplifier at 1), and plain Newton then settles the
+* sequencer behind VDDS in about 25 iterations. Nodesets from the same levels did not
+* converge at sf, because the shunts pull the floating tree away from them.
+.param asleep=1 level=0
+.include $ROOT/benches/ip_sleep_ic.sp
+.option noopiter=0
 
 * relax reltol
 * The bench samples logic levels and times 5 % bands of the rails. At 1e-3 the
