@@ -128,52 +128,72 @@ def evaluate(devices, fixed, seeds, rounds=200):
     fixed holds the driven nodes. A node takes a level when an on path joins it
     to a driven node of that level and no path that may be on joins it to the
     other. A seeded node that nothing decides keeps its seed, which is how a
-    latch is given its state. A group of nodes that no path may drive, such as
-    the node between two off transistors of a stack, takes its seed, or else
-    the level that every decided node beyond its off transistors holds, as
-    leakage takes it there.
+    latch is given its state. Once the driven levels have settled, a group of
+    nodes that no path may drive, such as the node between two off transistors
+    of a stack, takes the level that every decided node beyond its off
+    transistors holds, as leakage takes it there, and keeps it while the levels
+    settle again.
     """
     nodes = set(fixed)
     for _, drain, gate, source in devices:
         nodes.update((drain, gate, source))
     levels = {node: fixed.get(node, seeds.get(node)) for node in nodes}
+    leaked = {}
     for _ in range(rounds):
-        sure = {node: [] for node in nodes}
-        maybe = {node: [] for node in nodes}
-        off = {node: [] for node in nodes}
-        for kind, drain, gate, source in devices:
-            if drain == source:
+        for _ in range(rounds):
+            sure, maybe, off = switch_graphs(devices, nodes, levels)
+            sure_reach = reach(sure, fixed)
+            maybe_reach = reach(maybe, fixed)
+            new = {}
+            for node in nodes:
+                if node in fixed:
+                    new[node] = fixed[node]
+                elif len(maybe_reach[node]) == 1 and sure_reach[node] == maybe_reach[node]:
+                    new[node] = next(iter(maybe_reach[node]))
+                else:
+                    new[node] = seeds.get(node)
+            groups = list(floating_groups(maybe, fixed, maybe_reach))
+            for group in groups:
+                held = {seeds[node] for node in group if node in seeds} or {leaked.get(node) for node in group}
+                level = held.pop() if len(held) == 1 else None
+                for node in group:
+                    new[node] = level
+            if new == levels:
+                break
+            levels = new
+        else:
+            raise NetlistError(f"the levels did not settle within {rounds} rounds")
+        spread = dict(leaked)
+        for group in groups:
+            if any(node in seeds or leaked.get(node) is not None for node in group):
                 continue
-            level = levels[gate]
-            on = None if level is None else (level == 1) == (kind == "n")
-            graph = off if on is False else maybe
-            graph[drain].append(source)
-            graph[source].append(drain)
-            if on:
-                sure[drain].append(source)
-                sure[source].append(drain)
-        sure_reach = reach(sure, fixed)
-        maybe_reach = reach(maybe, fixed)
-        new = {}
-        for node in nodes:
-            if node in fixed:
-                new[node] = fixed[node]
-            elif len(maybe_reach[node]) == 1 and sure_reach[node] == maybe_reach[node]:
-                new[node] = next(iter(maybe_reach[node]))
-            else:
-                new[node] = seeds.get(node)
-        for group in floating_groups(maybe, fixed, maybe_reach):
-            held = {seeds[node] for node in group if node in seeds}
-            if not held:
-                members = set(group)
-                held = {levels[other] for node in group for other in off[node] if other not in members} - {None}
-            level = held.pop() if len(held) == 1 else None
-            for node in group:
-                new[node] = level
-        if new == levels:
+            members = set(group)
+            held = {levels[other] for node in group for other in off[node] if other not in members} - {None}
+            if len(held) == 1:
+                spread.update((node, held.pop()) for node in group)
+        if spread == leaked:
             return levels
-        levels = new
-    raise NetlistError(f"the levels did not settle within {rounds} rounds")
+        leaked = spread
+    raise NetlistError(f"the levels of the floating nodes did not settle within {rounds} rounds")
+
+
+def switch_graphs(devices, nodes, levels):
+    """Neighbours of each node through switches that are on, that may be on, and that are off."""
+    sure = {node: [] for node in nodes}
+    maybe = {node: [] for node in nodes}
+    off = {node: [] for node in nodes}
+    for kind, drain, gate, source in devices:
+        if drain == source:
+            continue
+        level = levels[gate]
+        on = None if level is None else (level == 1) == (kind == "n")
+        graph = off if on is False else maybe
+        graph[drain].append(source)
+        graph[source].append(drain)
+        if on:
+            sure[drain].append(source)
+            sure[source].append(drain)
+    return sure, maybe, off
 
 
 def reach(edges, fixed):

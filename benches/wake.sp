@@ -83,7 +83,7 @@ if bit3 > 32.8e-9
   let stop = bit3 + 0.2e-9
 end
 tran 100p $&stop 0 0.5n
-rusage time
+rusage all
 
 * name the probed nodes for the checks
 let supply_ma = -1000 * i(vdd)

@@ -36,6 +36,16 @@ def test_stack_node_follows_its_path_or_its_neighbours(a, b, mid):
     assert chain_levels(a, b)[0]["xc.xn.mid"] == mid
 
 
+@pytest.mark.parametrize("a, b, c, s1, s2", [(0, 0, 0, 1, 0), (0, 0, 1, 1, None), (0, 1, 1, 1, 1), (1, 0, 1, 1, 0), (1, 1, 0, 0, 0)])
+def test_stack_of_three_takes_levels_from_both_ends(a, b, c, s1, s2):
+    print(f"checking the NAND3's stack nodes with a={a}, b={b}, c={c}")
+    subckts = ip_levels.parse_netlist([CASES / "gates.sp"])
+    pins = {"a": "a", "b": "b", "c": "c", "y": "y", "vdd": "vdd", "vss": "vss"}
+    devices, _ = ip_levels.flatten(subckts, "nand3", pins, "xg")
+    levels = ip_levels.evaluate(devices, {"a": a, "b": b, "c": c, "vdd": 1, "vss": 0}, {})
+    assert (levels["xg.s1"], levels["xg.s2"]) == (s1, s2)
+
+
 @pytest.mark.parametrize("seed, q", [(0, 1), (1, 0)])
 def test_latch_holds_its_seed(seed, q):
     print(f"checking the latch seeded with qb={seed}")

@@ -26,3 +26,13 @@ xl a b z vdd vss latch
 xs a s vdd gnd inv
 cload y vss 1f
 .ends chain
+
+* a three-high NMOS stack, as the wordline driver's NAND3 has
+.subckt nand3 a b c y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnc y c s1 vss sg13_lv_nmos w=1u l=0.13u
+xnb s1 b s2 vss sg13_lv_nmos w=1u l=0.13u
+xna s2 a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends nand3
