@@ -56,9 +56,12 @@ v_d s_d 0 0
 * Gmin stepping took 3,900 Newton iterations and 330 of the 490 CPU s of a run at sf,
 * -40 C. The tree, the port and the drivers now start from their logic levels asleep
 * (benches/ip_sleep_ic.sp: the tree at VDD above its collapsed ground, the port idle
-* with every register and sense amplifier at 1), and plain Newton then settles the
-* sequencer behind VDDS in about 25 iterations. Nodesets from the same levels did not
-* converge at sf, because the shunts pull the floating tree away from them.
+* with every register and sense amplifier at 1), and plain Newton settles the
+* sequencer behind VDDS in about 25 iterations. Gmin stepping had left the floating
+* tree anywhere from 0 to VDD at sf (median 0.71 V), where the shunts outweigh its
+* leakage, and nodesets from the logic levels did not converge there. At sf the run
+* gave the same wake time and a peak current 0.06 mA lower, on the hump of the
+* footer emptying VSST, which now also empties the tree's nodes from VDD.
 .param asleep=1 level=0
 .include $ROOT/benches/ip_sleep_ic.sp
 .option noopiter=0
