@@ -94,6 +94,9 @@ XLOAD3 q3 qn3 vdda vssa input_driver
 * The bench checks sampled levels and a glitch peak, which moved by 0.5 mV at ss,
 * for 40 % less CPU time. The read bench, which times the access, keeps 1e-4.
 .option reltol=1e-3
+
+* KLU took the run at ss from 51.5 to 35.9 s with the same figures.
+.option klu
 .tran 100p 50.5n
 
 .control
