@@ -10,10 +10,10 @@ VSS vss 0 0
 * 1 ns, three times what the bitlines took to return at ss.
 VPA pas 0 {vdd}
 VPB pbs 0 {vdd}
-VWLEN wlens 0 pulse(0 {vdd} 0.5n 50p 50p 1.75n 3.3n)
-VWEN wens 0 pulse(0 {vdd} 0.5n 50p 50p 1.75n 3.3n)
-VPCH pchs 0 pulse(0 {vdd} 0.3n 50p 50p 2.15n 3.3n)
-VD ds 0 pwl(0 {vdd} 2.55n {vdd} 2.6n 0)
+VWLEN wlens 0 pulse(0 {vdd} 0.3n 50p 50p 1.75n 3.3n)
+VWEN wens 0 pulse(0 {vdd} 0.3n 50p 50p 1.75n 3.3n)
+VPCH pchs 0 pulse(0 {vdd} 0.1n 50p 50p 2.15n 3.3n)
+VD ds 0 pwl(0 {vdd} 2.35n {vdd} 2.4n 0)
 RPA pas pa 1k
 RPB pbs pb 1k
 RWLEN wlens wlen 1k
@@ -63,9 +63,9 @@ XL15 bl blb vss inb pl15 vdd vss bitcell
 .ic v(xl10.q)={vdd} v(xl10.qb)=0 v(xl11.q)={vdd} v(xl11.qb)=0 v(xl12.q)={vdd} v(xl12.qb)=0
 .ic v(xl13.q)={vdd} v(xl13.qb)=0 v(xl14.q)={vdd} v(xl14.qb)=0 v(xl15.q)={vdd} v(xl15.qb)=0
 
-* Steps of at most 25 ps took half the Newton iterations of 10 ps steps at ss
-* and gave flip times 2 ps shorter.
-.tran 10p 5.65n 0 25p
+* Steps of at most 20 ps took half the Newton iterations of 10 ps steps at ss
+* and gave flip times 1 ps shorter, and 8 ps shorter on a flip slowed to 0.86 ns.
+.tran 10p 5.45n 0 20p
 .save v(wl) v(xdut.q) v(xdut.qb)
 
 .control
@@ -81,10 +81,10 @@ let flip0 = 99e-9
 let q1 = 0
 let q0 = vsup
 let split = v(xdut.q) - v(xdut.qb)
-meas tran flip1 trig v(wl) val=$&half rise=1 targ split val=0 rise=1 td=0.3n
-meas tran flip0 trig v(wl) val=$&half rise=2 targ split val=0 fall=1 td=3.6n
-meas tran q1 find v(xdut.q) at=2.25n
-meas tran q0 find v(xdut.q) at=5.55n
+meas tran flip1 trig v(wl) val=$&half rise=1 targ split val=0 rise=1 td=0.1n
+meas tran flip0 trig v(wl) val=$&half rise=2 targ split val=0 fall=1 td=3.4n
+meas tran q1 find v(xdut.q) at=2.05n
+meas tran q0 find v(xdut.q) at=5.35n
 
 * fail a write that does not hold
 if q1 < high
