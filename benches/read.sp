@@ -89,9 +89,9 @@ XLOAD3 q3 qn3 vdda vssa input_driver
 
 * stop 4.5 ns after the timed clock edge, so that a Q bit up to 1.5 times the
 * 3 ns row late is still timed
-* KLU took the run at ss from 30.0 to 16.9 s with the same access time, when it
-* still stopped at 9.9 ns. Steps of up to 500 ps while the port is quiet took
-* 100 of 2,154 Newton iterations off, and the access moved by 0.3 ps.
+* KLU and steps of up to 500 ps while the port is quiet took ten samples at ss
+* from 299 to 220 analysis seconds, against the 9.9 ns deck on Sparse run beside
+* it, and moved each access by at most 1.6 ps.
 .option klu
 .tran 100p 10.6n 0 500p
 
