@@ -95,7 +95,8 @@ XLOAD3 q3 qn3 vdda vssa input_driver
 * for 40 % less CPU time. The read bench, which times the access, keeps 1e-4.
 .option reltol=1e-3
 
-* KLU took the run at ss from 48.2 to 34.4 s beside a Sparse run, with the same figures.
+* KLU took the run at ss from 48.2 to 34.4 s beside a Sparse run, with the
+* same figures.
 .option klu
 .tran 100p 50.5n
 
