@@ -70,9 +70,12 @@ a_result [d_result0 d_result1 d_result2 d_result3 d_result4 d_result5 d_result6 
 * long for the same sampled levels, which are all that this deck checks.
 .option reltol=1e-3
 
-* KLU took the run at ss from 541 to 138 s, with the same points and samples.
-* Most of the time had gone into factoring the extracted array with Sparse.
-.option klu
+* KLU took the run at ss from 544 to 172 s beside a Sparse run, with the same
+* points and samples. Most of the time had gone into factoring the extracted
+* array with Sparse.
+* Trapezoidal integration took 15 % of the Newton iterations off at ss and ff,
+* and moved no sampled level by more than 4 mV.
+.option klu method=trap
 
 .control
 set xtrtol=7
