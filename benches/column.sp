@@ -73,9 +73,7 @@ a_result [d_result0 d_result1 d_result2 d_result3 d_result4 d_result5 d_result6 
 * KLU took the run at ss from 544 to 172 s beside a Sparse run, with the same
 * points and samples. Most of the time had gone into factoring the extracted
 * array with Sparse.
-* Trapezoidal integration took 15 % of the Newton iterations off at ss and ff,
-* and moved no sampled level by more than 4 mV.
-.option klu method=trap
+.option klu
 
 .control
 set xtrtol=7
