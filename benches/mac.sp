@@ -16,7 +16,13 @@ MAC delay of the column's compute path
 * it and fails. IN0 crosses 0.11 ns after its source at ss and -40 C, the
 * slowest point (signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40).
 .param mid_at=0.5n end_at=5.3n
-.tran 10p 10n
+
+* limit the step to 20 ps
+* At ss, -40 C steps of 20 ps in place of 10 ps made the three settle times 4, 13
+* and 5 ps longer (2.941, 2.163 and 3.669 ns) for 35 % less CPU time, and at ff,
+* 125 C the figure 8 ps longer (signoff sim signoff/cim_column.toml mac --corner ss
+* --at temp=-40, and the same at ff with 125 C). 50 ps had moved it by 20 ps.
+.tran 10p 10n 0 20p
 .save v(in0) v(in1) v(mac0) v(mac1) v(mac2) v(mac3) v(mac4) v(mac5) v(mac6) v(mac7) v(vsst)
 
 .control
@@ -108,7 +114,7 @@ alterparam in_end15=1
 reset
 
 * stop once the pair's window has closed
-tran 10p 5.2n
+tran 10p 5.2n 0 20p
 rusage all
 * row 0 moves 0 -> 1 in this pair, so its pin marks the input edge
 meas tran pair_edge when v(in0)=$&half rise=1 td=0.3n

@@ -671,28 +671,28 @@ planted faults about 940. The budget is 14,000 CPU seconds and 40 minutes on
 analysis times in that run, and each deck's target was set, with the lever
 meant to reach it, before any cut was made.
 
-=============  ====  =====  =============  ========  =============================================
-Bench          Runs  CPU s  Longest run s  Target s  Lever
-=============  ====  =====  =============  ========  =============================================
-mac            10    6,781  938            2,800     windows cut to the settle plus 1.5 times the
-                                                     row's limit, the operating point helped by
-                                                     .nodeset from the known levels, the maximum
-                                                     step, KLU
-wake           6     3,952  1,297          1,600     the operating point of the partly powered
-                                                     domains, helped by .nodeset from the levels
-                                                     that the deck knows
-column         5     3,479  1,274          1,500     the window and the operating point
-model          10    3,320  383            1,600     the stage run's and the pair's windows and
-                                                     operating points
-read           50    2,205  64             1,000     the operating point's share of each short run
-standby        1     1,749  1,749          700       seven operating points, split so that no run
-                                                     holds the others up
-write          250   1,265  7              600       the operating point's share of each short run
-port           5     413    90             413
-energy         1     300    300            300
-sleep_entry    1     205    205            205
-rsnm           500   164    1              164
-=============  ====  =====  =============  ========  =============================================
+===========  ====  =====  =============  ========  =============================================
+Bench        Runs  CPU s  Longest run s  Target s  Lever
+===========  ====  =====  =============  ========  =============================================
+mac          10    6,781  938            2,800     windows cut to the settle plus 1.5 times the
+                                                   row's limit, the operating point helped by
+                                                   .nodeset from the known levels, the maximum
+                                                   step, KLU
+wake         6     3,952  1,297          1,600     the operating point of the partly powered
+                                                   domains, helped by .nodeset from the levels
+                                                   that the deck knows
+column       5     3,479  1,274          1,500     the window and the operating point
+model        10    3,320  383            1,600     the stage run's and the pair's windows and
+                                                   operating points
+read         50    2,205  64             1,000     the operating point's share of each short run
+standby      1     1,749  1,749          700       seven operating points, split so that no run
+                                                   holds the others up
+write        250   1,265  7              600       the operating point's share of each short run
+port         5     413    90             413
+energy       1     300    300            300
+sleep_entry  1     205    205            205
+rsnm         500   164    1              164
+===========  ====  =====  =============  ========  =============================================
 
 The solver's own settings gave little on the mac deck at ss, -40 C (729 s
 alone): reltol 1e-3 took 742 s with the same figure, and a maximum step of
@@ -708,7 +708,138 @@ because its access moved by about 80 ps at 1e-3; the wake bench runs at
 5e-4, because the header's gate ramp stopped it at 1e-3; the read bench stops
 just after its timed read; the standby and wake benches use KLU.
 
-SIGNOFF_COST_CHANGES
+Each change below was run at one corner before and after on the same
+machine (a Zen 3 machine about twice as fast as the CI class, shared with
+other runs, so that single figures carry up to 25 % of noise), and the
+figures are ngspice's analysis times there. No figure moved by 1 % of its
+limit.
+
+Operating points from the logic levels
+   Most of the time of the mac, standby and wake decks went into gmin
+   stepping. ngspice walks every node for each ``.ic`` line in every
+   operating-point iteration, so the mac deck's 128 weight lines made each of
+   its 740 to 900 iterations about 105 ms against 28 ms for a transient
+   iteration. Two scripts now write the logic levels that a deck already
+   knows from its weights and inputs, and each includes them:
+
+   - ``benches/compute_levels.py`` writes ``benches/compute_levels.sp`` from
+     the tree's netlist: a parameter for the level of every logic net of the
+     compute path (row drivers, 64 products, 316 tree gates, output loads),
+     computed from the weights and the first input vector so that it follows
+     ``alterparam``, and a behavioural source on each net that holds it there
+     in the operating point and lets go over the first 50 ps of the
+     transient. The weights keep their ``.ic`` lines, so a wrong flat name in
+     the extracted array still voids the run. The mac, energy and model pair
+     decks use it, and each operating point takes about 75 iterations.
+     ``.nodeset`` with gmin stepping gave nothing (903 iterations).
+   - ``benches/ip_levels.py`` evaluates the IP's switches at logic levels (a
+     switched rail whose switch is off at the rail its domain stays on, every
+     port register and sense amplifier at 1, a node between two off devices
+     at the level of its decided neighbours) and writes
+     ``benches/ip_nodesets.sp`` for the standby deck and
+     ``benches/ip_sleep_ic.sp`` for the wake deck. It leaves out the sequencer
+     and the array. The standby deck turns plain Newton back on
+     (``noopiter=0``), which then converges in 37 iterations. In the wake deck
+     nodesets did not converge at sf, where gmin stepping had left the
+     shunted tree anywhere from 0 to VDD (median 0.71 V), so the tree, the
+     port and the drivers start from their levels asleep by ``.ic`` (the tree
+     at VDD above its collapsed ground), while the rails keep their settled
+     shares and the sequencer behind VDDS is settled by Newton in about 25
+     iterations. The latches keep the state that gmin stepping had found,
+     because all of them at 0 leaked 37 nA less, which would have been a
+     weaker check.
+
+   Tests (``tests/test_compute_levels.py``, ``tests/test_ip_levels.py``)
+   check that each committed file equals a fresh one from the netlists, that
+   the compute levels give the tree's own value on every net and the right
+   MAC, and that a garbled or undefined input fails.
+
+Windows
+   The mac deck's source edges now come at 0.5 and 5.3 ns (``mid_at`` and
+   ``end_at`` in ``benches/compute_path.sp``, which default to 2 and 8 ns for
+   the comparison decks), and its runs stop at 10 and 5.2 ns. Every settle
+   window closes at least 4.5 ns after its IN0 crossing, which comes 0.11 ns
+   after its source at ss, -40 C. The energy deck's edges come at 0.5 and
+   5.8 ns, and each 5 ns integral still ends before the next edge. The model
+   pair's lead is 0.5 ns in place of 2 ns. The read deck now clocks at 1 and
+   6 ns and stops at 10.6 ns, 4.6 ns after the timed edge (the old deck
+   stopped 2.4 ns after it, inside the 4.5 ns that a late Q needs), with the
+   clock held high after the timed edge so that a late sense enable still
+   fires and no precharge is simulated after it. The write deck's cycles are
+   3.3 ns apart and it stops at 5.45 ns, with the wordline high 1.75 ns past
+   its edge and each level check 1.53 ns or more after it.
+
+Maximum step
+   The standby runs asleep take steps of up to 0.5 ns over their flat
+   currents. The run awake keeps 50 ps, because its mean moved from 19.75 to
+   17.88 uA at 0.5 ns. The write deck takes steps of at most 20 ps in place of
+   10 ps. On a flip slowed to 0.86 ns in a scratch copy, 20 ps read it 8 ps
+   early and 25 ps 14 ps early, so 20 ps was kept. The read deck takes steps
+   of up to 500 ps while the port is quiet. The mac deck keeps 10 ps, because
+   50 ps moved its figure by 0.020 ns.
+
+KLU
+   The column deck (544 to 172 s at ss beside a Sparse run, the same points
+   and samples, since most of the time had gone into factoring the
+   extracted array), the port deck (48.2 to 34.4 s) and the read deck now
+   use KLU. With KLU the column's gmin stepping prints one or two
+   "singular matrix" warnings at some corners and then completes, and its
+   samples match Sparse. On the mac deck KLU with the weights' ``.ic`` lines
+   needed twice the transient iterations, and on the model's stage run it
+   stopped with a singular matrix at sf and moved the tables at tt enough to
+   change the worst pair (tt, sample 1, 17.9 to 1.7 %), so neither uses it.
+   The pair's "timestep too small" under KLU most likely comes from the same
+   ``.ic`` rows, whose factorisation KLU keeps into the transient (an
+   inference from those two runs, not traced).
+
+Not kept
+   Trapezoidal integration on the column deck took 15 % of its Newton
+   iterations off and on the model's stage run 28 % of its time, but the
+   integration method is not among the plan's levers, so both decks stay on
+   gear. On the read deck a trtol of 14, trapezoidal integration and a
+   reltol of 3e-4 each took 23 to 34 % of the iterations off and made the
+   access 5 to 15 ps longer. On the wake deck a reltol of 1e-3, a trtol of
+   14 and trapezoidal integration each stopped with "Timestep too small" at
+   the SLEEP driver's node. The entry bench's operating point (about 60 s of
+   its run) did not converge from the awake levels without the sequencer's,
+   so the deck is unchanged. A maximum step of 25 or 100 ps on the stage run
+   gave nothing.
+
+========================  ==================  =================  ===========================
+Deck, point               Analysis s, before  Analysis s, after  Figures, before and after
+========================  ==================  =================  ===========================
+mac, ss, -40 C            374.3               135.0              3.6635 ns, the same; 2.937
+                                                                 and 2.150 ns, the same
+energy, tt                139.3               96.6               3.4878 pJ, the same
+model pair, fs, sample 1  54.4                30.6               0.1648 %, 2.7675 ns, the
+                                                                 same
+standby, ff               548.4               157.6              3.20226 to 3.20231 uA
+wake, sf, -40 C           487.8               143.5              12.169 to 12.167 ns, 6.188
+                                                                 to 6.128 mA, 1.337 to
+                                                                 1.330 %
+wake, tt                  181.1               140.4              9.652 to 9.661 ns, 8.026 to
+                                                                 8.032 mA, 1.144 to 1.088 %
+column, ss                544                 172                0 wrong bits, the same
+                                                                 samples
+read, ss, ten samples     299.0               219.5              worst 1.9628 to 1.9626 ns
+write, ss, 50 samples     146.8               76.3               worst 0.3547 to 0.3532 ns
+port, ss                  48.2                34.4               0 wrong bits, glitch
+                                                                 11.2 mV, the same
+========================  ==================  =================  ===========================
+
+The wake deck's figures at sf were also compared in their waveforms,
+although none moved by 1 % of its limit: the supply peak is the footer's
+hump emptying VSST at 3.32 ns in both runs, 1 % lower, because the tree's
+nodes now discharge from VDD, and the rise of VDDS and the wake time are
+the same.
+
+Both planted faults of the compute path were run on patched copies after
+the cuts: the adder wire fault took the energy to 22.97 pJ (3.49 pJ
+without it), and the carry pull-up fault the model's MAC delay at fs to
+3.112 and 3.118 ns (2.768 and 2.808 ns without it). The footer fault failed
+the entry row with 2 wrong bits.
+
+SIGNOFF_COST_RESULT
 
 Design failures
 ---------------
