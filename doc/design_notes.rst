@@ -775,8 +775,11 @@ Maximum step
    17.88 uA at 0.5 ns. The write deck takes steps of at most 20 ps in place of
    10 ps. On a flip slowed to 0.86 ns in a scratch copy, 20 ps read it 8 ps
    early and 25 ps 14 ps early, so 20 ps was kept. The read deck takes steps
-   of up to 500 ps while the port is quiet. The mac deck keeps 10 ps, because
-   50 ps moved its figure by 0.020 ns.
+   of up to 500 ps while the port is quiet. The mac deck takes steps of at
+   most 20 ps in place of 10 ps, which made its settle times at ss, -40 C 4,
+   13 and 5 ps longer (2.941, 2.163 and 3.669 ns) and its figure at ff,
+   125 C 8 ps longer (1.684 ns), all later and under 0.5 % of the 3 ns limit,
+   while 50 ps had moved the figure by 20 ps.
 
 KLU
    The column deck (544 to 172 s at ss beside a Sparse run, the same points
@@ -810,6 +813,7 @@ Deck, point               Analysis s, before  Analysis s, after  Figures, before
 ========================  ==================  =================  ===========================
 mac, ss, -40 C            374.3               135.0              3.6635 ns, the same; 2.937
                                                                  and 2.150 ns, the same
+mac, 20 ps steps          135.0               85.7               3.6635 to 3.6688 ns
 energy, tt                139.3               96.6               3.4878 pJ, the same
 model pair, fs, sample 1  54.4                30.6               0.1648 %, 2.7675 ns, the
                                                                  same
