@@ -36,7 +36,7 @@ drivers, the adder tree and the SRAM periphery stay schematic (hand-written
 SPICE with estimated wire loads and junction areas). "Routed" means the
 sequencer's routed gate-level netlist on the kit's standard-cell transistor
 netlists. "Model" means the Python timing model. Unless another run is named,
-the figures come from the CI run of commit 0311d9b (2026-12-23), that is
+the figures come from the CI run of commit 75ff732 (2026-12-23), that is
 ``signoff run signoff/cim_column.toml`` on a fresh clone. The per-corner
 figures are in that run's ``build/signoff/cim_column/spec/values.csv``.
 
@@ -284,14 +284,14 @@ To leave it:
 The wake time runs from SLEEP's fall until VDDS is above 95 % and VSST below
 5 % of VDD. VSST settles in about 2 ns, and VDDS, which the header refills
 into its 40 pF as its gate ramps down, sets the wake time: 6.9 ns at ff and
--40 C to 13.8 ns at ss. While waking, the IP draws at most 13.27 mA from VDD
+-40 C to 13.8 ns at ss. While waking, the IP draws at most 13.31 mA from VDD
 (ff, 1.32 V, -40 C, where the header, its driver and the footer are
-fastest; 11.26 mA at ff and 125 C), almost all of which returns through
+fastest; 11.38 mA at ff and 125 C), almost all of which returns through
 VSS. The figure assumes SLEEP falling in 50 ps at a source behind 1 kOhm and
 two bench inverters (wake bench). Two peaks of almost the same height set
-it: the footer emptying VSST (13.27 mA, 0.75 ns after SLEEP falls at the
-pin) and the header refilling VDDS (13.02 mA, 4.93 ns after). Other SLEEP
-edges were not simulated.
+it: the footer emptying VSST, about 0.75 ns after SLEEP falls at the pin,
+and the header refilling VDDS, about 4.9 ns after (13.27 and 13.02 mA in the
+CI run of 0311d9b). Other SLEEP edges were not simulated.
 
 Entering sleep, VSST leaves its 5 % band 170 ns and VDDS 258 ns after
 SLEEP's rise at ff and 125 C, where leakage is highest, and both keep
@@ -328,9 +328,9 @@ or the statistic that the row names.
    * - MAC delay, worst of 0 to 240, 240 to 0 and the model's worst pair, -40 / 125 C (ns)
      - 3
      - 2.25 / 2.36
-     - 3.66 / 3.63
-     - 1.52 / 1.68
-     - 2.88 / 2.84
+     - 3.67 / 3.63
+     - 1.53 / 1.68
+     - 2.89 / 2.84
      - 2.98 / 2.96
      - extracted array
    * - MAC energy, all-ones after all-zeros (pJ)
@@ -367,11 +367,11 @@ or the statistic that the row names.
      - extracted cell
    * - Write at 1.08 V, wordline edge to flip, worst of 50 samples (ns)
      - 1
-     - 0.27
+     - 0.26
      - 0.35
      - 0.22
-     - 0.33
-     - 0.25
+     - 0.32
+     - 0.24
      - extracted cell
    * - Read access, CLK edge to Q latched, worst of 10 samples (ns)
      - 3
@@ -379,7 +379,7 @@ or the statistic that the row names.
      - 1.96
      - 1.10
      - 1.67
-     - 1.79
+     - 1.80
      - extracted array
    * - Standby leakage of the IP asleep (uA)
      - 5
@@ -407,7 +407,7 @@ or the statistic that the row names.
      - extracted array, routed sequencer
    * - Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (ns, project row)
      - 20
-     - 9.65
+     - 9.66
      - 13.79
      - 8.37 (6.88 at -40 C)
      - 12.17
@@ -416,18 +416,18 @@ or the statistic that the row names.
    * - Peak supply current while waking, SLEEP falling in 50 ps through 1 kOhm and two bench inverters (mA, project rows)
      - 16
      - 8.03
-     - 5.17
-     - 11.26 (13.27 at -40 C)
-     - 6.19
-     - 5.41
+     - 5.07
+     - 11.38 (13.31 at -40 C)
+     - 6.13
+     - 5.42
      - extracted array, routed sequencer
    * - Highest clamped output (IN0 to IN15, result, busy, done) from SLEEP's fall to rst_n's rise (% of VDD, project row)
      - 10
-     - 1.14
-     - 1.03
-     - 0.85
-     - 1.34
-     - 0.92
+     - 1.09
+     - 1.08
+     - 0.83
+     - 1.33
+     - 0.87
      - extracted array, routed sequencer
    * - Entry into sleep from the settled awake IP, wrong bits (project row: switch gates turn, VDDS and VSST leave their 5 % bands, clamped outputs low, rows 3 and 14 kept)
      - 0
@@ -439,26 +439,26 @@ or the statistic that the row names.
      - extracted array, routed sequencer
    * - Model against transistors, worse of two samples (%)
      - 15
-     - 4.6
-     - 5.9
-     - 26.8
-     - 12.1
-     - 12.0
+     - 17.9
+     - 17.1
+     - 3.0
+     - 22.4
+     - 6.6
      - model and extracted array
    * - Model MAC delay of its worst pair, two samples (ns)
      - 3 (fs only)
-     - 2.18, 2.17
-     - 3.43, 3.43
-     - 1.62, 1.62
-     - 2.72, 2.71
-     - 2.60, 2.82
+     - 2.13, 2.17
+     - 3.41, 3.40
+     - 1.62, 1.61
+     - 2.11, 2.13
+     - 2.77, 2.81
      - model
 
 The rows that miss their limit are the MAC delay at ss and the model's
-agreement at ff. They are listed in ``signoff/pending`` and in
-the design notes with their attempts. The stretch rows (MAC delay of 2 ns at
-ss and -40 C, no timing error over 100,000 vectors at 400 MHz) are missed
-(3.66 ns and 99,986 errors).
+agreement at sf, tt and ss, in sample 1 each. They are listed in
+``signoff/pending`` and in the design notes with their attempts. The stretch
+rows (MAC delay of 2 ns at ss and -40 C, no timing error over 100,000 vectors
+at 400 MHz) are missed (3.67 ns and 99,507 errors).
 
 Leakage
 ~~~~~~~
@@ -582,7 +582,7 @@ figures follow the silicon corner. Each gate has an inertial delay: an output
 edge stands only when the output then holds for longer than 0.75 times the
 arc that made it. The model still predicts a MAC3 pulse for the 8/7/1 pair
 (weights 8, 7 and 1, IN0 falling while IN1 and IN2 rise) that the transistors
-do not show. The table gives the CI run of c775ab3 (extracted array). The
+do not show. The table gives the CI run named above (extracted array). The
 agreement row is missed at sf, tt and ss in one sample each.
 
 .. list-table::
@@ -615,8 +615,8 @@ agreement row is missed at sf, tt and ss in one sample each.
 
 At 400 MHz the clock less the launch (0.668 ns) and capture (-0.101 ns) at
 slow leaves the column 1.93 ns, so the model counts 99,507 of 100,000 random
-vectors as errors at ss. The column needs a period of at least 4.23 ns at ss
-(3.66 ns of MAC delay with the footer, plus launch and capture) for the worst
+vectors as errors at ss. The column needs a period of at least 4.24 ns at ss
+(3.67 ns of MAC delay with the footer, plus launch and capture) for the worst
 vector pair, 4.27 ns with the worst mismatch sample's 3.70 ns, and the
 sequencer is signed off at 4.4 ns.
 

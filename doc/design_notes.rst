@@ -89,9 +89,10 @@ extracted array, product drivers, schematic tree with its footer, output
 loads): the step from 0 to 240 and back with weight 15 in every row, and the
 worst pair of the timing model's search at ss, -40 C (MAC 97 to 63, weights
 7 11 8 5 3 15 7 6 6 6 13 13 11 9 7 13, rows 0, 7 and 14 rising and rows 5,
-6, 9, 10 and 11 falling). The pair sets the figure, 3.66 ns at ss, -40 C
-against 3 ns, and the row stands in ``signoff/pending``. The step takes
-2.94 ns there.
+6, 9, 10 and 11 falling). The pair sets the figure, 3.67 ns at ss, -40 C
+against 3 ns in the CI run of 75ff732 (3.66 ns before the deck's step limit
+went from 10 to 20 ps), and the row stands in ``signoff/pending``. The step
+takes 2.94 ns there.
 
 Staircase on the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -442,7 +443,7 @@ transient VDDS moved by less than 3 nV and VSST by less than 0.4 uV, so the
 operating point is the settled state. The mean currents are taken over 4 to
 6 ns.
 
-The CI run of 0311d9b gave 3.122, 3.202, 2.531, 2.450, 2.786 and 2.866 uA
+The CI run of 75ff732 gave 3.122, 3.202, 2.531, 2.450, 2.786 and 2.866 uA
 for all 15 low and high, all 0 high and low, and random low and high. The
 worst is 3.202 uA (all 15, inputs high) against 5 uA. Awake and idle the IP
 leaked 19.765 uA, about 1.8 uA of it the gate leakage of the decoupling.
@@ -484,17 +485,17 @@ Time (ns)  Step                                            Check
 32.8       E2 captures the MAC of bit 3                    MAC 60 at the capture time at slow
 =========  ==============================================  ==============================================
 
-The CI run of 0311d9b gave these figures:
+The CI run of 75ff732 gave these figures:
 
 =========  =======  ===========  ==================  ==============  ======
 Corner     wake_ns  peak_ma vdd  ground_peak_ma vss  clamp_peak_pct  errors
 =========  =======  ===========  ==================  ==============  ======
-tt         9.652    8.026        7.996               1.14, IN8       0
-ss         13.793   5.167        5.141               1.03, result7   0
-ff         8.372    11.258       11.220              0.85, result1   0
-sf         12.169   6.188        6.160               1.34, result1   0
-fs         12.008   5.415        5.366               0.92, IN8       0
-ff, -40 C  6.882    13.272       13.237              1.30, IN8       0
+tt         9.661    8.032        7.999               1.09, result1   0
+ss         13.792   5.067        5.036               1.08, result7   0
+ff         8.371    11.379       11.340              0.83, result1   0
+sf         12.167   6.128        6.096               1.33, result1   0
+fs         12.009   5.415        5.358               0.87, IN8       0
+ff, -40 C  6.882    13.312       13.275              1.24, IN8       0
 =========  =======  ===========  ==================  ==============  ======
 
 VDDS is the later rail everywhere. The wake is longest at ss, where the
@@ -513,7 +514,7 @@ switch gate on the wrong side of half VDD before the edge or at 12 ns, a
 clamped output above 5 % of VDD, a wrong bit of rows 3 and 14, and VDDS
 still above 95 % or VSST still below 5 % of VDD at the end (399 ns). Only at
 ff does leakage move the rails that far within a run, so the row is set at
-ff alone. The CI run of 0311d9b gave 0 wrong bits, VSST out of its band
+ff alone. The CI run of 75ff732 gave 0 wrong bits, VSST out of its band
 169.5 ns and VDDS 258.3 ns after SLEEP. The planted fault
 ``tests/faults/footer_driver_input.patch`` feeds the footer's driver from
 VSST. The awake IP then settles with VSST at VSS and the footer on, its gate
@@ -843,7 +844,42 @@ without it), and the carry pull-up fault the model's MAC delay at fs to
 3.112 and 3.118 ns (2.768 and 2.808 ns without it). The footer fault failed
 the entry row with 2 wrong bits.
 
-SIGNOFF_COST_RESULT
+Whole run
+   ``.ci/run`` on fresh clones of 5e09e66 and of 75ff732 on the same machine
+   (8 cores, one after the other) gave the table below, in ngspice's analysis
+   seconds. ``make test`` took 11,816 and 7,431 CPU seconds and 1,830 and
+   1,143 s of wall time. The run of 5e09e66 took 2.32 times as long on the
+   CI class, so 75ff732 comes to about 17,300 CPU seconds and 44 minutes
+   there, an estimate over the budget, and sign_off_cpu stays in
+   ``signoff/pending``. The longest run fell from 615 s (column, ss) to
+   163 s (wake, ff at -40 C), about 6 minutes on the CI class.
+
+   ================  ====  ========  ========
+   Bench             Runs  5e09e66   75ff732
+   ================  ====  ========  ========
+   mac               10    2,598     891
+   model             10    1,313     1,172
+   read              50    1,383     957
+   wake              6     1,459     871
+   column            5     1,542     760
+   write             250   694       336
+   standby           1     509       155
+   port              5     224       188
+   energy            1     120       87
+   rsnm              500   92        92
+   sleep_entry       1     54        67
+   planted faults    4     411       398
+   all               843   10,396    5,973
+   ================  ====  ========  ========
+
+   About 1,400 s of ``make test`` lies outside these figures in both runs:
+   ngspice's start-up in each of about 900 runs (0.5 s of a 0.7 s rsnm run
+   and 0.9 s of a 3.2 s write run), the post scripts, the model bench's
+   search, the flow (about 140 s) and the tests. The model bench was cut
+   least. Its stage run takes about 80 s a run with 630 time points, 20 %
+   of them rejected, and neither KLU (which moved its tables) nor a step
+   limit shortened it. Its steps of 1 ns give each arc its measuring window,
+   so no window was cut there either.
 
 Design failures
 ---------------

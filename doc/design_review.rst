@@ -10,7 +10,9 @@ as data. Rows A1 to A3 came from a reading of the architecture and the
 specification while the column was first assembled. Rows 20 to 22 came from a
 third review, of the sleep mode, the registered sequencer and the four-column
 macro, after the fourth complete sign-off run. Rows 25 to 28 came from a
-fourth review, of the sleep mode as it landed.
+fourth review, of the sleep mode as it landed. Row 29 came from a fifth
+review, of the sign-off's cost, the MAC delay's bound, the model's pulses and
+the macro's cover.
 Status says what has been run, at which corners, and what has not.
 
 .. list-table::
@@ -369,6 +371,31 @@ Status says what has been run, at which corners, and what has not.
        and 0.92 % (fs) of VDD. A scratch copy with the clamps on SLEEP alone
        gave 30.38 % at tt, which the row fails. No clamp fault is planted
        against the row.
+   * - 29
+     - The sign-off's time budget does not close. The run of 5e09e66 kept
+       6.4 of 8 cores busy (27,456 CPU s in 71 minutes), the one measured
+       lever (the maximum step) cut one deck by 26 %, and the budget needs
+       the decks, the model bench and the faults cut by more than half.
+     - Serious
+     - The budget is stated as CPU and wall time on the CI class (14,000 CPU
+       s and 40 minutes for the column, no run over 15 minutes). Each long
+       deck got a target and a lever before the cuts: operating points from
+       the logic levels the deck knows, windows of the settle plus 1.5 times
+       the row's limit, step limits where a figure holds, and KLU. The model
+       bench times no extra pair. Every change was run at one corner before
+       and after.
+     - The per-bench table of ``.ci/run`` (``benches/cpu_report.py``, now
+       with the model bench's decks and each planted fault, and the energy
+       deck's time as the machine's speed reference), and ``.ci/run`` on
+       fresh clones of 5e09e66 and 75ff732 on one machine.
+     - Not met. On one machine ``make test`` took 11,816 CPU s for 5e09e66
+       and 7,431 CPU s for 75ff732 (1,830 and 1,143 s of wall time), which
+       is about 17,300 CPU s and 44 minutes on the CI class (an estimate
+       from the ratio of 5e09e66's two runs). The longest run fell from
+       615 s to 163 s. Every row, corner, sample and fault ran as before,
+       and the same rows were met and missed, with figures within 1 % of
+       their limits of the earlier run. sign_off_cpu stands in
+       ``signoff/pending``.
 
 Rows that do not apply
 ----------------------

@@ -31,11 +31,11 @@ def plot_mac(spec, run):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for bit in range(8):
         axis.plot(time, [v + 1.3 * bit for v in columns[f"v(mac{bit})"]], linewidth=0.8)
-        axis.text(1.55, 1.3 * bit + 0.3, f"MAC{bit}", fontsize=7)
-    axis.set_xlim(1.5, 6.5)
+        axis.text(0.05, 1.3 * bit + 0.3, f"MAC{bit}", fontsize=7)
+    axis.set_xlim(0.0, 5.0)
     axis.set_xlabel("time (ns)")
     axis.set_yticks([])
-    axis.set_title("MAC 0 to 240 at ss, 1.08 V, -40 C (input edge at 2 ns)", fontsize=9)
+    axis.set_title("MAC 0 to 240 at ss, 1.08 V, -40 C (input edge at 0.5 ns)", fontsize=9)
     figure.tight_layout()
     save(figure, "mac_settling", run)
 

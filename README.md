@@ -42,7 +42,7 @@ figure at every corner.
 ## Results
 
 Every figure below comes from one CI run (`.ci/run` on a fresh clone of
-commit 0311d9b, 2026-12-23), that is from `signoff run` on the three
+commit 75ff732, 2026-12-23), that is from `signoff run` on the three
 configurations in `signoff/`, unless another run is named. "Extracted" means
 that the bench simulated the extracted layout of the bitcell or the array,
 while the drivers, the adder tree and the SRAM periphery stay schematic
@@ -56,32 +56,32 @@ samples.
 | Row of the specification | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
 | Function: writes, read-backs, idle MAC and a 4-bit MAC of the sequencer (wrong bits) | 0 | 0 | every corner | met | extracted array, RTL sequencer through d_cosim |
-| MAC delay, input edge to last output bit settled | 3 ns | 3.66 ns | ss, -40 C, model's worst pair | missed, pending | extracted array |
-| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 3.66 ns | ss, -40 C | missed (stretch) | extracted array |
+| MAC delay, input edge to last output bit settled | 3 ns | 3.67 ns | ss, -40 C, model's worst pair | missed, pending | extracted array |
+| MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 3.67 ns | ss, -40 C | missed (stretch) | extracted array |
 | Energy, all-ones MAC after all-zeros | 6 pJ | 3.49 pJ | tt | met | extracted array |
 | Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 129.7 mV | ff, 125 C (mean 171 mV), ss, -40 C (sigma 10.4 mV) | met | extracted cell |
 | Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met | extracted cell |
 | Read access, clock edge to latched data (10 samples) | 3 ns | 1.96 ns | ss | met | extracted array |
 | Standby leakage of the IP asleep, ff, 1.32 V, 125 C | 5 uA | 3.20 uA | all weights 15, inputs high | met | extracted array, routed sequencer |
-| Model MAC delay against the transistors | 15 % | 22.4 % | sf, sample 1 (CI run of c775ab3, inertial model) | missed, pending | model against extracted array |
-| Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,507 | ss (CI run of c775ab3) | missed (stretch) | model |
+| Model MAC delay against the transistors | 15 % | 22.4 % | sf, sample 1 | missed, pending | model against extracted array |
+| Model timing errors, 100,000 vectors at 400 MHz | 0 | 99,507 | ss, sample 1 | missed (stretch) | model |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 | Icarus | met | RTL |
 | Sequencer routing violations | 0 | 0 | | met | routed |
 | Sequencer setup and hold slack, slow and fast, 5 % derate and 2.82 % for the header's drop | 0 ns | 0.033 and 0.115 ns | fast (both) | met | routed |
 | SRAM port function (project row) | 0 | 0 | every corner | met | extracted array |
 | Wake from sleep, wrong bits, and wake time (project rows, 0 and 20 ns) | 0, 20 ns | 0, 13.79 ns | every corner, ss | met | extracted array, routed sequencer |
-| Peak supply current while waking (project rows, every corner and ff at -40 C) | 16 mA | 13.27 mA | ff, -40 C | met | extracted array, routed sequencer |
-| Highest clamped output from SLEEP's fall to rst_n's rise (project row) | 10 % of VDD | 1.34 % | sf | met | extracted array, routed sequencer |
+| Peak supply current while waking (project rows, every corner and ff at -40 C) | 16 mA | 13.31 mA | ff, -40 C | met | extracted array, routed sequencer |
+| Highest clamped output from SLEEP's fall to rst_n's rise (project row) | 10 % of VDD | 1.33 % | sf | met | extracted array, routed sequencer |
 | Entry into sleep from the awake IP, wrong bits (project row) | 0 | 0 | ff | met | extracted array, routed sequencer |
-| Model MAC delay of its worst pair at fs (project row) | 3 ns | 2.82 ns | fs, sample 2 | met | model |
+| Model MAC delay of its worst pair at fs (project row) | 3 ns | 2.81 ns | fs, sample 2 | met | model |
 
 Two rows are not met, and each stands in `signoff/pending` with its reason.
 The mac bench runs the worst vector pair of the timing model's own search,
 which ripples a carry through every level of the tree, and that pair needs
-3.66 ns at ss with the tree's sleep footer (3.63 ns without it). The
-ripple-carry tree of identical cells has had no sizing yet that closes the
-gap. The model's agreement misses at ff on one mismatch sample, where the
-model times a pulse that the transistors do not pass. The design notes
+3.67 ns at ss with the tree's sleep footer. The ripple-carry tree of
+identical cells has had no sizing yet that closes the gap. The model's
+agreement misses at sf, tt and ss in sample 1 (22.4, 17.9 and 17.1 %), where
+the model's worst pair rests on pulses that the transistors do not show. The design notes
 (`doc/design_notes.rst`) record the attempts for each. The standby row is met
 with the sleep mode (section "Sleep").
 
@@ -96,11 +96,11 @@ with weight 15 in every row (240) is the mac bench's first run.
 
 | Corner | MAC delay, -40 / 125 C (ns) | Read access (ns) | Write (ns) | Model against transistors, samples 1 / 2 |
 |---|---|---|---|---|
-| tt | 2.25 / 2.36 | 1.38 | 0.27 | 4.6 / 0.6 % |
-| ss | 3.66 / 3.63 | 1.96 | 0.35 | 5.9 / 5.5 % |
-| ff | 1.52 / 1.68 | 1.10 | 0.22 | 0.7 / 26.8 % |
-| sf | 2.88 / 2.84 | 1.67 | 0.33 | 12.1 / 0.4 % |
-| fs | 2.98 / 2.96 | 1.79 | 0.25 | 12.0 / 3.7 % |
+| tt | 2.25 / 2.36 | 1.38 | 0.26 | 17.9 / 3.2 % |
+| ss | 3.67 / 3.63 | 1.96 | 0.35 | 17.1 / 10.0 % |
+| ff | 1.53 / 1.68 | 1.10 | 0.22 | 3.0 / 0.9 % |
+| sf | 2.89 / 2.84 | 1.67 | 0.32 | 22.4 / 5.5 % |
+| fs | 2.98 / 2.96 | 1.80 | 0.24 | 0.2 / 6.6 % |
 
 The column holds no feedback amplifier and no self-biased block. The sense
 amplifier is a clocked latch that is reset in every cycle, so the
@@ -131,11 +131,11 @@ sequencer's routed netlist behind its header.
 | Standby leakage, ff, 1.32 V, 125 C, worst pattern (limit 5 uA) | 3.20 uA (all weights 15, inputs high) | CI run named above |
 | Leakage awake and idle, same corner | 19.8 uA | CI run named above (standby bench) |
 | Wake time, SLEEP low to VDDS and VSST within 5 % of their rails (project row, 20 ns) | 6.88 to 13.79 ns (ff at -40 C to ss) | CI run named above (wake bench at each corner and at ff, -40 C) |
-| Peak supply current while waking (project rows, 16 mA) | 13.27 mA (ff, -40 C), 11.26 mA (ff), 5.17 mA (ss), with SLEEP falling in 50 ps behind 1 kOhm and two bench inverters | the same runs |
-| Highest clamped output from SLEEP's fall to rst_n's rise (project row, 10 % of VDD) | 0.85 % (ff) to 1.34 % (sf) | the same runs |
+| Peak supply current while waking (project rows, 16 mA) | 13.31 mA (ff, -40 C), 11.38 mA (ff), 5.07 mA (ss), with SLEEP falling in 50 ps behind 1 kOhm and two bench inverters | the same runs |
+| Highest clamped output from SLEEP's fall to rst_n's rise (project row, 10 % of VDD) | 0.83 % (ff) to 1.33 % (sf) | the same runs |
 | Entry into sleep at ff, 1.32 V, 125 C: VSST and VDDS out of their 5 % bands (project row, no wrong bit) | 169.5 and 258.3 ns after SLEEP, 0 wrong bits, at most 0.14 mA drawn | CI run named above (sleep_entry bench) |
 | Drop of VDDS at a clock edge of one MAC, ss at -40 C and 125 C, fs (budget 30 mV) | 23.2, 27.2 and 28.6 mV, launch 2.82, 2.59 and 2.37 % slower than on a direct supply | `make -j3 header-drop` |
-| MAC delay cost of the footer, mac bench's pair, ss, -40 C (budget 0.05 ns) | 0.036 ns (3.627 to 3.663 ns) | `signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40`, with and without the footer |
+| MAC delay cost of the footer, mac bench's pair, ss, -40 C (budget 0.05 ns) | 0.036 ns (3.627 to 3.663 ns) | `signoff sim signoff/cim_column.toml mac --corner ss --at temp=-40`, with and without the footer, before the mac deck's step went from 10 to 20 ps |
 
 The wake bench (`benches/wake.sp`) starts asleep from the rails that leakage
 settles to at ff, checks every clamped output low, lowers SLEEP, times the
@@ -234,7 +234,7 @@ and Q and QB are labelled in the cell.
 
 | Figure, extracted layout | Value | Run |
 |---|---|---|
-| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 0311d9b, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
+| DRC (kit deck) and LVS of the cell and the array | clean, matched | CI run of 75ff732, `signoff run signoff/bitcell.toml` and `signoff/bitcell_array.toml` |
 | Area of the cell and of the array | 20.9 and 1,222.5 um2 | the same runs |
 | Read SNM at 1.08 V, mean of 10 samples, worst of tt, ss and ff | 173 mV (ff) | `signoff run signoff/bitcell.toml` in that CI run |
 | IN to P of the farthest cell, ss, -40 C (bound 0.27 ns) | 0.191 ns (0.176 ns in a `signoff sim` run on the schematic array with the wire loads that the cell carried before it was drawn) | `signoff run signoff/bitcell_array.toml` in that CI run |
@@ -250,25 +250,52 @@ redraws `doc/bitcell.png` and `doc/bitcell_array.png` from the GDS.
 
 ## Run time
 
-CI runs the stock ngspice build. In the CI run above, `make test` took
-4,391 s of wall time on 8 cores and 27,848 CPU seconds (27,674 user and 174
-system) over all its processes. That is over the 11,000 s that keep CI inside
-two hours on 2 cores, as measured on this machine, which is slower than the
-one of the previous CI run (063b858: 1,762 s of wall time and 10,724 CPU
-seconds). The ngspice decks of the column's configuration took 21,010 CPU
-seconds: mac 6,938, wake 3,989 (six runs, 1,304 s at its longest, sf),
-column 3,488, read 2,251, standby 1,765, write 1,433, port 424, energy 327,
-rsnm 200 and sleep_entry 196. The decks that no change touched since that
-run (mac, energy, write, rsnm and read) took 11,147 s against 4,005 s there,
-2.78 times as long, and the energy deck alone on the idle machine took 182 s
-against 98 s in that run. Divided by 2.78, the whole run is about 10,000 s:
-an estimate of the figure on the earlier machine, not a measurement. The
-column bench runs at the simulator's default reltol and trtol, the port
-bench at a reltol of 1e-3 (100 against 163 CPU s at ss in one side-by-side
-run, design notes) and the wake bench at 5e-4. The model bench and the flow are commands, which the bench report does
-not list, and are in the whole run's figure.
-CI prints the CPU time of every deck bench from the ngspice logs
-(`benches/cpu_report.py`) and the whole run's CPU time.
+CI runs the stock ngspice build on 8 cores. The sign-off's budget is 14,000
+CPU seconds and 40 minutes of wall time on the CI machine class (eight Zen 1
+cores at 2 GHz), with no single run over 15 minutes. The CI run above was
+made on a faster machine, so both figures were taken on it for this commit
+and for 5e09e66, the last commit before the decks were cut, each by
+`.ci/run` on a fresh clone:
+
+| Figure, this machine | 5e09e66 | 75ff732 |
+|---|---|---|
+| `make test`, CPU s over all its processes | 11,816 | 7,431 |
+| `make test`, wall time | 1,830 s | 1,143 s |
+| ngspice analysis time of the decks, the model bench and the faults | 10,396 s | 5,973 s |
+| Longest single run | 615 s (column, ss) | 163 s (wake, ff at -40 C) |
+| Energy deck at tt, the speed reference | 120 s | 87 s (the deck was cut too) |
+
+The run of 5e09e66 took 27,456 CPU s and 71 minutes on the CI class, 2.32
+and 2.33 times its figures here, so this commit comes to about 17,300 CPU s
+and 44 minutes there, and its longest run to about 6 minutes. Those two are
+estimates from that ratio, not measurements, and both are over the budget,
+so the item stands in `signoff/pending` (sign_off_cpu).
+
+| Bench | Runs | CPU s, 5e09e66 | CPU s, 75ff732 |
+|---|---|---|---|
+| mac | 10 | 2,598 | 891 |
+| model (stage run and pair) | 10 | 1,313 | 1,172 |
+| read | 50 | 1,383 | 957 |
+| wake | 6 | 1,459 | 871 |
+| column | 5 | 1,542 | 760 |
+| write | 250 | 694 | 336 |
+| standby | 1 | 509 | 155 |
+| port | 5 | 224 | 188 |
+| energy | 1 | 120 | 87 |
+| rsnm | 500 | 92 | 92 |
+| sleep_entry | 1 | 54 | 67 |
+| planted faults | 4 | 411 | 398 |
+
+The figures are ngspice's analysis times in each run's logs. About 1,400 s
+of `make test` lies outside them: ngspice's start-up in each of its 900
+runs (about 0.5 s for a short deck), the post scripts, the model bench's
+search, the flow (about 140 s) and the tests. The decks were cut by starting
+their operating points from the logic levels that each deck already knows,
+by shorter windows, by step limits where a figure holds and by KLU, and the
+design notes (section "Sign-off run time") give each change with its figures
+before and after. CI prints the CPU time of every bench and planted fault
+from the ngspice logs (`benches/cpu_report.py`), the whole run's CPU time and
+the energy deck's time beside it as the machine's speed reference.
 
 ## Using the project
 
