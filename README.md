@@ -218,7 +218,7 @@ Each gate has an inertial delay: an output edge stands only if the output
 then holds its new level for longer than three quarters of the arc delay
 that made it, so a narrower pulse is swallowed with both its edges. The event run and the
 bit-parallel grid apply the same rule. The agreement of each corner and
-sample is in the design notes (section "Inertial model").
+sample is in the datasheet, and the attempts on the agreement row in the design notes (section "Agreement attempts").
 
 ## Layout
 
