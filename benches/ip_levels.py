@@ -6,6 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import tree  # noqa: E402
+
 NODESETS = ROOT / "benches" / "ip_nodesets.sp"
 SLEEP_LEVELS = ROOT / "benches" / "ip_sleep_ic.sp"
 
@@ -28,22 +32,6 @@ class Subckt:
         self.instances = []
 
 
-def logical_lines(text, source):
-    """Join continuation lines, drop comments and blank lines, and fold case."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split(";")[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{source}:{number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def parse_netlist(paths):
     """Read the subcircuits of SPICE files, keeping MOS switches and instances."""
     subckts = {}
@@ -52,8 +40,12 @@ def parse_netlist(paths):
         if not path.is_file():
             raise NetlistError(f"netlist {path} is missing")
         current = None
-        for number, line in logical_lines(path.read_text(), path):
-            fields = line.split()
+        try:
+            lines = list(tree.logical_lines(path))
+        except tree.TreeNetlistError as error:
+            raise NetlistError(str(error)) from None
+        for number, line in lines:
+            fields = line.lower().split()
             where = f"{path}:{number}"
             if fields[0] == ".subckt":
                 if current is not None or len(fields) < 2:
