@@ -372,7 +372,7 @@ or the statistic that the row names.
      - 0.22
      - 0.32
      - 0.24
-     - extracted cell
+     - extracted cell, write driver enabled before the wordline
    * - Read access, CLK edge to Q latched, worst of 10 samples (ns)
      - 3
      - 1.38
@@ -459,6 +459,10 @@ agreement at sf, tt and ss, in sample 1 each. They are listed in
 ``signoff/pending`` and in the design notes with their attempts. The stretch
 rows (MAC delay of 2 ns at ss and -40 C, no timing error over 100,000 vectors
 at 400 MHz) are missed (3.67 ns and 99,507 errors).
+
+The write row comes from a cell bench that enables the write driver before
+the wordline rises. In the port, WEN rises with the wordline, so a write
+through the port flips later than that row gives.
 
 Leakage
 ~~~~~~~

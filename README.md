@@ -60,7 +60,7 @@ samples.
 | MAC delay stretch, ss, 1.08 V, -40 C | 2 ns | 3.67 ns | ss, -40 C | missed (stretch) | extracted array |
 | Energy, all-ones MAC after all-zeros | 6 pJ | 3.49 pJ | tt | met | extracted array |
 | Read SNM at 1.08 V, worst mean less four worst sigma (50 samples) | 60 mV | 129.7 mV | ff, 125 C (mean 171 mV), ss, -40 C (sigma 10.4 mV) | met | extracted cell |
-| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met | extracted cell |
+| Write at 1.08 V, wordline edge to flip (50 samples) | 1 ns | 0.35 ns | ss | met | extracted cell, write driver enabled before the wordline |
 | Read access, clock edge to latched data (10 samples) | 3 ns | 1.96 ns | ss | met | extracted array |
 | Standby leakage of the IP asleep, ff, 1.32 V, 125 C | 5 uA | 3.20 uA | all weights 15, inputs high | met | extracted array, routed sequencer |
 | Model MAC delay against the transistors | 15 % | 22.4 % | sf, sample 1 | missed, pending | model against extracted array |
@@ -94,7 +94,7 @@ sleep at ff from the awake IP, at which the planted footer fault is aimed).
 The all-ones MAC
 with weight 15 in every row (240) is the mac bench's first run.
 
-| Corner | MAC delay, -40 / 125 C (ns) | Read access (ns) | Write (ns) | Model against transistors, samples 1 / 2 |
+| Corner | MAC delay, -40 / 125 C (ns) | Read access (ns) | Write, cell bench (ns) | Model against transistors, samples 1 / 2 |
 |---|---|---|---|---|
 | tt | 2.25 / 2.36 | 1.38 | 0.26 | 17.9 / 3.2 % |
 | ss | 3.67 / 3.63 | 1.96 | 0.35 | 17.1 / 10.0 % |
